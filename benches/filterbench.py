@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+"""Command testbenches of skbiquad: each tunes the filter, then measures one thing."""
+
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.loop import band_phase_margin, phase_margin  # noqa: E402
+from measure.noise import integrated_rms, snr_db  # noqa: E402
+from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_pair  # noqa: E402
+from measure.spectrum import rejection_db, thd_db  # noqa: E402
+from measure.table import read_table  # noqa: E402
+from measure.tuning import Bisection, headroom  # noqa: E402
+
+TUNE_STEPS = 14
+TUNE_TOP_BELOW_AGND = 0.3
+# the loops are checked where the resistors conduct at every corner
+LOOP_TOP_BELOW_AGND = 1.0
+FULL_SCALE_DIFF = 0.3
+AC_SWEEP = "ac dec 40 1e5 3e8"
+MIN_SUPPLY_CURRENT = 1.0e-3
+MAX_CM_ERROR = 0.05
+
+# lines of ngspice output that void a run
+# (a singular-matrix warning during gmin or source stepping is recovered from, and the
+# operating point is checked on its own afterwards)
+FAILURE = re.compile(
+    r"^\s*error|no such command|timestep too small|could not be simulated|not found|"
+    r"cannot|aborted|fatal",
+    re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class NotWorking(RuntimeError):
+    """The circuit simulated, but it is not a working filter, so there is nothing to measure."""
+
+
+class Spice:
+    """An ngspice process in pipe mode, so the tuning search can steer it."""
+
+    def __init__(self, deck, workdir):
+        env = dict(os.environ, PDK="ihp-sg13g2")
+        self.count = 0
+        self.log = open(workdir / "ngspice.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)], cwd=workdir, env=env, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.run()
+
+    def run(self, *lines):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        for line in lines:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.write(f"echo {marker}\n")
+        self.process.stdin.flush()
+
+        output = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise SimulationError("ngspice ended unexpectedly:\n" + "".join(output[-20:]))
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        for line in output:
+            if FAILURE.search(line) and "echo" not in line:
+                raise SimulationError(line.strip())
+        return text
+
+    def value(self, expression):
+        text = self.run(f"print {expression}")
+        values = [re.match(r"^[^>]*=\s*([-+0-9.eE]+)\s*$", line) for line in text.splitlines()
+                  if not line.startswith("ngspice")]
+        values = [match for match in values if match]
+        if len(values) != 1:
+            raise SimulationError(f"cannot read {expression} from: {text.strip()[-200:]}")
+        return float(values[0].group(1))
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait()
+        self.log.close()
+
+
+# netlist editing
+
+def splice(text, subckt, instance, pin, new_net, extra):
+    """Move one pin of one instance of a subcircuit to a new net and add lines to that subcircuit."""
+    lines = text.splitlines()
+    inside = False
+    found = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = True
+        elif inside and key.startswith(".ends"):
+            lines[index:index] = extra
+            break
+        elif inside and key == instance.lower():
+            if len(words) <= pin:
+                raise SimulationError(f"{instance} in {subckt} has no pin {pin}")
+            words[pin] = new_net
+            lines[index] = " ".join(words)
+            found = True
+    if not found:
+        raise SimulationError(f"no instance {instance} in subcircuit {subckt}")
+    return "\n".join(lines) + "\n"
+
+
+# decks
+
+def write_deck(workdir, name, body, netlist=None, top=None):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = netlist if netlist is not None else pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    top = top if top is not None else (ROOT / "spice" / "skbiquad.sp").read_text()
+    (workdir / "cells.sp").write_text(netlist)
+    (workdir / "top.sp").write_text(top)
+
+    kit_init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit_init, workdir / ".spiceinit")
+    with open(workdir / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
+
+    deck = workdir / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* skbiquad {name} at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+        f".include {header}",
+        ".include cells.sp",
+        ".include top.sp",
+        ".param tramp=1u vt=0.4",
+        f".include {ROOT / 'benches' / 'fixture.sp'}",
+        ".option method=gear reltol=1e-4 trtol=1",
+        body,
+        ".end",
+        ""]))
+    return deck
+
+
+AC_SOURCES = """
+vginp ginp vmid dc 0 ac 0.5
+vginn ginn vmid dc 0 ac -0.5
+"""
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+# tuning
+
+def check_operating_point(spice, vdd):
+    current = -spice.value("i(vdd)")
+    common = spice.value("(v(outp)+v(outn))/2-v(agnd)")
+    if current < MIN_SUPPLY_CURRENT or abs(common) > MAX_CM_ERROR:
+        raise NotWorking(
+            f"operating point is not the working one: supply {current * 1e3:.3f} mA, "
+            f"output common mode {common * 1e3:.1f} mV from agnd (vdd {vdd} V)")
+
+
+def response(spice, workdir, vtune, vdd, probe="v(outp)-v(outn)", reference=None):
+    spice.run(f"alter vtune dc={vtune:.6f}", "op")
+    check_operating_point(spice, vdd)
+    spice.run(AC_SWEEP)
+    ratio = probe if reference is None else f"({probe})/({reference})"
+    path = workdir / "ac.txt"
+    if path.exists():
+        path.unlink()
+    spice.run(f"let hr = real({ratio})", f"let hi = imag({ratio})", f"wrdata {path.name} hr hi")
+    table = read_table(path, ["frequency", "hr", "hi"])
+    return table["frequency"], table["hr"] + 1j * table["hi"]
+
+
+def pole_frequency(f, h):
+    """Pole-pair frequency, or None when the response is no lowpass biquad (f0 too low).
+
+    That is the case when the phase never falls through -90 degrees, or when no complex pole
+    pair fits the response: both happen once vtune turns the resistors off, so the search
+    moves down. The tuned point itself must fit, which tuned_response checks.
+    """
+    if falling_crossing(f, h) is None:
+        return None
+    try:
+        return pole_pair(f, h)[0]
+    except MeasureError as error:
+        print(f"# no pole pair, read as f0 too low: {error}", file=sys.stderr)
+        return None
+
+
+def tune(spice, workdir, vdd):
+    top = vdd / 2 - TUNE_TOP_BELOW_AGND
+    search = Bisection(0.0, top, steps=TUNE_STEPS)
+    while not search.done:
+        vtune = search.next_probe()
+        f, h = response(spice, workdir, vtune, vdd)
+        search.update(vtune, pole_frequency(f, h))
+    vtune, f0 = search.result()
+    return vtune, f0, search.within()
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def tuned_or_report(spice, workdir, vdd):
+    """Tune, and return the tuning voltage, or None after printing f0 alone."""
+    vtune, f0, within = tune(spice, workdir, vdd)
+    if not within:
+        if f0 is not None:
+            report(f0_mhz=f0 / 1e6)
+        print(f"# tuning ended outside 10 MHz +/- 1% (best vtune {vtune})", file=sys.stderr)
+        return None
+    return vtune
+
+
+# benches
+
+def tuned_response(workdir):
+    """Tune, then return the figures of the tune bench and the tuned response (None if untuned)."""
+    vdd = supply()
+    spice = Spice(write_deck(workdir, "tune", AC_SOURCES), workdir)
+    vtune = tuned_or_report(spice, workdir, vdd)
+    if vtune is None:
+        return None, None, None
+    # reach: the pole frequency with the resistors fully on
+    reach = pole_frequency(*response(spice, workdir, 0.0, vdd))
+    if reach is None:
+        raise NotWorking("no pole pair with the resistors fully on")
+    f, h = response(spice, workdir, vtune, vdd)
+    spice.close()
+    f0, q = pole_pair(f, h)
+    figures = dict(f0_mhz=f0 / 1e6, vtune_v=vtune, vtune_headroom_v=headroom(vtune, 0.0, vdd), q=q,
+                   gain_dc_db=dc_gain_db(f, h), atten60_db=attenuation_db(f, h, at=60e6),
+                   f90_mhz=falling_crossing(f, h) / 1e6, reach_mhz=reach / 1e6)
+    return figures, f, h
+
+
+def bench_tune(workdir):
+    figures, _, _ = tuned_response(workdir)
+    if figures:
+        report(**figures)
+
+
+def transient(spice, workdir, stop, step, nodes):
+    path = workdir / "tran.txt"
+    if path.exists():
+        path.unlink()
+    spice.run("save " + " ".join(nodes), f"tran {step} {stop} 0 {step}")
+    spice.run(f"wrdata {path.name} " + " ".join(nodes))
+    return read_table(path, ["time"] + nodes, allow_repeats=True)
+
+
+def bench_main(workdir):
+    vdd = supply()
+    amplitude = 0.05
+    sources = AC_SOURCES.replace("ac 0.5", f"ac 0.5 sin(0 {amplitude} 1meg)").replace(
+        "ac -0.5", f"ac -0.5 sin(0 {-amplitude} 1meg)")
+    sources += f"""
+vhinp ginp2 0 dc 0 sin(0 {amplitude} 60meg)
+vhinn ginn2 0 dc 0 sin(0 {-amplitude} 60meg)
+"""
+    sources = sources.replace("vginp ginp vmid", "vginp ginp ginp2").replace(
+        "vginn ginn vmid", "vginn ginn ginn2")
+    sources = sources.replace("vhinp ginp2 0", "vhinp ginp2 vmid").replace(
+        "vhinn ginn2 0", "vhinn ginn2 vmid")
+    spice = Spice(write_deck(workdir, "main", sources), workdir)
+    vtune = tuned_or_report(spice, workdir, vdd)
+    if vtune is None:
+        return
+    spice.run(f"alter vtune dc={vtune:.6f}")
+    data = transient(spice, workdir, "16u", "0.5n", ["v(outp)", "v(outn)"])
+    spice.close()
+    output = data["v(outp)"] - data["v(outn)"]
+    report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
+
+
+def bench_thd(workdir):
+    vdd = supply()
+    amplitude = FULL_SCALE_DIFF / 2
+    sources = AC_SOURCES.replace("ac 0.5", f"ac 0.5 sin(0 {amplitude} 2meg)").replace(
+        "ac -0.5", f"ac -0.5 sin(0 {-amplitude} 2meg)")
+    spice = Spice(write_deck(workdir, "thd", sources), workdir)
+    vtune = tuned_or_report(spice, workdir, vdd)
+    if vtune is None:
+        return
+    spice.run(f"alter vtune dc={vtune:.6f}")
+    data = transient(spice, workdir, "8u", "0.5n", ["v(outp)", "v(outn)"])
+    spice.close()
+    output = data["v(outp)"] - data["v(outn)"]
+    report(thd_db=thd_db(data["time"], output, 2e6, window=(7e-6, 8e-6)))
+
+
+def bench_noise(workdir):
+    vdd = supply()
+    spice = Spice(write_deck(workdir, "noise", AC_SOURCES), workdir)
+    vtune = tuned_or_report(spice, workdir, vdd)
+    if vtune is None:
+        return
+    f, h = response(spice, workdir, vtune, vdd)
+    path = workdir / "noise.txt"
+    spice.run("noise v(outp,outn) vginp dec 20 1e5 2e7")
+    plots = re.findall(r"^\s*(?:Current\s+)?(noise\d+)\s.*Noise Spectral Density",
+                       spice.run("setplot"), re.MULTILINE)
+    if len(plots) != 1:
+        raise SimulationError(f"expected one noise density plot, found {plots}")
+    spice.run(f"setplot {plots[0]}", f"wrdata {path.name} onoise_spectrum")
+    spice.close()
+    table = read_table(path, ["frequency", "onoise_spectrum"])
+    noise = integrated_rms(table["frequency"], table["onoise_spectrum"], density="v")
+    signal = FULL_SCALE_DIFF * 10 ** (dc_gain_db(f, h) / 20) / np.sqrt(2)
+    report(snr_db=snr_db(signal, noise), noise_uv=noise * 1e6)
+
+
+def bench_qsens(workdir):
+    vdd = supply()
+    top = (ROOT / "spice" / "skbiquad.sp").read_text()
+    extra = ["vsense1 b1s b1 0", "vsense2 b2s b2 0",
+             "fgain1 0 b1 vsense1 {kgain}", "fgain2 0 b2 vsense2 {kgain}"]
+    top = splice(top, "skbiquad", "xcccs", 5, "b1s", [])
+    top = splice(top, "skbiquad", "xcccs", 6, "b2s", extra)
+    spice = Spice(write_deck(workdir, "qsens", ".param kgain=0\n" + AC_SOURCES, top=top), workdir)
+    vtune = tuned_or_report(spice, workdir, vdd)
+    if vtune is None:
+        return
+    quality = {}
+    for step in (0.01, -0.01, 0.0):
+        spice.run(f"alterparam kgain={step}", "reset")
+        f, h = response(spice, workdir, vtune, vdd)
+        quality[step] = pole_pair(f, h)[1]
+    spice.close()
+    sensitivity = (quality[0.01] - quality[-0.01]) / (0.02 * quality[0.0])
+    report(s_q_k=abs(sensitivity))
+
+
+def loop_margins(spice, workdir, vdd, loops, margin=phase_margin):
+    margins = {}
+    for vtune in (0.0, vdd / 2 - LOOP_TOP_BELOW_AGND):
+        for name, (param, back, forward) in loops.items():
+            settings = [f"alterparam {p}={1 if p == param else 0}" for p, _, _ in loops.values()]
+            spice.run(*settings, "reset")
+            f, t = response(spice, workdir, vtune, vdd, probe=f"-{back}", reference=forward)
+            try:
+                margins[(name, vtune)] = margin(f, t)["pm_deg"]
+            except MeasureError as error:
+                raise NotWorking(f"{name} loop at vtune {vtune:.2f} V: {error}") from error
+    return margins
+
+
+def bench_cmfb(workdir):
+    vdd = supply()
+    top = splice((ROOT / "spice" / "skbiquad.sp").read_text(), "skbiquad", "xcccs", 7, "vcmbreak",
+                 ["vbreakb vcmbreak vcm dc 0 ac {breakb}"])
+    netlist = splice(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "cmfb", "xmdn", 2,
+                     "vcabreak", ["vbreaka vcabreak vca dc 0 ac {breaka}"])
+    body = ".param breakb=0 breaka=0\nvginp ginp vmid dc 0\nvginn ginn vmid dc 0\n"
+    spice = Spice(write_deck(workdir, "cmfb", body, netlist=netlist, top=top), workdir)
+    loops = {"b": ("breakb", "v(xdut.vcm)", "v(xdut.vcmbreak)"),
+             "a": ("breaka", "v(xdut.xcmfb.vca)", "v(xdut.xcmfb.vcabreak)")}
+    margins = loop_margins(spice, workdir, vdd, loops)
+    spice.close()
+    for (name, vtune), margin in sorted(margins.items()):
+        print(f"# {name} loop at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
+    report(pm_deg=min(margins.values()), pm_b_deg=min(m for (n, _), m in margins.items() if n == "b"),
+           pm_a_deg=min(m for (n, _), m in margins.items() if n == "a"))
+
+
+def bench_rgc(workdir):
+    vdd = supply()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist = splice(netlist, "cccs", "xma1", 2, "gabreak1", ["vbreak1 gabreak1 ga1 dc 0 ac {break1}"])
+    netlist = splice(netlist, "cccs", "xma2", 2, "gabreak2", ["vbreak2 gabreak2 ga2 dc 0 ac {break2}"])
+    body = ".param break1=0 break2=0\nvginp ginp vmid dc 0\nvginn ginn vmid dc 0\n"
+    spice = Spice(write_deck(workdir, "rgc", body, netlist=netlist), workdir)
+    loops = {"x1": ("break1", "v(xdut.xcccs.ga1)", "v(xdut.xcccs.gabreak1)"),
+             "x2": ("break2", "v(xdut.xcccs.ga2)", "v(xdut.xcccs.gabreak2)")}
+    # the regulation is AC-coupled through Cc, so the loop has a rising crossing as well
+    margins = loop_margins(spice, workdir, vdd, loops, margin=band_phase_margin)
+    spice.close()
+    for (name, vtune), margin in sorted(margins.items()):
+        print(f"# input loop {name} at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
+    report(pm_deg=min(margins.values()))
+
+
+BENCHES = {"tune": bench_tune, "main": bench_main, "thd": bench_thd, "noise": bench_noise,
+           "qsens": bench_qsens, "cmfb": bench_cmfb, "rgc": bench_rgc}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args()
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    try:
+        BENCHES[args.bench](workdir)
+    except NotWorking as error:
+        # no figure is printed, so every row of this bench fails as not measured
+        print(f"{args.bench}: not a working filter: {error}", file=sys.stderr)
+    except (SimulationError, MeasureError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Settling time after the supply ramp, from the startup deck's record."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.settle import settle_time  # noqa: E402
+from measure.table import read_table  # noqa: E402
+
+# design supply current at tt; half of it marks a dead circuit
+DESIGN_SUPPLY_CURRENT = 1.6e-3
+
+
+def main():
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    ramp = float(os.environ["SIGNOFF_TRAMP_US"]) * 1e-6
+    table = read_table(workdir / "startup.txt", ["time", "supply", "acm", "bcm"], allow_repeats=True)
+    worst = np.where(np.abs(table["bcm"]) > np.abs(table["acm"]), table["bcm"], table["acm"])
+    try:
+        settle = settle_time(table["time"], table["supply"], worst, ramp, DESIGN_SUPPLY_CURRENT)
+    except MeasureError as error:
+        # a dead or unsettled circuit has no settling time: no figure, so the row fails
+        print(f"startup: {error}", file=sys.stderr)
+        return
+    print(f"settle_us = {settle * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+"""Phase margin from a return-ratio (loop gain) AC run."""
+
+import numpy as np
+
+from ._checks import finite_complex, frequency_axis, same_length
+from .errors import MeasureError
+
+
+def phase_margin(f, t):
+    """Worst phase margin over every falling unity-gain crossing of the loop gain `t`.
+
+    `t` is signed so that negative feedback has a positive real value at low frequency.
+    """
+    f = frequency_axis(f)
+    t = finite_complex("loop gain", t)
+    same_length(("frequency", f), ("loop gain", t))
+    if not (abs(t[0]) > 1 and t[0].real > 0):
+        raise MeasureError("no negative-feedback loop gain")
+
+    log_f = np.log(f)
+    log_magnitude = np.log(np.abs(t))
+    # unwrap from the lowest frequency, where the phase is within 90 degrees of zero
+    phase = np.degrees(np.unwrap(np.angle(t)))
+
+    crossings = []
+    for index in range(len(f) - 1):
+        above, below = log_magnitude[index], log_magnitude[index + 1]
+        if above > 0 >= below:
+            fraction = above / (above - below)
+            f_unity = float(np.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index])))
+            crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+            crossings.append((180.0 + crossing_phase, f_unity))
+    if not crossings:
+        raise MeasureError("loop gain does not cross unity inside the frequency range")
+
+    pm_deg, f_unity = min(crossings)
+    return {
+        "pm_deg": float(pm_deg),
+        "f_unity": f_unity,
+        "dc_gain_db": float(20 * np.log10(abs(t[0]))),
+    }
+
+
+def band_phase_margin(f, t):
+    """Worst phase margin of an AC-coupled loop, over its rising and falling unity crossings.
+
+    The loop gain `t` has no DC value, so the negative-feedback check is made where |t| peaks:
+    there it must exceed one with a positive real part. The phase is referred to that peak,
+    and the margin at each unity crossing is 180 degrees less the phase's distance from zero.
+    """
+    f = frequency_axis(f)
+    t = finite_complex("loop gain", t)
+    same_length(("frequency", f), ("loop gain", t))
+    peak = int(np.argmax(np.abs(t)))
+    if not (abs(t[peak]) > 1 and t[peak].real > 0):
+        raise MeasureError("no negative-feedback loop gain in the band")
+
+    log_f = np.log(f)
+    log_magnitude = np.log(np.abs(t))
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase -= 360.0 * np.round(phase[peak] / 360.0)
+
+    crossings = []
+    for index in range(len(f) - 1):
+        first, second = log_magnitude[index], log_magnitude[index + 1]
+        if (first > 0) != (second > 0):
+            fraction = first / (first - second)
+            f_unity = float(np.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index])))
+            crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+            crossings.append((180.0 - abs(crossing_phase), f_unity))
+    if not crossings:
+        raise MeasureError("loop gain does not cross unity inside the frequency range")
+
+    pm_deg, f_unity = min(crossings)
+    return {
+        "pm_deg": float(pm_deg),
+        "f_unity": f_unity,
+        "peak_gain_db": float(20 * np.log10(abs(t[peak]))),
+    }

@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.loop import phase_margin
+
+FREQ = np.geomspace(1.0, 1e9, 901)
+
+
+def one_pole(a0=1e3, pole=1e3):
+    return a0 / (1 + 1j * FREQ / pole)
+
+
+def test_one_pole():
+    result = phase_margin(FREQ, one_pole())
+    assert result["f_unity"] == pytest.approx(1e6, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(90.0 + np.degrees(np.arctan(1e-3)), abs=0.01)
+    assert result["dc_gain_db"] == pytest.approx(60.0, abs=1e-4)
+
+
+def test_two_pole_against_analytic():
+    a0, p1, p2 = 1e4, 1e3, 1e7
+    loop = a0 / ((1 + 1j * FREQ / p1) * (1 + 1j * FREQ / p2))
+    # |T| = 1 is a quadratic in x = f^2
+    b = 1 / p1**2 + 1 / p2**2
+    c = 1 / (p1 * p2) ** 2
+    x = (-b + np.sqrt(b * b + 4 * c * (a0**2 - 1))) / (2 * c)
+    f_unity = np.sqrt(x)
+    pm = 180 - np.degrees(np.arctan(f_unity / p1) + np.arctan(f_unity / p2))
+    assert pm == pytest.approx(51.8, abs=0.05)
+    result = phase_margin(FREQ, loop)
+    assert result["f_unity"] == pytest.approx(f_unity, rel=1e-3)
+    assert result["pm_deg"] == pytest.approx(pm, abs=0.05)
+
+
+def test_worst_of_two_crossings_in_either_order():
+    x = np.log10(FREQ)
+    magnitude = 10 ** np.interp(x, [0, 3, 4, 9], [3, -0.3, 0.3, -4.2])
+    first = 10 ** (3 * 3 / 3.3)
+    second = 10 ** (4 + 0.3 / 0.9)
+    for phases, worst, at in [([-120, -150], 30.0, second), ([-150, -120], 30.0, first)]:
+        phase = np.interp(x, [0, 2, 3.5, 3.9, 9], [-10, phases[0], phases[0], phases[1], phases[1]])
+        result = phase_margin(FREQ, magnitude * np.exp(1j * np.radians(phase)))
+        assert result["pm_deg"] == pytest.approx(worst, abs=1e-6)
+        assert result["f_unity"] == pytest.approx(at, rel=1e-6)
+
+
+def test_positive_feedback_sign():
+    with pytest.raises(MeasureError, match="negative-feedback"):
+        phase_margin(FREQ, -one_pole())
+
+
+def test_dc_gain_below_one():
+    with pytest.raises(MeasureError, match="negative-feedback"):
+        phase_margin(FREQ, one_pole(a0=0.8))
+
+
+def test_no_crossing_in_range():
+    with pytest.raises(MeasureError, match="unity"):
+        phase_margin(FREQ[:500], one_pole()[:500])
+
+
+def test_garbled_loop():
+    loop = one_pole()
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ[1:], loop)
+    broken = loop.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ, broken)
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ[::-1], loop)
+
+
+def band_pass(gain=10.0, low=1e4, high=1e8):
+    s_low = 1j * FREQ / low
+    return gain * s_low / (1 + s_low) / (1 + 1j * FREQ / high) ** 2
+
+
+def test_band_pass_against_analytic():
+    from measure.loop import band_phase_margin
+
+    gain, low, high = 10.0, 1e4, 1e8
+    result = band_phase_margin(FREQ, band_pass(gain, low, high))
+
+    # falling crossing: |T| = 1 with the high poles only, since f >> low there
+    f_fall = high * np.sqrt(gain - 1)
+    pm_fall = 180 - (2 * np.degrees(np.arctan(f_fall / high)) - np.degrees(np.arctan(low / f_fall)))
+    assert result["f_unity"] == pytest.approx(f_fall, rel=2e-3)
+    assert result["pm_deg"] == pytest.approx(pm_fall, abs=0.1)
+    assert result["peak_gain_db"] == pytest.approx(20.0, abs=0.05)
+
+
+def test_band_pass_takes_the_rising_crossing_when_it_is_worse():
+    from measure.loop import band_phase_margin
+
+    # a second low-frequency pole makes the rising crossing lead by nearly 180 degrees
+    s_low = 1j * FREQ / 1e4
+    loop = 10.0 * s_low**2 / (1 + s_low) ** 2 / (1 + 1j * FREQ / 1e8)
+    result = band_phase_margin(FREQ, loop)
+    assert result["f_unity"] < 1e4
+    assert result["pm_deg"] < 40
+
+
+def test_band_pass_sign_and_gain_are_checked():
+    from measure.loop import band_phase_margin
+
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ, -band_pass())
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ, band_pass(gain=0.5))

@@ -1,0 +1,78 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.spectrum import rejection_db, thd_db, tone_amplitudes
+
+F1 = 1e6
+WINDOW = (2e-6, 7e-6)
+
+
+def spice_time(stop=8e-6, seed=7):
+    # uneven steps of 0.2 to 1 ns, like a transient with a step ceiling
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2e-9, 1.0e-9, int(stop / 0.5e-9))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def tones(t, parts, offset=0.1):
+    y = np.full_like(t, offset)
+    for frequency, amplitude, phase in parts:
+        y += amplitude * np.sin(2 * np.pi * frequency * t + phase)
+    return y
+
+
+def test_amplitudes_of_known_tones():
+    t = spice_time()
+    y = tones(t, [(F1, 1.0, 0.3), (2 * F1, 1e-3, 1.0), (3 * F1, 3e-3, -2.0)])
+    amplitudes = tone_amplitudes(t, y, [F1, 2 * F1, 3 * F1, 4 * F1], window=WINDOW)
+    assert amplitudes[:3] == pytest.approx([1.0, 1e-3, 3e-3], rel=1e-3)
+    assert amplitudes[3] < 1e-6
+
+
+def test_thd():
+    t = spice_time()
+    y = tones(t, [(F1, 1.0, 0.3), (2 * F1, 1e-3, 1.0), (3 * F1, 3e-3, -2.0)])
+    assert thd_db(t, y, F1, WINDOW) == pytest.approx(10 * np.log10(1e-6 + 9e-6), abs=0.01)
+    assert thd_db(t, y, F1, WINDOW) == pytest.approx(-50.0, abs=0.01)
+    assert thd_db(t, y, F1, WINDOW, harmonics=[3]) == pytest.approx(20 * np.log10(3e-3), abs=0.01)
+
+
+def test_ninth_harmonic_counted():
+    t = spice_time()
+    y = tones(t, [(F1, 0.5, 0.0), (9 * F1, 5e-3, 0.7)])
+    assert thd_db(t, y, F1, WINDOW) == pytest.approx(-40.0, abs=0.02)
+
+
+def test_rejection_sign():
+    t = spice_time()
+    y = tones(t, [(F1, 0.8, 0.0), (20 * F1, 0.008, 0.4)])
+    assert rejection_db(t, y, F1, 20 * F1, WINDOW) == pytest.approx(40.0, abs=0.01)
+    assert rejection_db(t, y, 20 * F1, F1, WINDOW) == pytest.approx(-40.0, abs=0.01)
+
+
+def test_window_not_whole_periods():
+    t = spice_time()
+    y = tones(t, [(F1, 1.0, 0.0)])
+    with pytest.raises(MeasureError, match="whole number"):
+        tone_amplitudes(t, y, [F1], window=(2e-6, 6.5e-6))
+    with pytest.raises(MeasureError, match="whole number"):
+        thd_db(t, y, 1.1e6, WINDOW)
+    with pytest.raises(MeasureError):
+        tone_amplitudes(t, y, [F1], window=(4e-6, 9e-6))
+
+
+def test_garbled_transient():
+    t = spice_time()
+    y = tones(t, [(F1, 1.0, 0.0)])
+    with pytest.raises(MeasureError):
+        tone_amplitudes(t, y[:-1], [F1], window=WINDOW)
+    broken = y.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasureError):
+        thd_db(t, broken, F1, WINDOW)
+    with pytest.raises(MeasureError):
+        tone_amplitudes(t[::-1], y, [F1], window=WINDOW)
+    with pytest.raises(MeasureError):
+        thd_db(t, np.zeros_like(t), F1, WINDOW)

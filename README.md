@@ -1,0 +1,90 @@
+# skbiquad
+
+skbiquad is a 10 MHz balanced current-mode Sallen-Key lowpass biquad with a pole Q of 3, the
+highest-Q section of the channel-select filter in a radio receiver's baseband. It is built on
+IHP SG13G2 with the 3.3 V sg13_hv MOS devices and cap_cmim capacitors. One low-gain balanced
+current amplifier (CCCS, gain K = 3.5) has a MOSFET-C network in its feedback path, and the
+pole frequency is tuned to 10.0 MHz at every corner by the gate voltage vtune of the pMOS
+triode resistors. Common-mode feedback at the amplifier outputs and at the network outputs
+keeps the network at analog ground. The technique follows "A tunable, video-frequency,
+low-power, single-amplifier biquadratic filter in CMOS" (Schmid and Moschytz, sections 2
+and 3).
+
+```
+            +-------+  X1,X2   +--------------------+  B1,B2   +---------------------+
+ inp,inn -->| vtoi  |--------->| cccs               |--------->| rcnet               |--> outp,outn
+            +-------+          | regulated CG input |          | R1 A-ar, R2 A-B     |    (nodes A)
+                               | K = 3.5            |<---C1----| C1 A-X, C2, C3      |
+            +-------+          +--------------------+          +---------------------+
+ iref ----->| bias  |--> all        ^ vcm                           ^ ar
+ agnd ----->|       |--> vwell   +--+-------------------------------+--+
+            +-------+            | cmfb: senses B and A against agnd   |
+                                 +-------------------------------------+
+```
+
+The five leaf blocks are xschem schematics in `xschem/`, and `spice/skbiquad.sp` is the
+hand-written top level with the estimated wiring between them. The datasheet in
+`doc/datasheet.md` describes the design, its ports and its figures.
+
+## Results
+
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by
+`signoff run signoff/biquad.toml` on this revision, with 30 fixed-seed mismatch samples where
+a row asks for them. The q row comes from `signoff sim signoff/biquad.toml tune --corner C`
+at each corner after the last change to the tuning search. "Worst" is the worst corner, or
+the worst end of the 3-sigma band.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 31.5 dB | tt | met |
+| main: the same at every corner | at least 26 dB | 29.3 dB | ss_hot | met |
+| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 10.001 MHz | ff_cold | met |
+| vtune_headroom | at least 0 V | 0.08 V | ss_hot | met |
+| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.65 to 3.30 | ff_cold | met |
+| q_sensitivity to the mirror gain | at most 8 | 5.2 | ff_cold | met |
+| network_cm, 3 sigma | +/-15 mV | 8.4 mV | ff_hot | met |
+| offset, 3 sigma | +/-6 mV | 11.3 mV | ss_cold | not met, pending |
+| thd, 2 MHz full scale | at most -50 dBc | -18.3 dBc | ff_cold | not met, pending |
+| thd_stretch | at most -60 dBc | -18.3 dBc | ff_cold | stretch, not met |
+| stopband: DC gain minus 60 MHz gain | at least 26 dB | 29.3 dB | ss_hot | met |
+| power at tt | at most 12 mW | 5.3 mW | tt | met |
+| snr (stretch) | at least 60 dB | 58.1 dB | ss_hot | stretch, not met |
+| cmfb_phase_margin | at least 55 deg | 79 deg | ss_cold | met |
+| startup, 1 us and 100 us ramps | at most 10 us | 6.8 us | ss_cold | met |
+| model_f0 | at most 3 % | | | model not built, pending |
+| input_loop_phase_margin (project row) | at least 55 deg | 73 deg | ss_cold | met |
+
+The rows that are not met stand in `signoff/pending` with their reasons. The design notes in
+`doc/notes/` record each design failure met on the way, and `doc/design_review.rst` keeps the
+findings of the design review.
+
+## Setting up and running
+
+The project needs ngspice, xschem and the IHP SG13G2 PDK (with `PDK_ROOT` set), Python 3
+with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges the
+design. On a fresh machine with those tools:
+
+```
+python3 -m pip install -r requirements.txt && make          # main job: tune at tt, print f0, Q, gain, 60 MHz attenuation, plot
+python3 -m pip install -r requirements.txt && make test     # tests: pytest, then signoff run on each configuration in signoff/
+```
+
+`make` netlists the schematics into `build/xschem/`, tunes the filter at the typical corner
+and writes `doc/response_tt.png`. `make test` is the test command that CI runs through
+`.ci/run`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+While designing, one bench at one corner runs with
+`signoff sim signoff/biquad.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem | leaf schematics and symbols; `generate/` types out the bias schematic |
+| spice | skbiquad.sp, the top level |
+| benches | testbench decks, the fixture they share, and the command benches in filterbench.py |
+| measure | Python measurement code (numpy, scipy) |
+| signoff | the configuration, the copy of the locked limits, the pending list |
+| tests | pytest tests, cases/ and the planted faults in faults/ |
+| doc | datasheet, design review table, design notes, records, plots |

@@ -1,0 +1,15 @@
+# Resistors off at the top of the tuning range
+
+**Seen:** the loop benches failed to find an operating point at vtune = agnd - 0.3 V
+("Transient op failed, timestep too small").
+
+**Cause:** at that gate voltage the pMOS resistors are below threshold at every corner, so
+nodes A and B have no DC path and the matrix is singular. The search range of the tuning
+assumed that the resistors always conduct there, which does not hold with this kit's
+thresholds.
+
+**Fix:** rcnet carries 250 kohm rhigh keepers across R1 and R2 (0.2 % of the tuned
+conductance), so A and B stay defined when the resistors are off and the search reads such a
+probe as f0 too low. The loop margins are taken at vtune = vss and at agnd - 1.0 V, where
+the resistors conduct at every corner and which spans the tuned values of all five corners
+(0.08 V at ss_hot to 0.72 V at ff_cold).
