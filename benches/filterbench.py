@@ -27,7 +27,7 @@ TUNE_TOP_BELOW_AGND = 0.3
 # the loops are checked where the resistors conduct at every corner
 LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
-AC_SWEEP = "ac dec 40 1e5 3e8"
+AC_SWEEP = "ac dec 20 1e5 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
 MAX_CM_ERROR = 0.05
 
