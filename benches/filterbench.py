@@ -270,44 +270,43 @@ def transient(spice, workdir, stop, step, nodes):
     return read_table(path, ["time"] + nodes, allow_repeats=True)
 
 
-def bench_main(workdir):
+def tone_sources(tones):
+    """Antiphase generators at vmid, one pair per (peak amplitude, frequency) tone, AC on the first."""
+    lines = []
+    for index, (amplitude, frequency) in enumerate(tones):
+        ac_p, ac_n = ("ac 0.5", "ac -0.5") if index == 0 else ("", "")
+        last = index == len(tones) - 1
+        below_p, below_n = ("vmid", "vmid") if last else (f"ginp{index + 1}", f"ginn{index + 1}")
+        above_p, above_n = ("ginp", "ginn") if index == 0 else (f"ginp{index}", f"ginn{index}")
+        lines.append(f"vginp{index} {above_p} {below_p} dc 0 {ac_p} sin(0 {amplitude} {frequency})")
+        lines.append(f"vginn{index} {above_n} {below_n} dc 0 {ac_n} sin(0 {-amplitude} {frequency})")
+    return "\n".join(lines) + "\n"
+
+
+def tuned_transient(workdir, name, tones, stop):
+    """Tune, then run a transient from power-up; the differential output, or None if untuned."""
     vdd = supply()
-    amplitude = 0.05
-    sources = AC_SOURCES.replace("ac 0.5", f"ac 0.5 sin(0 {amplitude} 1meg)").replace(
-        "ac -0.5", f"ac -0.5 sin(0 {-amplitude} 1meg)")
-    sources += f"""
-vhinp ginp2 0 dc 0 sin(0 {amplitude} 60meg)
-vhinn ginn2 0 dc 0 sin(0 {-amplitude} 60meg)
-"""
-    sources = sources.replace("vginp ginp vmid", "vginp ginp ginp2").replace(
-        "vginn ginn vmid", "vginn ginn ginn2")
-    sources = sources.replace("vhinp ginp2 0", "vhinp ginp2 vmid").replace(
-        "vhinn ginn2 0", "vhinn ginn2 vmid")
-    spice = Spice(write_deck(workdir, "main", sources), workdir)
+    spice = Spice(write_deck(workdir, name, tone_sources(tones)), workdir)
     vtune = tuned_or_report(spice, workdir, vdd)
     if vtune is None:
-        return
+        return None, None
     spice.run(f"alter vtune dc={vtune:.6f}")
-    data = transient(spice, workdir, "16u", "0.5n", ["v(outp)", "v(outn)"])
+    data = transient(spice, workdir, stop, "0.5n", ["v(outp)", "v(outn)"])
     spice.close()
-    output = data["v(outp)"] - data["v(outn)"]
-    report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
+    return data["time"], data["v(outp)"] - data["v(outn)"]
+
+
+def bench_main(workdir):
+    # equal tones, 0.1 V differential peak each, well inside full scale together
+    time, output = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], "16u")
+    if time is not None:
+        report(rejection_db=rejection_db(time, output, 1e6, 60e6, window=(14e-6, 16e-6)))
 
 
 def bench_thd(workdir):
-    vdd = supply()
-    amplitude = FULL_SCALE_DIFF / 2
-    sources = AC_SOURCES.replace("ac 0.5", f"ac 0.5 sin(0 {amplitude} 2meg)").replace(
-        "ac -0.5", f"ac -0.5 sin(0 {-amplitude} 2meg)")
-    spice = Spice(write_deck(workdir, "thd", sources), workdir)
-    vtune = tuned_or_report(spice, workdir, vdd)
-    if vtune is None:
-        return
-    spice.run(f"alter vtune dc={vtune:.6f}")
-    data = transient(spice, workdir, "8u", "0.5n", ["v(outp)", "v(outn)"])
-    spice.close()
-    output = data["v(outp)"] - data["v(outn)"]
-    report(thd_db=thd_db(data["time"], output, 2e6, window=(7e-6, 8e-6)))
+    time, output = tuned_transient(workdir, "thd", [(FULL_SCALE_DIFF / 2, "2meg")], "8u")
+    if time is not None:
+        report(thd_db=thd_db(time, output, 2e6, window=(7e-6, 8e-6)))
 
 
 def bench_noise(workdir):

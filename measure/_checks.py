@@ -4,28 +4,21 @@ from .errors import MeasureError
 
 
 def finite_real(name, values, minimum_length=2):
-    array = np.asarray(values)
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional")
-    if np.iscomplexobj(array):
+    if np.iscomplexobj(np.asarray(values)):
         raise MeasureError(f"{name} must be real")
-    try:
-        array = array.astype(float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric") from error
-    if array.size < minimum_length:
-        raise MeasureError(f"{name} has {array.size} points, needs {minimum_length}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} contains NaN or inf")
-    return array
+    return _finite(name, values, float, minimum_length)
 
 
 def finite_complex(name, values, minimum_length=2):
+    return _finite(name, values, complex, minimum_length)
+
+
+def _finite(name, values, kind, minimum_length):
     array = np.asarray(values)
     if array.ndim != 1:
         raise MeasureError(f"{name} must be one-dimensional")
     try:
-        array = array.astype(complex)
+        array = array.astype(kind)
     except (TypeError, ValueError) as error:
         raise MeasureError(f"{name} is not numeric") from error
     if array.size < minimum_length:

@@ -17,22 +17,10 @@ def phase_margin(f, t):
     if not (abs(t[0]) > 1 and t[0].real > 0):
         raise MeasureError("no negative-feedback loop gain")
 
-    log_f = np.log(f)
-    log_magnitude = np.log(np.abs(t))
     # unwrap from the lowest frequency, where the phase is within 90 degrees of zero
     phase = np.degrees(np.unwrap(np.angle(t)))
-
-    crossings = []
-    for index in range(len(f) - 1):
-        above, below = log_magnitude[index], log_magnitude[index + 1]
-        if above > 0 >= below:
-            fraction = above / (above - below)
-            f_unity = float(np.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index])))
-            crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-            crossings.append((180.0 + crossing_phase, f_unity))
-    if not crossings:
-        raise MeasureError("loop gain does not cross unity inside the frequency range")
-
+    crossings = [(180.0 + crossing_phase, f_unity)
+                 for crossing_phase, f_unity in _unity_crossings(f, t, phase, rising=False)]
     pm_deg, f_unity = min(crossings)
     return {
         "pm_deg": float(pm_deg),
@@ -55,25 +43,29 @@ def band_phase_margin(f, t):
     if not (abs(t[peak]) > 1 and t[peak].real > 0):
         raise MeasureError("no negative-feedback loop gain in the band")
 
-    log_f = np.log(f)
-    log_magnitude = np.log(np.abs(t))
     phase = np.degrees(np.unwrap(np.angle(t)))
     phase -= 360.0 * np.round(phase[peak] / 360.0)
-
-    crossings = []
-    for index in range(len(f) - 1):
-        first, second = log_magnitude[index], log_magnitude[index + 1]
-        if (first > 0) != (second > 0):
-            fraction = first / (first - second)
-            f_unity = float(np.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index])))
-            crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-            crossings.append((180.0 - abs(crossing_phase), f_unity))
-    if not crossings:
-        raise MeasureError("loop gain does not cross unity inside the frequency range")
-
+    crossings = [(180.0 - abs(crossing_phase), f_unity)
+                 for crossing_phase, f_unity in _unity_crossings(f, t, phase, rising=True)]
     pm_deg, f_unity = min(crossings)
     return {
         "pm_deg": float(pm_deg),
         "f_unity": f_unity,
         "peak_gain_db": float(20 * np.log10(abs(t[peak]))),
     }
+
+
+def _unity_crossings(f, t, phase, rising):
+    """(phase, frequency) at each unity crossing of |t|: falling ones, and rising ones if asked."""
+    log_f = np.log(f)
+    log_magnitude = np.log(np.abs(t))
+    crossings = []
+    for index in range(len(f) - 1):
+        first, second = log_magnitude[index], log_magnitude[index + 1]
+        if (first > 0 >= second) or (rising and first <= 0 < second):
+            fraction = first / (first - second)
+            f_unity = float(np.exp(log_f[index] + fraction * (log_f[index + 1] - log_f[index])))
+            crossings.append((phase[index] + fraction * (phase[index + 1] - phase[index]), f_unity))
+    if not crossings:
+        raise MeasureError("loop gain does not cross unity inside the frequency range")
+    return crossings
