@@ -10,14 +10,16 @@ drawn yet.
 ## How it works
 
 The input vtoi is a degenerated nMOS pair with one 200 uA tail. Its drain currents, 100 uA
-each plus G_m/2 times the input, go into the CCCS inputs X1 and X2. G_m is 265 uS at tt.
+each plus G_m/2 times the input, go into the CCCS inputs X1 and X2. G_m is 265 uS at tt
+(`signoff sim signoff/biquad.toml block_vtoi --corner tt`, schematic).
 
 Each CCCS half takes its X current through a common-gate nMOS (Mi) into a cascoded pMOS
 mirror. One pMOS copy (7 units against 4) sources into the other half's output, and a second
 copy goes through an nMOS mirror (7 against 4) that sinks from the own half's output. The
 differential gain from the X currents to the B currents is K = 2 x 1.75 = 3.5, and the DC
 currents cancel at B. The common-gate input is regulated by an AC-coupled amplifier (Ma with
-its load RL), which brings its input resistance down to about 85 ohm from 10 MHz to 60 MHz.
+its load RL), which divides the common-gate input resistance by 1 + A, where A is about
+gm(Ma) RL, near 8, above the coupling corner of about 700 kHz.
 
 The network (rcnet) has, per half, R1 from A to the common return ar, R2 from A to B (two
 units in series), C1 from A to X, C2 from B to vss and C3 from A to vss. The resistors are
@@ -40,7 +42,7 @@ a mirror of iref for cmfb, and vwell.
 | outp, outn | output | agnd +/- 0.06 V | nodes A1, A2; load is the next section's vtoi |
 | agnd | input | vdd/2 | from a 200 ohm source; gates and the 210 ohm return anchor only |
 | vtune | input | vss to agnd - 0.3 V | from a 10 kohm source, decoupled by 20 pF on chip |
-| iref | input | 20 uA into the pin | the pin sits at 1.1 to 1.3 V |
+| iref | input | 20 uA into the pin | the pin sits at 1.07 to 1.28 V over the corners (bias block bench) |
 
 The subcircuit is `skbiquad vdd vss inp inn outp outn agnd vtune iref`.
 
