@@ -87,6 +87,6 @@ test or run that now covers it. Figures quoted in the last column come from the 
      - serious
      - The search decides on the complex pole pair of a rational fit to the AC response, and
        Q is that pair's Q. The crossing is still printed as f90_mhz. At tt the pair sits at
-       10.00 MHz when the crossing is at 9.79 MHz, so the case held.
+       10.00 MHz when the crossing is at 9.76 MHz, so the case held.
      - tests/test_measure_response.py (third-order case from the review); tune bench prints
        f0_mhz and f90_mhz

@@ -29,10 +29,9 @@ hand-written top level with the estimated wiring between them. The datasheet in
 ## Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by
-`signoff run signoff/biquad.toml` on this revision, with 30 fixed-seed mismatch samples where
-a row asks for them. The q row comes from `signoff sim signoff/biquad.toml tune --corner C`
-at each corner after the last change to the tuning search. "Worst" is the worst corner, or
-the worst end of the 3-sigma band.
+`signoff run signoff/biquad.toml` on this revision (the run of `.ci/run`), with 30 fixed-seed
+mismatch samples where a row asks for them. "Worst" is the worst corner, or the worst end of
+the 3-sigma band.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

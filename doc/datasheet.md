@@ -48,9 +48,8 @@ The subcircuit is `skbiquad vdd vss inp inn outp outn agnd vtune iref`.
 
 ## Figures
 
-From `signoff run signoff/biquad.toml` on this revision (schematic, 30 fixed-seed mismatch
-samples for the rows marked 3 sigma); the q band comes from `signoff sim signoff/biquad.toml
-tune --corner C` for each corner after the last change to the tuning search.
+From `signoff run signoff/biquad.toml` on this revision, the run of `.ci/run` (schematic,
+30 fixed-seed mismatch samples for the rows marked 3 sigma).
 
 | figure | tt | worst over the corners | limit |
 |---|---|---|---|
@@ -60,7 +59,7 @@ tune --corner C` for each corner after the last change to the tuning search.
 | Q, 3-sigma band | 2.74 to 3.16 | 2.65 to 3.30 (ff_cold) | 2.4 to 3.6 |
 | Q sensitivity to K | 5.0 | 5.2 (ff_cold) | at most 8 |
 | DC gain | -10.5 dB | -8.1 (ff_cold) to -12.7 dB (ss_hot) | none |
-| 60 MHz attenuation below DC | 31.5 dB | 29.3 dB (ss_hot) | at least 26 dB |
+| 60 MHz attenuation below DC | 31.4 dB | 29.3 dB (ss_hot) | at least 26 dB |
 | 1 MHz over 60 MHz in transient | 31.5 dB | 29.3 dB (ss_hot) | at least 26 dB |
 | network common mode, 3 sigma | +/-7.4 mV | 8.4 mV (ff_hot) | +/-15 mV |
 | input offset, 3 sigma | 10.8 mV | 11.3 mV (ss_cold) | 6 mV (not met) |
