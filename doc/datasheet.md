@@ -75,17 +75,19 @@ the operating point.
 
 ## Offset contributions
 
-Most of the offset comes from the CCCS mirrors. The split below comes from the dc bench at tt
-with 16 fixed seeds, run outside CI with mismatch switched off (mm_ok=0) on every device
-outside one group (schematic). The groups add roughly in quadrature to the full figure.
+Most of the offset comes from the CCCS mirrors. The split below comes from the dc bench at tt,
+run outside CI with mismatch switched off (mm_ok=0) on every device outside one group
+(schematic), with 30 seeds (`signoff sim ... dc --corner tt` on edited netlists) or 16 seeds
+(the same deck by hand). The full CI run gives a sigma of 3.2 mV at tt; the groups add to
+about 2.6 mV in quadrature, which is within the spread of such small samples.
 
-| group | sigma (mV) |
-|---|---|
-| CCCS pMOS and nMOS mirrors (unit instances) | 1.6 |
-| vtoi pair, degeneration and mirror | 0.9 |
-| CCCS common-mode devices at B | 0.7 |
-| CCCS regulated input (Mi, Ma, Mpl, RL, Rb) | 0.14 |
-| rcnet, cmfb, bias | below 0.01 |
+| group | sigma (mV) | seeds |
+|---|---|---|
+| CCCS pMOS and nMOS mirrors (unit instances) | 2.3 | 30 |
+| vtoi pair, degeneration and mirror | 0.9 | 30 |
+| CCCS common-mode devices at B | 0.7 | 16 |
+| CCCS regulated input (Mi, Ma, Mpl, RL, Rb) | 0.14 | 16 |
+| rcnet, cmfb, bias | below 0.01 | 16 |
 
 Splitting the mirrors into unit instances halved their part: the kit draws a length mismatch
 of 3 nm per instance that does not shrink with width.

@@ -1,6 +1,6 @@
 # Bias start-up and zero state
 
-**Seen:** a latch start-up fired near 0.9 V of supply at ff_hot with the 100 us ramp, before
+**Seen:** in the block bench of bias (schematic), a latch start-up fired near 0.9 V of supply at ff_hot with the 100 us ramp, before
 the constant-gm core could hold itself, and the core fell back to zero. Separately, a 300 kohm
 shunt on the core's nMOS gate left the core with no operating point at all.
 

@@ -7,7 +7,10 @@ schematic), against -50 dBc.
 twice the signal frequency, because the triode resistors inject common-mode current there
 and the two loops have no gain left at 4 MHz. Replacing both loops by ideal common-mode
 conductances of 10, 30 and 1000 mS per node gave -45, -50 and -56 dBc at tt, and holding
-only one of the two nodes gave no improvement. At ff_cold the tuned overdrive of the resistors
+only one of the two nodes gave no improvement. Those runs were a THD deck outside the project,
+started from the operating point, with the bias block replaced by ideal sources. The vtoi on
+its own gives -57 dBc of HD3 at tt (its block bench), the limit of a degenerated pair with
++/-40 % current swing. At ff_cold the tuned overdrive of the resistors
 is about 0.33 V while B swings 0.18 V per side, so R2 nearly pinches off on each peak.
 
 **Status:** not fixed. The levers are a smaller swing at B (DC gain, or rho nearer 1 at the

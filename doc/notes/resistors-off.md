@@ -10,8 +10,8 @@ thresholds.
 
 **Fix:** rcnet carries 250 kohm rhigh keepers across R1 and R2 (0.2 % of the tuned
 conductance), so A and B stay defined when the resistors are off. Near cut-off the response
-is no longer a lowpass biquad: at ss_cold with vtune = 0.6 V the only -90 degree crossing sat
-at 236 MHz and no pole pair fitted it. The search reads a probe with no falling crossing, or
+is no longer a lowpass biquad: at ss_cold with vtune = 0.6 V (tune bench, mismatch sample 18,
+schematic) the only -90 degree crossing sat at 236 MHz and no pole pair fitted it. The search reads a probe with no falling crossing, or
 with no complex pole pair in its fit, as f0 too low, and the tuned point itself must fit. The loop margins are taken at vtune = vss and at agnd - 1.0 V, where
 the resistors conduct at every corner and which spans the tuned values of all five corners
-(0.08 V at ss_hot to 0.72 V at ff_cold).
+(0.08 V at ss_hot to 0.72 V at ff_cold, tune bench in the CI run, schematic).

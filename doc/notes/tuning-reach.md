@@ -1,7 +1,8 @@
 # Tuning reach at ss_hot
 
 **Seen:** with resistor units of W/L 120 the filter could not be tuned to 10 MHz at ss_hot.
-A DC sweep of one unit (W/L 10, source at agnd, well 0.3 V above it) gave 223 uS at
+A DC sweep of one unit in a deck outside the project (W/L 10, source at agnd, well 0.3 V
+above it) gave 223 uS at
 vtune = vss at ss_hot against 335 uS at tt, while the cap_cmim wcs corner asks for 10 % more
 conductance. The pole frequency topped out near 8.5 MHz.
 
