@@ -89,6 +89,9 @@ about 2.6 mV in quadrature, which is within the spread of such small samples.
 | CCCS regulated input (Mi, Ma, Mpl, RL, Rb) | 0.14 | 16 |
 | rcnet, cmfb, bias | below 0.01 | 16 |
 
+The 16-seed rows were run before the mirrors were split into unit instances, which does not
+touch those groups.
+
 Splitting the mirrors into unit instances halved their part: the kit draws a length mismatch
 of 3 nm per instance that does not shrink with width.
 
