@@ -5,9 +5,21 @@ CELLS = vtoi cccs rcnet cmfb bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists main test pytest signoff clean
+# pinned Python packages in a virtual environment of the project's own, first on PATH for
+# every recipe and for the benches that signoff starts
+VENV = build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlists main test pytest signoff clean
 
 all: main
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -18,15 +30,15 @@ $(NETLISTS): build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@
 
-main: netlists
+main: venv netlists
 	python3 benches/mainjob.py
 
 test: pytest signoff
 
-pytest:
+pytest: venv
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: venv netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 clean:

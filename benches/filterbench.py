@@ -18,7 +18,7 @@ from measure import MeasureError  # noqa: E402
 from measure.loop import band_phase_margin, phase_margin  # noqa: E402
 from measure.noise import integrated_rms, snr_db  # noqa: E402
 from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_pair  # noqa: E402
-from measure.spectrum import rejection_db, thd_db  # noqa: E402
+from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.tuning import Bisection, headroom  # noqa: E402
 
@@ -29,6 +29,8 @@ LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
+THD_TONE_ON = 10e-6
+THD_WINDOW = (12e-6, 16e-6)
 MAX_CM_ERROR = 0.05
 
 # lines of ngspice output that void a run
@@ -270,43 +272,63 @@ def transient(spice, workdir, stop, step, nodes):
     return read_table(path, ["time"] + nodes, allow_repeats=True)
 
 
-def tone_sources(tones):
-    """Antiphase generators at vmid, one pair per (peak amplitude, frequency) tone, AC on the first."""
+def tone_sources(tones, delay=0):
+    """Antiphase generators at vmid, one pair per (peak amplitude, frequency) tone, AC on the first.
+
+    The tones start after `delay` seconds.
+    """
     lines = []
     for index, (amplitude, frequency) in enumerate(tones):
         ac_p, ac_n = ("ac 0.5", "ac -0.5") if index == 0 else ("", "")
         last = index == len(tones) - 1
         below_p, below_n = ("vmid", "vmid") if last else (f"ginp{index + 1}", f"ginn{index + 1}")
         above_p, above_n = ("ginp", "ginn") if index == 0 else (f"ginp{index}", f"ginn{index}")
-        lines.append(f"vginp{index} {above_p} {below_p} dc 0 {ac_p} sin(0 {amplitude} {frequency})")
-        lines.append(f"vginn{index} {above_n} {below_n} dc 0 {ac_n} sin(0 {-amplitude} {frequency})")
+        lines.append(f"vginp{index} {above_p} {below_p} dc 0 {ac_p} sin(0 {amplitude} {frequency} {delay})")
+        lines.append(f"vginn{index} {above_n} {below_n} dc 0 {ac_n} sin(0 {-amplitude} {frequency} {delay})")
     return "\n".join(lines) + "\n"
 
 
-def tuned_transient(workdir, name, tones, stop):
-    """Tune, then run a transient from power-up; the differential output, or None if untuned."""
+def tuned_transient(workdir, name, tones, stop, nodes=("v(outp)", "v(outn)"), delay=0):
+    """Tune, then run a transient from power-up; the table of `nodes`, or None if untuned."""
     vdd = supply()
-    spice = Spice(write_deck(workdir, name, tone_sources(tones)), workdir)
+    spice = Spice(write_deck(workdir, name, tone_sources(tones, delay)), workdir)
     vtune = tuned_or_report(spice, workdir, vdd)
     if vtune is None:
-        return None, None
+        return None
     spice.run(f"alter vtune dc={vtune:.6f}")
-    data = transient(spice, workdir, stop, "0.5n", ["v(outp)", "v(outn)"])
+    data = transient(spice, workdir, stop, "0.5n", list(nodes))
     spice.close()
-    return data["time"], data["v(outp)"] - data["v(outn)"]
+    return data
 
 
 def bench_main(workdir):
     # equal tones, 0.1 V differential peak each, well inside full scale together
-    time, output = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], "16u")
-    if time is not None:
-        report(rejection_db=rejection_db(time, output, 1e6, 60e6, window=(14e-6, 16e-6)))
+    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], "16u")
+    if data is not None:
+        output = data["v(outp)"] - data["v(outn)"]
+        report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
 
 
 def bench_thd(workdir):
-    time, output = tuned_transient(workdir, "thd", [(FULL_SCALE_DIFF / 2, "2meg")], "8u")
-    if time is not None:
-        report(thd_db=thd_db(time, output, 2e6, window=(7e-6, 8e-6)))
+    # the tone starts at the start-up limit; the harmonics are read over 8 periods once the
+    # slow loops have taken up the tone, and the no-signal levels just before it starts
+    nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
+    data = tuned_transient(workdir, "thd", [(FULL_SCALE_DIFF / 2, "2meg")], f"{THD_WINDOW[1]}",
+                           nodes=nodes, delay=THD_TONE_ON)
+    if data is None:
+        return
+    time = data["time"]
+    output = data["v(outp)"] - data["v(outn)"]
+    hd2, hd3 = harmonics_db(time, output, 2e6, THD_WINDOW)
+    figures = dict(thd_db=thd_db(time, output, 2e6, THD_WINDOW), hd2_db=hd2, hd3_db=hd3)
+    quiet = (THD_TONE_ON - 1e-6, THD_TONE_ON)
+    for node in ("a", "b"):
+        pair = ("v(outp)", "v(outn)") if node == "a" else ("v(xdut.b1)", "v(xdut.b2)")
+        common = (data[pair[0]] + data[pair[1]]) / 2 - data["v(agnd)"]
+        figures[f"ripple_{node}_mv"] = 1e3 * tone_amplitudes(time, common, [4e6], window=THD_WINDOW)[0]
+        figures[f"shift_{node}_mv"] = 1e3 * (window_mean(time, common, THD_WINDOW)
+                                             - window_mean(time, common, quiet))
+    report(**figures)
 
 
 def bench_noise(workdir):

@@ -24,19 +24,7 @@ def tone_amplitudes(t, y, freqs, periods_of=None, window=None):
     if np.any(freqs <= 0):
         raise MeasureError("tone frequencies must be positive")
 
-    if window is None:
-        window = (t[0], t[-1])
-    try:
-        t_start, t_stop = window
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"window must be (t_start, t_stop), got {window!r}") from error
-    t_start = finite_number("window start", t_start)
-    t_stop = finite_number("window stop", t_stop)
-    slack = 1e-9 * (t[-1] - t[0])
-    if not (t[0] - slack <= t_start < t_stop <= t[-1] + slack):
-        raise MeasureError(
-            f"window {t_start:g} to {t_stop:g} s is empty or outside the record "
-            f"{t[0]:g} to {t[-1]:g} s")
+    t_start, t_stop = _window(t, window)
     length = t_stop - t_start
 
     periods = freqs * length
@@ -58,19 +46,62 @@ def tone_amplitudes(t, y, freqs, periods_of=None, window=None):
     return 2 / count * np.abs(np.exp(-1j * phase) @ samples)
 
 
-def thd_db(t, y, fundamental, window, harmonics=range(2, 10)):
+def _window(t, window):
+    if window is None:
+        window = (t[0], t[-1])
+    try:
+        t_start, t_stop = window
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"window must be (t_start, t_stop), got {window!r}") from error
+    t_start = finite_number("window start", t_start)
+    t_stop = finite_number("window stop", t_stop)
+    slack = 1e-9 * (t[-1] - t[0])
+    if not (t[0] - slack <= t_start < t_stop <= t[-1] + slack):
+        raise MeasureError(
+            f"window {t_start:g} to {t_stop:g} s is empty or outside the record "
+            f"{t[0]:g} to {t[-1]:g} s")
+    return t_start, t_stop
+
+
+def window_mean(t, y, window):
+    """Time average of `y` over `window`, exact for a piecewise-linear record."""
+    t = increasing("time", finite_real("time", t))
+    y = finite_real("signal", y)
+    same_length(("time", t), ("signal", y))
+    t_start, t_stop = _window(t, window)
+    inside = (t > t_start) & (t < t_stop)
+    knots = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(knots, t, y)
+    return float(np.sum(np.diff(knots) * (values[1:] + values[:-1]) / 2) / (t_stop - t_start))
+
+
+def _harmonic_amplitudes(t, y, fundamental, window, orders):
+    """Amplitudes of the listed harmonics over that of the fundamental."""
     fundamental = finite_number("fundamental", fundamental)
-    orders = list(harmonics)
+    orders = list(orders)
     if not orders or any(int(order) != order or order < 2 for order in orders):
         raise MeasureError(f"harmonic orders must be integers of 2 or more, got {orders}")
     freqs = fundamental * np.array([1] + orders, dtype=float)
     amplitudes = tone_amplitudes(t, y, freqs, window=window)
     if amplitudes[0] == 0:
         raise MeasureError("fundamental amplitude is zero")
-    distortion = np.sqrt(np.sum(amplitudes[1:] ** 2))
+    return amplitudes[1:] / amplitudes[0]
+
+
+def harmonics_db(t, y, fundamental, window, orders=(2, 3)):
+    """Each listed harmonic over the fundamental, in dB."""
+    ratios = _harmonic_amplitudes(t, y, fundamental, window, orders)
+    if np.any(ratios == 0):
+        raise MeasureError("a harmonic is exactly zero")
+    return [float(value) for value in 20 * np.log10(ratios)]
+
+
+def thd_db(t, y, fundamental, window, harmonics=range(2, 10)):
+    ratios = _harmonic_amplitudes(t, y, fundamental, window, harmonics)
+    distortion = np.sqrt(np.sum(ratios ** 2))
     if distortion == 0:
         raise MeasureError("harmonic content is exactly zero")
-    return float(20 * np.log10(distortion / amplitudes[0]))
+    return float(20 * np.log10(distortion))
 
 
 def rejection_db(t, y, low, high, window):

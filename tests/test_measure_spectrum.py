@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.spectrum import rejection_db, thd_db, tone_amplitudes
+from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean
 
 F1 = 1e6
 WINDOW = (2e-6, 7e-6)
@@ -76,3 +76,47 @@ def test_garbled_transient():
         tone_amplitudes(t[::-1], y, [F1], window=WINDOW)
     with pytest.raises(MeasureError):
         thd_db(t, np.zeros_like(t), F1, WINDOW)
+
+
+def test_harmonics_each_order():
+    t = spice_time()
+    y = tones(t, [(F1, 0.5, 0.2), (2 * F1, 5e-4, 1.0), (3 * F1, 5e-3, -0.4)])
+    hd2, hd3 = harmonics_db(t, y, F1, WINDOW)
+    assert hd2 == pytest.approx(-60.0, abs=0.01)
+    assert hd3 == pytest.approx(-40.0, abs=0.01)
+    assert harmonics_db(t, y, F1, WINDOW, orders=[3, 2]) == pytest.approx([hd3, hd2], abs=1e-9)
+
+
+def test_harmonics_refuse_bad_input():
+    t = spice_time()
+    y = tones(t, [(F1, 0.5, 0.0)])
+    with pytest.raises(MeasureError):
+        harmonics_db(t, y, F1, WINDOW, orders=[1])
+    with pytest.raises(MeasureError):
+        harmonics_db(t, np.zeros_like(t), F1, WINDOW)
+
+
+def test_window_mean():
+    t = spice_time()
+    # offset 0.1 plus a ramp of 2e3 V/s and a tone of whole periods
+    y = 0.1 + 2e3 * t + 0.3 * np.sin(2 * np.pi * F1 * t)
+    expected = 0.1 + 2e3 * (WINDOW[0] + WINDOW[1]) / 2
+    assert window_mean(t, y, WINDOW) == pytest.approx(expected, abs=1e-5)
+    assert window_mean(t, -y, WINDOW) == pytest.approx(-expected, abs=1e-5)
+    step = np.where(t < 4e-6, 0.0, 1.0)
+    assert window_mean(t, step, (3e-6, 7e-6)) == pytest.approx(0.75, abs=1e-3)
+
+
+def test_window_mean_refuses_bad_input():
+    t = spice_time()
+    y = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        window_mean(t, y, (7e-6, 2e-6))
+    with pytest.raises(MeasureError):
+        window_mean(t, y, (2e-6, 9e-6))
+    with pytest.raises(MeasureError):
+        window_mean(t, y[:-1], WINDOW)
+    broken = y.copy()
+    broken[10] = np.inf
+    with pytest.raises(MeasureError):
+        window_mean(t, broken, WINDOW)

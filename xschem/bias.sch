@@ -464,7 +464,6 @@ C {opin.sym} 100 390 0 0 {name=p7 lab=icmfb}
 C {opin.sym} 100 430 0 0 {name=p8 lab=vcp}
 C {opin.sym} 100 470 0 0 {name=p9 lab=vcn}
 C {opin.sym} 100 510 0 0 {name=p10 lab=vwell}
-T {Typed out by xschem/generate/bias_schematic.py from xschem/generate/bias_design.py: change sizes there, not here.} 240 -140 0 0 0.3 0.3 {}
 T {RSH keeps the zero-current state stable, so the core needs MSTART to come up.} 240 -80 0 0 0.3 0.3 {}
 T {MSUP is weak once vcn is up, and MSENSE then holds su low.} 1200 -80 0 0 0.3 0.3 {}
 T {Half of the 0.3 V well offset is the iref share across RW, the other half is agnd across RW/RX.} 1200 1740 0 0 0.3 0.3 {}

@@ -60,12 +60,14 @@ findings of the design review.
 ## Setting up and running
 
 The project needs ngspice, xschem and the IHP SG13G2 PDK (with `PDK_ROOT` set), Python 3
-with the packages in `requirements.txt`, and `signoff`, the sign-off command that judges the
-design. On a fresh machine with those tools:
+with its `venv` module, and `signoff`, the sign-off command that judges the design. The Python
+packages are pinned in `requirements.txt`, and make installs them into a virtual environment
+of the project's own (`build/venv`), which it puts first on PATH. On a fresh machine with
+those tools:
 
 ```
-python3 -m pip install -r requirements.txt && make          # main job: tune at tt, print f0, Q, gain, 60 MHz attenuation, plot
-python3 -m pip install -r requirements.txt && make test     # tests: pytest, then signoff run on each configuration in signoff/
+make          # main job: tune at tt, print f0, Q, gain, 60 MHz attenuation, plot
+make test     # tests: pytest, then signoff run on each configuration in signoff/
 ```
 
 `make` netlists the schematics into `build/xschem/`, tunes the filter at the typical corner
@@ -80,7 +82,7 @@ While designing, one bench at one corner runs with
 
 | folder | contents |
 |---|---|
-| xschem | leaf schematics and symbols; `generate/` types out the bias schematic |
+| xschem | leaf schematics and symbols |
 | spice | skbiquad.sp, the top level |
 | benches | testbench decks, the fixture they share, and the command benches in filterbench.py |
 | measure | Python measurement code (numpy, scipy) |
