@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.loop import band_phase_margin, phase_margin  # noqa: E402
+from measure.loop import band_phase_margin, phase_margin, suppression_db  # noqa: E402
 from measure.noise import integrated_rms, snr_db  # noqa: E402
 from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_pair  # noqa: E402
 from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean  # noqa: E402
@@ -31,6 +31,7 @@ AC_SWEEP = "ac dec 20 1e5 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
 THD_TONE_ON = 10e-6
 THD_WINDOW = (12e-6, 16e-6)
+SUPPRESSION_BAND = (0.1e6, 4e6)
 MAX_CM_ERROR = 0.05
 
 # lines of ngspice output that void a run
@@ -388,21 +389,49 @@ def loop_margins(spice, workdir, vdd, loops, margin=phase_margin):
 
 
 def bench_cmfb(workdir):
+    """Phase margin of each common-mode loop, and the common-mode suppression at A and at B.
+
+    Each loop is broken at its driver input by a series test source for the margin. For the
+    suppression, a common-mode current is injected at A or B and the response is taken with
+    every loop closed and with every loop opened for AC (a large inductor in series with the
+    driver and a large capacitor to vss behind it, which leave the operating point alone).
+    """
     vdd = supply()
-    top = splice((ROOT / "spice" / "skbiquad.sp").read_text(), "skbiquad", "xcccs", 7, "vcmbreak",
-                 ["vbreakb vcmbreak vcm dc 0 ac {breakb}"])
+    breaks = ["l{name} {drive} {name}o {{lopen}}", "c{name} {name}o vss {{copen}}",
+              "v{name} {name}k {name}o dc 0 ac {{{name}}}"]
+    top = splice((ROOT / "spice" / "skbiquad.sp").read_text(), "skbiquad", "xcccs", 7, "breakbk",
+                 [line.format(name="breakb", drive="vcm") for line in breaks]
+                 + ["iinja1 vss outp dc 0 ac {inja}", "iinja2 vss outn dc 0 ac {inja}",
+                    "iinjb1 vss b1 dc 0 ac {injb}", "iinjb2 vss b2 dc 0 ac {injb}"])
     netlist = splice(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "cmfb", "xmdn", 2,
-                     "vcabreak", ["vbreaka vcabreak vca dc 0 ac {breaka}"])
-    body = ".param breakb=0 breaka=0\nvginp ginp vmid dc 0\nvginn ginn vmid dc 0\n"
+                     "breakak", [line.format(name="breaka", drive="vca") for line in breaks])
+    body = (".param breakb=0 breaka=0 inja=0 injb=0 lopen=1e-12 copen=1e-18\n"
+            "vginp ginp vmid dc 0\nvginn ginn vmid dc 0\n")
     spice = Spice(write_deck(workdir, "cmfb", body, netlist=netlist, top=top), workdir)
-    loops = {"b": ("breakb", "v(xdut.vcm)", "v(xdut.vcmbreak)"),
-             "a": ("breaka", "v(xdut.xcmfb.vca)", "v(xdut.xcmfb.vcabreak)")}
+    loops = {"b": ("breakb", "v(xdut.vcm)", "v(xdut.breakbk)"),
+             "a": ("breaka", "v(xdut.xcmfb.vca)", "v(xdut.xcmfb.breakak)")}
     margins = loop_margins(spice, workdir, vdd, loops)
+    suppression = {}
+    probes = {"a": "(v(outp)+v(outn))/2", "b": "(v(xdut.b1)+v(xdut.b2))/2"}
+    for vtune in (0.0, vdd / 2 - LOOP_TOP_BELOW_AGND):
+        for node, probe in probes.items():
+            responses = {}
+            for state, (inductor, capacitor) in (("closed", ("1e-12", "1e-18")), ("open", ("1e9", "1e3"))):
+                spice.run("alterparam breakb=0", "alterparam breaka=0",
+                          f"alterparam inja={int(node == 'a')}", f"alterparam injb={int(node == 'b')}",
+                          f"alterparam lopen={inductor}", f"alterparam copen={capacitor}", "reset")
+                f, responses[state] = response(spice, workdir, vtune, vdd, probe=probe)
+            suppression[(node, vtune)] = suppression_db(f, responses["open"], responses["closed"],
+                                                        SUPPRESSION_BAND)
     spice.close()
     for (name, vtune), margin in sorted(margins.items()):
         print(f"# {name} loop at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
+    for (node, vtune), value in sorted(suppression.items()):
+        print(f"# {node} suppression at vtune {vtune:.2f} V: {value:.1f} dB", file=sys.stderr)
     report(pm_deg=min(margins.values()), pm_b_deg=min(m for (n, _), m in margins.items() if n == "b"),
-           pm_a_deg=min(m for (n, _), m in margins.items() if n == "a"))
+           pm_a_deg=min(m for (n, _), m in margins.items() if n == "a"),
+           suppression_a_db=min(v for (n, _), v in suppression.items() if n == "a"),
+           suppression_b_db=min(v for (n, _), v in suppression.items() if n == "b"))
 
 
 def bench_rgc(workdir):

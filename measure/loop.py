@@ -69,3 +69,29 @@ def _unity_crossings(f, t, phase, rising):
     if not crossings:
         raise MeasureError("loop gain does not cross unity inside the frequency range")
     return crossings
+
+
+def suppression_db(f, opened, closed, band):
+    """Least ratio of the open-loop to the closed-loop response over `band` = (f_low, f_high), in dB.
+
+    Both responses are taken at the same node for the same injected signal, once with the loop
+    opened for AC and once closed. The band must lie inside the sweep.
+    """
+    f = frequency_axis(f)
+    opened = finite_complex("open-loop response", opened)
+    closed = finite_complex("closed-loop response", closed)
+    same_length(("frequency", f), ("open-loop response", opened), ("closed-loop response", closed))
+    try:
+        f_low, f_high = (float(value) for value in band)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"band must be (f_low, f_high), got {band!r}") from error
+    if not (f[0] <= f_low < f_high <= f[-1]):
+        raise MeasureError(f"band {f_low:g} to {f_high:g} Hz is empty or outside the sweep")
+    if np.any(closed == 0) or np.any(opened == 0):
+        raise MeasureError("a response is exactly zero")
+
+    ratio_db = 20 * np.log10(np.abs(opened) / np.abs(closed))
+    log_f = np.log(f)
+    inside = (f > f_low) & (f < f_high)
+    edges = np.interp(np.log([f_low, f_high]), log_f, ratio_db)
+    return float(min(np.min(ratio_db[inside], initial=np.inf), *edges))

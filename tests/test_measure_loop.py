@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import phase_margin
+from measure.loop import phase_margin, suppression_db
 
 FREQ = np.geomspace(1.0, 1e9, 901)
 
@@ -109,3 +109,37 @@ def test_band_pass_sign_and_gain_are_checked():
         band_phase_margin(FREQ, -band_pass())
     with pytest.raises(MeasureError):
         band_phase_margin(FREQ, band_pass(gain=0.5))
+
+
+def test_suppression_of_a_one_pole_loop():
+    # closed = opened / (1 + T) with T = 100 / (1 + j f / 1e5): |1 + T| falls with frequency
+    opened = 1e3 / (1 + 1j * FREQ / 1e6)
+    loop = 100 / (1 + 1j * FREQ / 1e5)
+    closed = opened / (1 + loop)
+    expected = 20 * np.log10(abs(1 + 100 / (1 + 1j * 40)))
+    assert suppression_db(FREQ, opened, closed, (1e5, 4e6)) == pytest.approx(expected, abs=0.05)
+    assert suppression_db(FREQ, closed, opened, (1e5, 4e6)) == pytest.approx(
+        -20 * np.log10(abs(1 + 100 / (1 + 1j))), abs=0.05)
+
+
+def test_suppression_finds_a_dip_inside_the_band():
+    x = np.log10(FREQ)
+    dip_db = np.interp(x, [0, 5.5, 6, 6.5, 9], [40, 40, 12, 40, 40])
+    opened = np.ones_like(FREQ, dtype=complex)
+    closed = 10 ** (-dip_db / 20) + 0j
+    assert suppression_db(FREQ, opened, closed, (1e5, 4e6)) == pytest.approx(12.0, abs=0.1)
+    assert suppression_db(FREQ, opened, closed, (2e6, 4e6)) > 25
+
+
+def test_suppression_refuses_bad_input():
+    opened = np.ones_like(FREQ, dtype=complex)
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ, opened, opened[:-1], (1e5, 4e6))
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ, opened, opened, (4e6, 1e5))
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ, opened, opened, (1e5, 4e9))
+    broken = opened.copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ, broken, opened, (1e5, 4e6))

@@ -124,28 +124,22 @@ C {lab_pin.sym} 1620 420 0 1 {name=l70 lab=n51}
 C {lab_pin.sym} 1620 480 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l72 lab=vss}
 T {7 units against 4, sinks from z1} 1650 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=Mps1[1:0] l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=Mps1 l=4u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -300 0 0 {name=l73 lab=vbpc}
 C {lab_pin.sym} 2020 -330 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=nps1}
 C {lab_pin.sym} 2020 -300 0 1 {name=l76 lab=vdd}
-T {fixed 50 uA into z1 for the common-mode control} 2050 -290 0 0 0.2 0.2 {}
+T {fixed 75 uA into z1 for the common-mode control; long, at a high overdrive and with a still gate, so its mismatch current stays near 0.1 uA} 2050 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -150 0 0 {name=Mpsc1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -150 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 2020 -180 0 1 {name=l78 lab=nps1}
 C {lab_pin.sym} 2020 -120 0 1 {name=l79 lab=z1}
 C {lab_pin.sym} 2020 -150 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=Mcmc1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 300 0 0 {name=l81 lab=vcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=Mcmc1 l=4u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 300 0 0 {name=l81 lab=vcnc}
 C {lab_pin.sym} 2020 270 0 1 {name=l82 lab=z1}
-C {lab_pin.sym} 2020 330 0 1 {name=l83 lab=ncm1}
+C {lab_pin.sym} 2020 330 0 1 {name=l83 lab=ncm}
 C {lab_pin.sym} 2020 300 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 450 0 0 {name=Mcm1[1:0] l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 450 0 0 {name=l85 lab=vcm}
-C {lab_pin.sym} 2020 420 0 1 {name=l86 lab=ncm1}
-C {lab_pin.sym} 2020 480 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 2020 450 0 1 {name=l88 lab=vss}
-T {common-mode sink, 50 uA at balance; kept small because its mismatch is offset} 2050 460 0 0 0.2 0.2 {}
 
 T {half 2} 100 700 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=Mi2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -222,7 +216,7 @@ C {lab_pin.sym} 1580 1450 0 0 {name=l169 lab=q2}
 C {lab_pin.sym} 1620 1420 0 1 {name=l170 lab=n52}
 C {lab_pin.sym} 1620 1480 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1620 1450 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 700 0 0 {name=Mps2[1:0] l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 700 0 0 {name=Mps2 l=4u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 700 0 0 {name=l173 lab=vbpc}
 C {lab_pin.sym} 2020 670 0 1 {name=l174 lab=vdd}
 C {lab_pin.sym} 2020 730 0 1 {name=l175 lab=nps2}
@@ -232,13 +226,34 @@ C {lab_pin.sym} 1980 850 0 0 {name=l177 lab=vcp}
 C {lab_pin.sym} 2020 820 0 1 {name=l178 lab=nps2}
 C {lab_pin.sym} 2020 880 0 1 {name=l179 lab=z2}
 C {lab_pin.sym} 2020 850 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1300 0 0 {name=Mcmc2 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1300 0 0 {name=l181 lab=vcn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1300 0 0 {name=Mcmc2 l=4u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1300 0 0 {name=l181 lab=vcnc}
 C {lab_pin.sym} 2020 1270 0 1 {name=l182 lab=z2}
-C {lab_pin.sym} 2020 1330 0 1 {name=l183 lab=ncm2}
+C {lab_pin.sym} 2020 1330 0 1 {name=l183 lab=ncm}
 C {lab_pin.sym} 2020 1300 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1450 0 0 {name=Mcm2[1:0] l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 1450 0 0 {name=l185 lab=vcm}
-C {lab_pin.sym} 2020 1420 0 1 {name=l186 lab=ncm2}
-C {lab_pin.sym} 2020 1480 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 2020 1450 0 1 {name=l188 lab=vss}
+
+T {common-mode sink} 2500 -300 0 0 0.4 0.4 {}
+T {one sink for both halves drives the common source of the two Mcmc cascodes, which split its current equally between z1 and z2, so the sink itself needs no matching and can be small and fast} 2500 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -100 0 0 {name=Mcm l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 -100 0 0 {name=l301 lab=vcm}
+C {lab_pin.sym} 2620 -130 0 1 {name=l302 lab=ncm}
+C {lab_pin.sym} 2620 -70 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 2620 -100 0 1 {name=l304 lab=vss}
+T {150 uA at balance; gm near 1.5 mS with little gate capacitance, for the B loop's speed} 2650 -90 0 0 0.2 0.2 {}
+T {Mcmc1 and Mcmc2: W/L 6 at 75 uA for about 0.5 V of overdrive, so their mismatch current, which is offset, stays near 0.3 uA} 2500 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 100 0 0 {name=Mrep l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 100 0 0 {name=l305 lab=vbpc}
+C {lab_pin.sym} 2620 70 0 1 {name=l306 lab=vdd}
+C {lab_pin.sym} 2620 130 0 1 {name=l307 lab=vcnc}
+C {lab_pin.sym} 2620 100 0 1 {name=l308 lab=vdd}
+T {10 uA into the cascode gate replica} 2650 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=Mcr l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 250 0 0 {name=l309 lab=vcnc}
+C {lab_pin.sym} 2620 220 0 1 {name=l310 lab=vcnc}
+C {lab_pin.sym} 2620 280 0 1 {name=l311 lab=ncr}
+C {lab_pin.sym} 2620 250 0 1 {name=l312 lab=vss}
+T {diode at the Mcmc current density} 2650 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 400 0 0 {name=Rcr w=1e-6 l=170e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2600 370 0 1 {name=l313 lab=ncr}
+C {lab_pin.sym} 2600 430 0 1 {name=l314 lab=vss}
+T {about 45 kohm: holds ncm near 0.45 V, the sink's headroom} 2630 400 0 0 0.2 0.2 {}

@@ -1,11 +1,13 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.5 file_version=1.2
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {common-mode feedback: two pMOS differential-difference error amplifiers against agnd, one for nodes B (drives vcm of the CCCS) and one for nodes A (drives the R1 return ar)} -100 -420 0 0 0.4 0.4 {}
-T {the sense gates load B and A with capacitance only; each loop is compensated by a shunt capacitor at its high-impedance output} -100 -380 0 0 0.25 0.25 {}
+T {common-mode loops: node B through the CCCS sink (vcm), node A through the R1 return ar} -100 -460 0 0 0.4 0.4 {}
+T {each loop is one pMOS-pair OTA with a proportional-integral output network: the integral part sets the DC, the proportional part holds the node up to 4 MHz, so there is no handover between a slow and a fast path} -100 -420 0 0 0.25 0.25 {}
+T {the OTAs sense the mean of each pair through equal R and C, so the sense pair sees only the common mode and stays linear over the full swing of B} -100 -390 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=agnd}
@@ -23,7 +25,6 @@ C {lab_pin.sym} -220 150 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -180 120 0 1 {name=l2 lab=ibias}
 C {lab_pin.sym} -180 180 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} -180 150 0 1 {name=l4 lab=vss}
-T {diode at the load density, 25 uA per W 5u L 2u} -150 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 300 0 0 {name=Mn1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 300 0 0 {name=l5 lab=ibias}
 C {lab_pin.sym} -180 270 0 1 {name=l6 lab=vbp}
@@ -34,105 +35,118 @@ C {lab_pin.sym} -220 450 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} -180 420 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} -180 480 0 1 {name=l11 lab=vbp}
 C {lab_pin.sym} -180 450 0 1 {name=l12 lab=vdd}
-T {pMOS diode for the tails, 25 uA per 10 um} -150 460 0 0 0.2 0.2 {}
+T {pMOS diode for the tails and the return source, 25 uA per 10 um} -150 460 0 0 0.2 0.2 {}
 
 T {B loop} 100 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=Mtb l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -150 0 0 {name=l13 lab=vbp}
-C {lab_pin.sym} 220 -180 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 220 -120 0 1 {name=l15 lab=tb}
-C {lab_pin.sym} 220 -150 0 1 {name=l16 lab=vdd}
-T {tail, 100 uA} 250 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=Mb1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 0 0 0 {name=l17 lab=b1}
-C {lab_pin.sym} 220 -30 0 1 {name=l18 lab=tb}
-C {lab_pin.sym} 220 30 0 1 {name=l19 lab=nb}
-C {lab_pin.sym} 220 0 0 1 {name=l20 lab=vdd}
-T {sense pair, 25 uA each; 40 um2 each for about 8 mV of 3-sigma offset over the pair} 250 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=Mb2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 0 0 0 {name=l21 lab=b2}
-C {lab_pin.sym} 520 -30 0 1 {name=l22 lab=tb}
-C {lab_pin.sym} 520 30 0 1 {name=l23 lab=nb}
-C {lab_pin.sym} 520 0 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Mrb1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l25 lab=agnd}
+C {sg13g2_pr/rhigh.sym} 200 -150 0 0 {name=Rsb1 w=1e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -180 0 1 {name=l13 lab=b1}
+C {lab_pin.sym} 200 -120 0 1 {name=l14 lab=bs}
+C {sg13g2_pr/rhigh.sym} 400 -150 0 0 {name=Rsb2 w=1e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -180 0 1 {name=l15 lab=b2}
+C {lab_pin.sym} 400 -120 0 1 {name=l16 lab=bs}
+T {about 57 kohm each: the differential load on B is 0.1 % of the network's} 430 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Csb1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -30 0 1 {name=l17 lab=b1}
+C {lab_pin.sym} 200 30 0 1 {name=l18 lab=bs}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Csb2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l19 lab=b2}
+C {lab_pin.sym} 400 30 0 1 {name=l20 lab=bs}
+T {0.25 pF each, far above the sense gate, so bs is the mean of B1 and B2 at every frequency} 430 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=Mtb l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -150 0 0 {name=l21 lab=vbp}
+C {lab_pin.sym} 820 -180 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 820 -120 0 1 {name=l23 lab=tb}
+C {lab_pin.sym} 820 -150 0 1 {name=l24 lab=vdd}
+T {tail, 200 uA: the pair's gm sets the proportional gain with Rzb} 850 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Mb1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l25 lab=bs}
 C {lab_pin.sym} 820 -30 0 1 {name=l26 lab=tb}
-C {lab_pin.sym} 820 30 0 1 {name=l27 lab=vcm}
+C {lab_pin.sym} 820 30 0 1 {name=l27 lab=nb}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=Mrb2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sense device, 100 uA} 850 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=Mb2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 0 0 0 {name=l29 lab=agnd}
 C {lab_pin.sym} 1120 -30 0 1 {name=l30 lab=tb}
 C {lab_pin.sym} 1120 30 0 1 {name=l31 lab=vcm}
 C {lab_pin.sym} 1120 0 0 1 {name=l32 lab=vdd}
-T {reference pair on agnd} 1150 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=Mlb l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 200 0 0 {name=l33 lab=nb}
-C {lab_pin.sym} 220 170 0 1 {name=l34 lab=nb}
-C {lab_pin.sym} 220 230 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 220 200 0 1 {name=l36 lab=vss}
-T {mirror load, 50 uA; the CCCS vcm sinks are 1:1 copies of it} 250 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Mlo l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l37 lab=nb}
-C {lab_pin.sym} 820 170 0 1 {name=l38 lab=vcm}
-C {lab_pin.sym} 820 230 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 820 200 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=Rzb w=1e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 70 0 1 {name=l81 lab=vcm}
-C {lab_pin.sym} 1100 130 0 1 {name=l82 lab=vcmz}
-T {about 2.1 kohm: a zero near 3.4 MHz, which holds the margin when the resistors are near cut-off and the B pole drops} 1130 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Ccb model=cap_cmim w=122e-6 l=122e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 170 0 1 {name=l41 lab=vcmz}
-C {lab_pin.sym} 1100 230 0 1 {name=l42 lab=vss}
-T {22 pF dominant pole: unity gain near 1 MHz, below the B-node pole at every tuning voltage} 1130 200 0 0 0.2 0.2 {}
+T {reference device on agnd; output on its side, so vcm rises with B} 1150 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Mlb l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l33 lab=nb}
+C {lab_pin.sym} 820 170 0 1 {name=l34 lab=nb}
+C {lab_pin.sym} 820 230 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 820 200 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=Mlo l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 200 0 0 {name=l37 lab=nb}
+C {lab_pin.sym} 1120 170 0 1 {name=l38 lab=vcm}
+C {lab_pin.sym} 1120 230 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1120 200 0 1 {name=l40 lab=vss}
+T {mirror load, L 1u keeps its pole far above the loop} 1150 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=Rzb w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 70 0 1 {name=l41 lab=vcm}
+C {lab_pin.sym} 1400 130 0 1 {name=l42 lab=vcmz}
+T {about 8.5 kohm: proportional gain near 6 from bs to vcm} 1430 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Ccb model=cap_cmim w=16e-6 l=16e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1400 220 0 1 {name=l43 lab=vcmz}
+C {lab_pin.sym} 1400 280 0 1 {name=l44 lab=vss}
+T {integral part, about 1.6 pF: the zero near 12 MHz sits on the B-node pole of the tuned network} 1430 250 0 0 0.2 0.2 {}
 
 T {A loop} 100 500 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 650 0 0 {name=Mta l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 650 0 0 {name=l43 lab=vbp}
-C {lab_pin.sym} 220 620 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 220 680 0 1 {name=l45 lab=ta}
-C {lab_pin.sym} 220 650 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=Ma1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 800 0 0 {name=l47 lab=a1}
-C {lab_pin.sym} 220 770 0 1 {name=l48 lab=ta}
-C {lab_pin.sym} 220 830 0 1 {name=l49 lab=na}
-C {lab_pin.sym} 220 800 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 800 0 0 {name=Ma2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 800 0 0 {name=l51 lab=a2}
-C {lab_pin.sym} 520 770 0 1 {name=l52 lab=ta}
-C {lab_pin.sym} 520 830 0 1 {name=l53 lab=na}
-C {lab_pin.sym} 520 800 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=Mra1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 800 0 0 {name=l55 lab=agnd}
-C {lab_pin.sym} 820 770 0 1 {name=l56 lab=ta}
-C {lab_pin.sym} 820 830 0 1 {name=l57 lab=vca}
-C {lab_pin.sym} 820 800 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 800 0 0 {name=Mra2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 800 0 0 {name=l59 lab=agnd}
-C {lab_pin.sym} 1120 770 0 1 {name=l60 lab=ta}
-C {lab_pin.sym} 1120 830 0 1 {name=l61 lab=vca}
-C {lab_pin.sym} 1120 800 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=Mla l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 1000 0 0 {name=l63 lab=na}
-C {lab_pin.sym} 220 970 0 1 {name=l64 lab=na}
-C {lab_pin.sym} 220 1030 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 220 1000 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=Mlao l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1000 0 0 {name=l67 lab=na}
-C {lab_pin.sym} 820 970 0 1 {name=l68 lab=vca}
-C {lab_pin.sym} 820 1030 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 820 1000 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 1000 0 0 {name=Cca model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 970 0 1 {name=l71 lab=vca}
-C {lab_pin.sym} 1100 1030 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=Mdn l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 800 0 0 {name=l73 lab=vca}
-C {lab_pin.sym} 1420 770 0 1 {name=l74 lab=ar}
-C {lab_pin.sym} 1420 830 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1420 800 0 1 {name=l76 lab=vss}
-T {return driver sink, 50 uA at balance} 1450 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 650 0 0 {name=Mdp l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 650 0 0 {name=l77 lab=vbp}
-C {lab_pin.sym} 1420 620 0 1 {name=l78 lab=vdd}
-C {lab_pin.sym} 1420 680 0 1 {name=l79 lab=ar}
-C {lab_pin.sym} 1420 650 0 1 {name=l80 lab=vdd}
-T {fixed 50 uA source into ar; one driver for both halves, so no matching enters the offset} 1450 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 650 0 0 {name=Rsa1 w=1e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 620 0 1 {name=l45 lab=a1}
+C {lab_pin.sym} 200 680 0 1 {name=l46 lab=as}
+C {sg13g2_pr/rhigh.sym} 400 650 0 0 {name=Rsa2 w=1e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 620 0 1 {name=l47 lab=a2}
+C {lab_pin.sym} 400 680 0 1 {name=l48 lab=as}
+C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=Csa1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 1 {name=l49 lab=a1}
+C {lab_pin.sym} 200 830 0 1 {name=l50 lab=as}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=Csa2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 1 {name=l51 lab=a2}
+C {lab_pin.sym} 400 830 0 1 {name=l52 lab=as}
+T {as the B sense} 430 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 650 0 0 {name=Mta l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 650 0 0 {name=l53 lab=vbp}
+C {lab_pin.sym} 820 620 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 820 680 0 1 {name=l55 lab=ta}
+C {lab_pin.sym} 820 650 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 800 0 0 {name=Ma1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 800 0 0 {name=l57 lab=as}
+C {lab_pin.sym} 820 770 0 1 {name=l58 lab=ta}
+C {lab_pin.sym} 820 830 0 1 {name=l59 lab=na}
+C {lab_pin.sym} 820 800 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 800 0 0 {name=Ma2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 800 0 0 {name=l61 lab=agnd}
+C {lab_pin.sym} 1120 770 0 1 {name=l62 lab=ta}
+C {lab_pin.sym} 1120 830 0 1 {name=l63 lab=vca}
+C {lab_pin.sym} 1120 800 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=Mla l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1000 0 0 {name=l65 lab=na}
+C {lab_pin.sym} 820 970 0 1 {name=l66 lab=na}
+C {lab_pin.sym} 820 1030 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 820 1000 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1000 0 0 {name=Mlao l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 1000 0 0 {name=l69 lab=na}
+C {lab_pin.sym} 1120 970 0 1 {name=l70 lab=vca}
+C {lab_pin.sym} 1120 1030 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1120 1000 0 1 {name=l72 lab=vss}
+T {OTA as in the B loop} 1150 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=Rza w=1e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 870 0 1 {name=l73 lab=vca}
+C {lab_pin.sym} 1400 930 0 1 {name=l74 lab=vcaz}
+T {about 10 kohm} 1430 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1050 0 0 {name=Cca model=cap_cmim w=18e-6 l=18e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1400 1020 0 1 {name=l75 lab=vcaz}
+C {lab_pin.sym} 1400 1080 0 1 {name=l76 lab=vss}
+T {about 2 pF: the zero near 8 MHz sits on the A-node pole (R2 against C1, with C3 returned to ar)} 1430 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=Mdn l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 800 0 0 {name=l77 lab=vca}
+C {lab_pin.sym} 1820 770 0 1 {name=l78 lab=ar}
+C {lab_pin.sym} 1820 830 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1820 800 0 1 {name=l80 lab=vss}
+T {return driver sink, 200 uA, gm about 2 mS; one driver for both halves, so no matching enters the offset} 1850 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 650 0 0 {name=Mdp l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 650 0 0 {name=l81 lab=vbp}
+C {lab_pin.sym} 1820 620 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 1820 680 0 1 {name=l83 lab=ar}
+C {lab_pin.sym} 1820 650 0 1 {name=l84 lab=vdd}
+T {fixed 200 uA source into ar} 1850 660 0 0 0.2 0.2 {}
