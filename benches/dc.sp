@@ -7,7 +7,7 @@ skbiquad dc: input-referred offset and network common mode
 vginp ginp vmid dc 0 pwl(0 0 8u 0 8.01u 0.01)
 vginn ginn vmid dc 0 pwl(0 0 8u 0 8.01u -0.01)
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 save v(outp) v(outn) v(agnd) v(xdut.b1) v(xdut.b2)
 tran 5n 10u 0 20n

@@ -152,7 +152,7 @@ def write_deck(workdir, name, body, netlist=None, top=None):
         ".include top.sp",
         ".param tramp=1u vt=0.4",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
-        ".option method=gear reltol=1e-4 trtol=1",
+        ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12",
         body,
         ".end",
         ""]))

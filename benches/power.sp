@@ -6,7 +6,7 @@ skbiquad power: quiescent supply power after power-up
 vginp ginp vmid dc 0
 vginn ginn vmid dc 0
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 save i(vdd) v(outp) v(outn) v(agnd) v(xdut.b1) v(xdut.b2)
 tran 5n 10u 0 20n

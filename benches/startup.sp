@@ -6,7 +6,7 @@ skbiquad startup: supply current and network common mode after a supply ramp
 vginp ginp vmid dc 0
 vginn ginn vmid dc 0
 
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

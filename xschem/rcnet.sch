@@ -38,15 +38,15 @@ C {lab_pin.sym} 220 120 0 1 {name=l10 lab=m1}
 C {lab_pin.sym} 220 180 0 1 {name=l11 lab=b1}
 C {lab_pin.sym} 220 150 0 1 {name=l12 lab=vwell}
 T {R2, second unit: rho = R1/R2 = 0.5 by unit count} 250 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=C11 model=cap_cmim w=125.8e-6 l=125.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=C11 model=cap_cmim w=12.9e-6 l=12.9e-6 m=95 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 1 {name=l13 lab=a1}
 C {lab_pin.sym} 700 -120 0 1 {name=l14 lab=x1}
 T {C1, 95 units, 23.75 pF; its ratio to C3 sets K' = 1.85, centred for Q = 3 with the real CCCS} 730 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C21 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C21 model=cap_cmim w=12.9e-6 l=12.9e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l15 lab=b1}
 C {lab_pin.sym} 700 30 0 1 {name=l16 lab=vss}
 T {C2, 60 units, 15 pF} 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=C31 model=cap_cmim w=119e-6 l=119e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=C31 model=cap_cmim w=12.9e-6 l=12.9e-6 m=85 spiceprefix=X}
 C {lab_pin.sym} 700 120 0 1 {name=l17 lab=a1}
 C {lab_pin.sym} 700 180 0 1 {name=l18 lab=ar}
 T {C3, 85 units, 21.25 pF, for the stopband; returned to ar, which carries no differential current, so the A loop holds A through it above R1's corner} 730 150 0 0 0.2 0.2 {}
@@ -67,22 +67,22 @@ C {lab_pin.sym} 180 850 0 0 {name=l29 lab=gr24}
 C {lab_pin.sym} 220 820 0 1 {name=l30 lab=m2}
 C {lab_pin.sym} 220 880 0 1 {name=l31 lab=b2}
 C {lab_pin.sym} 220 850 0 1 {name=l32 lab=vwell}
-C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C12 model=cap_cmim w=125.8e-6 l=125.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C12 model=cap_cmim w=12.9e-6 l=12.9e-6 m=95 spiceprefix=X}
 C {lab_pin.sym} 700 520 0 1 {name=l33 lab=a2}
 C {lab_pin.sym} 700 580 0 1 {name=l34 lab=x2}
-C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C22 model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C22 model=cap_cmim w=12.9e-6 l=12.9e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 1 {name=l35 lab=b2}
 C {lab_pin.sym} 700 730 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=C32 model=cap_cmim w=119e-6 l=119e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=C32 model=cap_cmim w=12.9e-6 l=12.9e-6 m=85 spiceprefix=X}
 C {lab_pin.sym} 700 820 0 1 {name=l37 lab=a2}
 C {lab_pin.sym} 700 880 0 1 {name=l38 lab=ar}
 
 T {shared parts} 1600 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 50 0 0 {name=Cvt model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 50 0 0 {name=Cvt model=cap_cmim w=25.7e-6 l=25.7e-6 m=20 spiceprefix=X}
 C {lab_pin.sym} 1900 20 0 1 {name=l43 lab=vtune}
 C {lab_pin.sym} 1900 80 0 1 {name=l44 lab=vss}
-T {20 pF: with the 10 kohm source, vtune is quiet above 1 MHz} 1930 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=Cag model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+T {20 pF in 20 units (one MIM plate may not exceed 5625 um2): with the 10 kohm source, vtune is quiet above 1 MHz} 1930 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=Cag model=cap_cmim w=25.7e-6 l=25.7e-6 m=20 spiceprefix=X}
 C {lab_pin.sym} 1900 220 0 1 {name=l45 lab=agnd}
 C {lab_pin.sym} 1900 280 0 1 {name=l46 lab=vss}
 T {20 pF agnd decoupling} 1930 250 0 0 0.2 0.2 {}
