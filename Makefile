@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists main test pytest signoff clean
+.PHONY: all venv netlists main test pytest signoff thd-tones crossings clean
 
 all: main
 
@@ -40,6 +40,30 @@ pytest: venv
 
 signoff: venv netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# records outside CI: each run's figure lines are collected in build/records, failures too
+RECORDS = records/offcorner.toml
+TONE_BENCHES = thd_250k thd_500k thd_1m
+CROSSING_CORNERS = ff_hot_3v0 ss_cold_3v6 ff_cold_wcs ss_hot_bcs
+CROSSING_BENCHES = block_vtoi block_bias rgc cmfb tune dc
+
+thd-tones: venv netlists
+	@mkdir -p build/records; rm -f build/records/thd_tones.txt
+	@for bench in $(TONE_BENCHES); do \
+	    signoff sim $(RECORDS) $$bench --corner ff_cold --out build/records/$$bench \
+	        > build/records/$$bench.log 2>&1 || echo "$$bench ff_cold: run failed" >> build/records/thd_tones.txt; \
+	    grep "^$$bench ff_cold" build/records/$$bench.log >> build/records/thd_tones.txt || \
+	        echo "$$bench ff_cold: no figures" >> build/records/thd_tones.txt; \
+	done; cat build/records/thd_tones.txt
+
+crossings: venv netlists
+	@mkdir -p build/records; rm -f build/records/crossings.txt
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(RECORDS) $$bench --corner $$corner --out build/records/$$bench-$$corner \
+	        > build/records/$$bench-$$corner.log 2>&1 || echo "$$bench $$corner: run failed" >> build/records/crossings.txt; \
+	    grep -E "^$$bench $$corner|^row " build/records/$$bench-$$corner.log >> build/records/crossings.txt || \
+	        echo "$$bench $$corner: no figures" >> build/records/crossings.txt; \
+	done; done; cat build/records/crossings.txt
 
 clean:
 	rm -rf build

@@ -30,7 +30,8 @@ FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
 THD_TONE_ON = 10e-6
-THD_WINDOW = (12e-6, 16e-6)
+THD_START = 12e-6
+THD_PERIODS = 8
 SUPPRESSION_BAND = (0.1e6, 4e6)
 MAX_CM_ERROR = 0.05
 
@@ -310,24 +311,25 @@ def bench_main(workdir):
         report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
 
 
-def bench_thd(workdir):
+def bench_thd(workdir, tone=2e6):
     # the tone starts at the start-up limit; the harmonics are read over 8 periods once the
     # slow loops have taken up the tone, and the no-signal levels just before it starts
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
-    data = tuned_transient(workdir, "thd", [(FULL_SCALE_DIFF / 2, "2meg")], f"{THD_WINDOW[1]}",
+    window = (THD_START, THD_START + THD_PERIODS / tone)
+    data = tuned_transient(workdir, "thd", [(FULL_SCALE_DIFF / 2, f"{tone:g}")], f"{window[1]:g}",
                            nodes=nodes, delay=THD_TONE_ON)
     if data is None:
         return
     time = data["time"]
     output = data["v(outp)"] - data["v(outn)"]
-    hd2, hd3 = harmonics_db(time, output, 2e6, THD_WINDOW)
-    figures = dict(thd_db=thd_db(time, output, 2e6, THD_WINDOW), hd2_db=hd2, hd3_db=hd3)
+    hd2, hd3 = harmonics_db(time, output, tone, window)
+    figures = dict(thd_db=thd_db(time, output, tone, window), hd2_db=hd2, hd3_db=hd3)
     quiet = (THD_TONE_ON - 1e-6, THD_TONE_ON)
     for node in ("a", "b"):
         pair = ("v(outp)", "v(outn)") if node == "a" else ("v(xdut.b1)", "v(xdut.b2)")
         common = (data[pair[0]] + data[pair[1]]) / 2 - data["v(agnd)"]
-        figures[f"ripple_{node}_mv"] = 1e3 * tone_amplitudes(time, common, [4e6], window=THD_WINDOW)[0]
-        figures[f"shift_{node}_mv"] = 1e3 * (window_mean(time, common, THD_WINDOW)
+        figures[f"ripple_{node}_mv"] = 1e3 * tone_amplitudes(time, common, [2 * tone], window=window)[0]
+        figures[f"shift_{node}_mv"] = 1e3 * (window_mean(time, common, window)
                                              - window_mean(time, common, quiet))
     report(**figures)
 
@@ -458,10 +460,16 @@ BENCHES = {"tune": bench_tune, "main": bench_main, "thd": bench_thd, "noise": be
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--tone", type=float, help="tone frequency of the thd bench in Hz (2e6)")
     args = parser.parse_args()
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    if args.tone is not None and args.bench != "thd":
+        parser.error("--tone applies to the thd bench only")
     try:
-        BENCHES[args.bench](workdir)
+        if args.tone is not None:
+            bench_thd(workdir, args.tone)
+        else:
+            BENCHES[args.bench](workdir)
     except NotWorking as error:
         # no figure is printed, so every row of this bench fails as not measured
         print(f"{args.bench}: not a working filter: {error}", file=sys.stderr)

@@ -234,7 +234,7 @@ C {lab_pin.sym} 2020 1300 0 1 {name=l184 lab=vss}
 
 T {common-mode sink} 2500 -300 0 0 0.4 0.4 {}
 T {one sink for both halves drives the common source of the two Mcmc cascodes, which split its current equally between z1 and z2, so the sink itself needs no matching and can be small and fast} 2500 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -100 0 0 {name=Mcm l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -100 0 0 {name=Mcm l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 -100 0 0 {name=l301 lab=vcm}
 C {lab_pin.sym} 2620 -130 0 1 {name=l302 lab=ncm}
 C {lab_pin.sym} 2620 -70 0 1 {name=l303 lab=vss}

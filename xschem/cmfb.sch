@@ -45,50 +45,50 @@ C {sg13g2_pr/rhigh.sym} 400 -150 0 0 {name=Rsb2 w=1e-6 l=40e-6 model=rhigh body=
 C {lab_pin.sym} 400 -180 0 1 {name=l15 lab=b2}
 C {lab_pin.sym} 400 -120 0 1 {name=l16 lab=bs}
 T {about 57 kohm each: the differential load on B is 0.1 % of the network's} 430 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Csb1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=Csb1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l17 lab=b1}
 C {lab_pin.sym} 200 30 0 1 {name=l18 lab=bs}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Csb2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Csb2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l19 lab=b2}
 C {lab_pin.sym} 400 30 0 1 {name=l20 lab=bs}
-T {0.25 pF each, far above the sense gate, so bs is the mean of B1 and B2 at every frequency} 430 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=Mtb l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.5 pF each (two units), twice the sense gate and its Miller part, so bs follows the mean of B1 and B2 to well above the crossover} 430 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=Mtb l=1u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -150 0 0 {name=l21 lab=vbp}
 C {lab_pin.sym} 820 -180 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 820 -120 0 1 {name=l23 lab=tb}
 C {lab_pin.sym} 820 -150 0 1 {name=l24 lab=vdd}
-T {tail, 200 uA: the pair's gm sets the proportional gain with Rzb} 850 -140 0 0 0.2 0.2 {}
+T {tail, 600 uA: more gm lets Rzb be small, which moves the vcm pole (Rzb against the sink gate) well above the 30 MHz crossover} 850 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Mb1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l25 lab=bs}
 C {lab_pin.sym} 820 -30 0 1 {name=l26 lab=tb}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=nb}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vdd}
-T {sense device, 100 uA} 850 10 0 0 0.2 0.2 {}
+T {sense device, 300 uA} 850 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=Mb2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 0 0 0 {name=l29 lab=agnd}
 C {lab_pin.sym} 1120 -30 0 1 {name=l30 lab=tb}
 C {lab_pin.sym} 1120 30 0 1 {name=l31 lab=vcm}
 C {lab_pin.sym} 1120 0 0 1 {name=l32 lab=vdd}
 T {reference device on agnd; output on its side, so vcm rises with B} 1150 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Mlb l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=Mlb l=1u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l33 lab=nb}
 C {lab_pin.sym} 820 170 0 1 {name=l34 lab=nb}
 C {lab_pin.sym} 820 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=Mlo l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=Mlo l=1u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 200 0 0 {name=l37 lab=nb}
 C {lab_pin.sym} 1120 170 0 1 {name=l38 lab=vcm}
 C {lab_pin.sym} 1120 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1120 200 0 1 {name=l40 lab=vss}
 T {mirror load, L 1u keeps its pole far above the loop} 1150 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=Rzb w=1e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=Rzb w=1e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 70 0 1 {name=l41 lab=vcm}
 C {lab_pin.sym} 1400 130 0 1 {name=l42 lab=vcmz}
-T {about 8.5 kohm: proportional gain near 6 from bs to vcm} 1430 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Ccb model=cap_cmim w=16e-6 l=16e-6 m=4 spiceprefix=X}
+T {about 6.9 kohm: sets the gain at 4 MHz; longer gives more suppression at ss_hot but less phase margin at ss_cold with the resistors off} 1430 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Ccb model=cap_cmim w=16e-6 l=16e-6 m=7 spiceprefix=X}
 C {lab_pin.sym} 1400 220 0 1 {name=l43 lab=vcmz}
 C {lab_pin.sym} 1400 280 0 1 {name=l44 lab=vss}
-T {integral part, about 1.6 pF: the zero near 12 MHz sits on the B-node pole of the tuned network} 1430 250 0 0 0.2 0.2 {}
+T {integral part, about 2.7 pF (seven units): zero near 8.5 MHz, below the crossover} 1430 250 0 0 0.2 0.2 {}
 
 T {A loop} 100 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 200 650 0 0 {name=Rsa1 w=1e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -129,15 +129,15 @@ C {lab_pin.sym} 1080 1000 0 0 {name=l69 lab=na}
 C {lab_pin.sym} 1120 970 0 1 {name=l70 lab=vca}
 C {lab_pin.sym} 1120 1030 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1120 1000 0 1 {name=l72 lab=vss}
-T {OTA as in the B loop} 1150 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=Rza w=1e-6 l=37e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {OTA with a 200 uA tail, 100 uA per side; A needs less gain than B at 4 MHz} 1150 1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=Rza w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 870 0 1 {name=l73 lab=vca}
 C {lab_pin.sym} 1400 930 0 1 {name=l74 lab=vcaz}
-T {about 10 kohm} 1430 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1050 0 0 {name=Cca model=cap_cmim w=18e-6 l=18e-6 m=4 spiceprefix=X}
+T {about 15 kohm} 1430 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1050 0 0 {name=Cca model=cap_cmim w=15e-6 l=15e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 1020 0 1 {name=l75 lab=vcaz}
 C {lab_pin.sym} 1400 1080 0 1 {name=l76 lab=vss}
-T {about 2 pF: the zero near 8 MHz sits on the A-node pole (R2 against C1, with C3 returned to ar)} 1430 1050 0 0 0.2 0.2 {}
+T {about 1.35 pF: the zero near 8 MHz sits on the A-node pole (R2 against C1, with C3 returned to ar)} 1430 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 800 0 0 {name=Mdn l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 800 0 0 {name=l77 lab=vca}
 C {lab_pin.sym} 1820 770 0 1 {name=l78 lab=ar}
