@@ -1,19 +1,38 @@
-# Linearity (open)
+# Linearity
 
-**Seen:** THD at 2 MHz and full scale is -35 dBc at tt and -18 dBc at ff_cold (thd bench,
-schematic), against -50 dBc.
+**Seen:** the first cut gave -35 dBc of THD at tt and -18 dBc at ff_cold at 2 MHz and full
+scale (thd bench, schematic), against -50 dBc.
 
-**Cause:** two effects, both named by the first review. The common mode of A and B moves at
-twice the signal frequency, because the triode resistors inject common-mode current there
-and the two loops have no gain left at 4 MHz. Replacing both loops by ideal common-mode
-conductances of 10, 30 and 1000 mS per node gave -45, -50 and -56 dBc at tt, and holding
-only one of the two nodes gave no improvement. Those runs were a THD deck outside the project,
-started from the operating point, with the bias block replaced by ideal sources. The vtoi on
-its own gives -57 dBc of HD3 at tt (its block bench), the limit of a degenerated pair with
-+/-40 % current swing. At ff_cold the tuned overdrive of the resistors
-is about 0.33 V while B swings 0.18 V per side, so R2 nearly pinches off on each peak.
+**Cause:** the triode resistors are linear on their own, but each carries an even-order
+common-mode current at twice the signal frequency. That current moved every potential the
+resistors are referenced to (B by 33 mV, A by 4 mV at 4 MHz at ff_cold), because both
+common-mode loops crossed unity near 1 MHz, and the resistors turned the ripple into HD3.
 
-**Status:** not fixed. The levers are a smaller swing at B (DC gain, or rho nearer 1 at the
-cost of Q sensitivity), more overdrive at the fast corners (a lower well bias, or a smaller
-spread between ss_hot and ff_cold), and common-mode loops with real gain at 4 MHz, which
-costs about 1 mA. The thd row stays on the pending list.
+**Fix:** in the plan's order, with two changes that the plan left open.
+
+1. Gate bootstrap. Every resistor unit of each half has its own gate line, fed from vtune
+   through a 1 Mohm rhigh resistor, so above about 100 kHz the gate follows its channel.
+   The gate capacitance no longer loads A and B, and C1, C2 and C3 were re-centred for Q.
+2. Common-mode holds of A and B. Each is one loop with a proportional-integral output
+   network: the integral part sets the DC, and the proportional part holds the node up to
+   4 MHz. There is no separate fast path, so there is no handover and no dip in the
+   suppression, and no amplifier sits behind a capacitor without a DC path. B is held
+   through the CCCS sink (vcm) and A through the shared return ar, with C3 returned to ar.
+   The sense is a pair of equal resistors and capacitors per node, so the error amplifiers
+   see only the mean and stay linear over the full swing of B. The loop tuning is in the
+   note on the common-mode holds.
+3. The reserves (agnd at 0.6 vdd, rho = 1, a smaller swing) were not needed.
+
+With these, the thd bench gives (schematic, samples 0, `signoff sim signoff/biquad.toml thd
+--corner CORNER`, commit "Common-mode holds retuned"):
+
+| corner | THD | HD3 | 4 MHz ripple A, B | mean shift A, B |
+|---|---|---|---|---|
+| tt | -59.7 dBc | -59.8 dBc | 0.38, 0.64 mV | 0.12, -0.24 mV |
+| ss_cold | -53.8 dBc | -53.9 dBc | 0.27, 0.53 mV | 0.08, -0.19 mV |
+| ss_hot | -58.4 dBc | -58.4 dBc | 0.23, 0.36 mV | 0.06, -0.12 mV |
+| ff_cold | -53.7 dBc | -54.4 dBc | 0.59, 1.19 mV | 0.22, -0.50 mV |
+| ff_hot | -66.1 dBc | -66.4 dBc | 0.56, 0.82 mV | 0.20, -0.34 mV |
+
+The thd row is met at every corner with about 3.7 dB of margin. The stretch row (-60 dBc) is
+met only at ff_hot. The HD3 budget by part in the datasheet shows which term sets the floor.
