@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists main test pytest signoff clean
+.PHONY: all venv netlists main test pytest signoff hd3-budget clean
 
 all: main
 
@@ -40,6 +40,12 @@ pytest: venv
 
 signoff: venv netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# HD3 by part at ff_cold, outside CI: about 15 thd runs on two cores
+hd3-budget: venv netlists
+	@mkdir -p build/hd3
+	python3 benches/hd3_budget.py --corner ff_cold -j 2 > build/hd3/budget_ff_cold.txt
+	@cat build/hd3/budget_ff_cold.txt
 
 clean:
 	rm -rf build

@@ -66,6 +66,10 @@ let ipeak_ua = h1 * 1e6
 print ipeak_ua
 print hd2_db
 print hd3_db
+let conj1 = mean(idiff * cos(w * t)) + j(mean(idiff * sin(w * t)))
+let x3 = mean(idiff * cos(3 * w * t)) - j(mean(idiff * sin(3 * w * t)))
+let hd3_deg = ph(x3 * conj1 * conj1 * conj1) * 180 / pi
+print hd3_deg
 .endc
 
 .end
