@@ -64,10 +64,10 @@ def sine_phase_deg(phasor):
     return float(np.degrees(np.angle(phasor * 1j)))
 
 
-def gate_lines(netlist):
-    """Gate nets of the resistor units of rcnet, in netlist order."""
+def resistor_units(netlist):
+    """Drain, gate and source nets of the resistor units of rcnet, in netlist order."""
     inside = False
-    lines = []
+    units = []
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -75,8 +75,12 @@ def gate_lines(netlist):
         if words[0].lower() == ".subckt":
             inside = words[1].lower() == "rcnet"
         elif inside and words[0].lower().startswith("xmr"):
-            lines.append(words[2])
-    return lines
+            units.append((words[1].lower(), words[2].lower(), words[3].lower()))
+    return units
+
+
+def gate_lines(netlist):
+    return [gate for _, gate, _ in resistor_units(netlist) if gate != "vtune"]
 
 
 def append_to_subckt(text, subckt, extra):
@@ -130,8 +134,7 @@ def build(inject):
                             [f"vinj{node} {net} {source} dc 0 {stimulus}"])
             nets[node] = f"xdut.{net}"
         elif node == "gate":
-            extra = [f"iinj{line} 0 {line} dc 0 {stimulus}" for line in gate_lines(netlist)
-                     if line != "vtune"]
+            extra = [f"iinj{line} 0 {line} dc 0 {stimulus}" for line in gate_lines(netlist)]
             if not extra:
                 raise fb.SimulationError("the gates share vtune, so there is no gate line to inject into")
             netlist = append_to_subckt(netlist, "rcnet", extra)
@@ -171,11 +174,13 @@ def main():
             spice.run("alterparam acin=0.5", f"alterparam {name}=0", "reset")
         spice.run(f"alter vtune dc={vtune:.6f}")
 
-        lines = [line for line in gate_lines(netlist) if line != "vtune"]
+        units = [unit for unit in resistor_units(netlist) if unit[1] != "vtune"]
         probes = {"a1": "v(outp)", "a2": "v(outn)", "b1": "v(xdut.b1)", "b2": "v(xdut.b2)",
                   "agnd": "v(agnd)", "x1": "v(xdut.x1)", "vcm": "v(xdut.vcm)",
                   "ar": f"v({nets['ar']})", "well": f"v({nets['well']})", "vtune": f"v({nets['vtune']})"}
-        probes.update({f"gate_{line}": f"v(xdut.xrcnet.{line})" for line in lines})
+        for unit in units:
+            for net in unit:
+                probes.setdefault(net, f"v(xdut.xrcnet.{net})")
         probes.update({f"i_{pin}": f"v.xdut.vpr{pin}#branch" for pin in CCCS_PINS})
         probes.update({f"i_{device}": f"v.xdut.xrcnet.vpr{device}#branch" for device in CHAIN_ENDS})
         data = fb.transient(spice, workdir, f"{fb.THD_WINDOW[1]}", "0.5n", list(probes.values()))
@@ -241,9 +246,13 @@ def main():
     # 4 MHz ripple against agnd, with its phasor for the injection differences
     ripple = {"a": (trace["a1"] + trace["a2"]) / 2 - agnd, "b": (trace["b1"] + trace["b2"]) / 2 - agnd,
               "ar": trace["ar"] - agnd, "well": trace["well"], "vtune": trace["vtune"], "agnd": agnd}
-    if lines:
-        ripple["gate"] = np.mean([trace[f"gate_{line}"] for line in lines], axis=0)
-        ripple.update({f"gate_{line}": trace[f"gate_{line}"] for line in lines})
+    # each gate line against the mean of its own unit's ends, which is what the bootstrap holds
+    if units:
+        against_channel = {gate: trace[gate] - (trace[drain] + trace[source]) / 2
+                           for drain, gate, source in units}
+        ripple["gate"] = np.mean(list(against_channel.values()), axis=0)
+        ripple.update({f"gate_{gate}": value for gate, value in against_channel.items()})
+        ripple["gate_line"] = np.mean([trace[gate] for _, gate, _ in units], axis=0)
     for name, signal in ripple.items():
         phasor = 1e3 * phasors(time, signal, [RIPPLE], window, origin)[0]
         figures[f"ripple_{name}_mv"] = abs(phasor)
