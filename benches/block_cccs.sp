@@ -1,7 +1,8 @@
 * cccs block testbench: harmonics of the output current for the filter's input current
 
-* X currents and vcm level of the full filter at ff_cold, full scale, 2 MHz (first cut, thd run)
-.param ixq=100u ixac=49.4u vcmb=1.029
+* defaults: X currents, B swing and vcm level of the filter at ff_cold, full scale, 2 MHz
+* (probed thd run of hd3_budget.py); phb is the phase of B's sine against that of the X current
+.param ixq=99.28u ixac=49.35u vcmb=0.8219 vb=185.57m phb=164.24
 .csparam ixac={ixac}
 
 xdut vdd vss x1 x2 b1 b2 vcm vcp vcn icccs cccs
@@ -22,9 +23,10 @@ cwell vwell 0 2p
 ix1 x1 0 dc {ixq} sin({ixq} {ixac} 2meg 1u)
 ix2 x2 0 dc {ixq} sin({ixq} {-ixac} 2meg 1u)
 
-* outputs held at agnd, the sources sense the output currents; common-mode control held
-vb1 b1 0 {vdd/2}
-vb2 b2 0 {vdd/2}
+* outputs swing as B does in the filter, the sources sense the output currents; common-mode
+* control held
+vb1 b1 0 sin({vdd/2} {vb} 2meg 1u 0 {phb})
+vb2 b2 0 sin({vdd/2} {-vb} 2meg 1u 0 {phb})
 vvcm vcm 0 {vcmb}
 
 .option method=gear reltol=1e-4

@@ -1,8 +1,8 @@
 * rcnet resistor units along the filter's trajectory: harmonics of the differential currents of R1 and R2
 
-* fundamentals of A and B about agnd, well and tuned gate levels of the full filter at ff_cold,
-* full scale, 2 MHz (first cut, thd run); the phases are those of a sine
-.param va=58.53m pha=-6.90 vb=190.16m phb=-2.46 vtuned=0.7239 vwl=2.094
+* defaults: fundamentals of A and B about agnd, well and tuned gate levels of the filter at
+* ff_cold, full scale, 2 MHz (probed thd run of hd3_budget.py); the phases are those of a sine
+.param va=61.77m pha=-5.10 vb=185.57m phb=2.46 vtuned=0.7317 vwl=2.094
 .param vmid={vdd/2}
 
 * terminals: A and B in antiphase about agnd, the R1 returns at agnd; each source senses one end
@@ -24,7 +24,7 @@ xr22f b1f tune m1f well sg13_hv_pmos w=168u l=1u ng=14 m=1
 xr23f m2f tune a2f well sg13_hv_pmos w=168u l=1u ng=14 m=1
 xr24f b2f tune m2f well sg13_hv_pmos w=168u l=1u ng=14 m=1
 
-* one gate line per unit, each fed from the tuning line through 1 Mohm
+* one gate line per unit, each fed from the tuning line through rhigh as in rcnet
 xboot a1t a2t b1t b2t ar1t ar2t halves
 xr11t ar1t g11 a1t well sg13_hv_pmos w=168u l=1u ng=14 m=1
 xr12t ar2t g12 a2t well sg13_hv_pmos w=168u l=1u ng=14 m=1
@@ -32,12 +32,12 @@ xr21t m1t g21 a1t well sg13_hv_pmos w=168u l=1u ng=14 m=1
 xr22t b1t g22 m1t well sg13_hv_pmos w=168u l=1u ng=14 m=1
 xr23t m2t g23 a2t well sg13_hv_pmos w=168u l=1u ng=14 m=1
 xr24t b2t g24 m2t well sg13_hv_pmos w=168u l=1u ng=14 m=1
-rg11 tune g11 1meg
-rg12 tune g12 1meg
-rg21 tune g21 1meg
-rg22 tune g22 1meg
-rg23 tune g23 1meg
-rg24 tune g24 1meg
+xrg11 tune g11 0 rhigh w=0.5e-6 l=338e-6 m=1 b=0
+xrg12 tune g12 0 rhigh w=0.5e-6 l=338e-6 m=1 b=0
+xrg21 tune g21 0 rhigh w=0.5e-6 l=338e-6 m=1 b=0
+xrg22 tune g22 0 rhigh w=0.5e-6 l=338e-6 m=1 b=0
+xrg23 tune g23 0 rhigh w=0.5e-6 l=338e-6 m=1 b=0
+xrg24 tune g24 0 rhigh w=0.5e-6 l=338e-6 m=1 b=0
 
 * each gate driven to the mean of its unit's ends, an ideal form of the bootstrap
 xmid a1m a2m b1m b2m ar1m ar2m halves
@@ -64,7 +64,7 @@ set num_threads=1
 
 * eight periods from 3 us, once the gate lines (about 0.5 us) have settled
 tran 0.5n 7u 3u 0.5n
-linearize i(v.xfixed.var1) i(v.xfixed.var2) i(v.xfixed.vb1) i(v.xfixed.vb2) i(v.xboot.var1) i(v.xboot.var2) i(v.xboot.vb1) i(v.xboot.vb2) i(v.xmid.var1) i(v.xmid.var2) i(v.xmid.vb1) i(v.xmid.vb2)
+linearize v(g11) v(g12) v(g21) v(g22) v(g23) v(g24) v(ar1t) v(ar2t) v(a1t) v(a2t) v(m1t) v(m2t) v(b1t) v(b2t) i(v.xfixed.var1) i(v.xfixed.var2) i(v.xfixed.vb1) i(v.xfixed.vb2) i(v.xboot.var1) i(v.xboot.var2) i(v.xboot.vb1) i(v.xboot.vb2) i(v.xmid.var1) i(v.xmid.var2) i(v.xmid.vb1) i(v.xmid.vb2)
 let npoints = length(time)
 let t = time[0, npoints - 2]
 let w = 2 * pi * 2e6
@@ -114,6 +114,19 @@ print hd3_r1_boot_deg
 print hd3_r2_boot_deg
 print hd3_r1_mid_deg
 print hd3_r2_mid_deg
+
+* 4 MHz ripple of the bootstrapped gates against the mean of their own unit's ends, averaged
+* over the units, as a peak phasor in mV with the tone's start as the time origin
+let gate_sum = v(g11) - (v(ar1t) + v(a1t)) / 2 + v(g12) - (v(ar2t) + v(a2t)) / 2
+let gate_sum = gate_sum + v(g21) - (v(a1t) + v(m1t)) / 2 + v(g22) - (v(m1t) + v(b1t)) / 2
+let gate_sum = gate_sum + v(g23) - (v(a2t) + v(m2t)) / 2 + v(g24) - (v(m2t) + v(b2t)) / 2
+let gates = gate_sum[0, npoints - 2] / 6
+let gate_ripple_re = 2e3 * cosine(gates, 2)
+let gate_ripple_im = -2e3 * sine(gates, 2)
+let gate_ripple_mv = 1e3 * harmonic(gates, 2)
+print gate_ripple_re
+print gate_ripple_im
+print gate_ripple_mv
 
 * even-order common-mode current at 4 MHz per side, common gate line
 let cm1 = (i(v.xfixed.var1)[0, npoints - 2] + i(v.xfixed.var2)[0, npoints - 2]) / 2

@@ -14,9 +14,10 @@ vsign sign agnd dc 0 ac 0.5 180 sin(0 -0.15 2meg)
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
-* outputs held at agnd - 0.1 V, the sources sense the drain currents
-voutp outp 0 {vdd/2-0.1}
-voutn outn 0 {vdd/2-0.1}
+* outputs held at vx, agnd - 0.1 V unless set, the sources sense the drain currents
+.param vx={vdd/2-0.1}
+voutp outp 0 {vx}
+voutn outn 0 {vx}
 
 .option method=gear reltol=1e-4
 
