@@ -41,7 +41,7 @@ pytest: venv
 signoff: venv netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-# HD3 by part at ff_cold, outside CI: about 15 thd runs on two cores
+# HD3 by part at ff_cold, outside CI: 14 probed thd runs and three block benches, about 20 minutes on two cores
 hd3-budget: venv netlists
 	@mkdir -p build/hd3
 	python3 benches/hd3_budget.py --corner ff_cold -j 2 > build/hd3/budget_ff_cold.txt

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""HD3 budget by part: each block alone on the filter's trajectory, each reference ripple as a
-sensitivity from injections into a run with ideal common-mode holds, and the whole filter.
-
-The variants (benches/budget/*.patch) are applied to a copy of the project, never to the tree.
-"""
+"""HD3 of the filter by part, from block runs and from ripple injections into an ideal-hold run."""
 
 import argparse
 import concurrent.futures
@@ -23,13 +19,17 @@ CELLS = ["vtoi", "cccs", "rcnet", "cmfb", "bias"]
 VARIANTS = {"filter": [], "hold": ["hold.patch"]}
 
 # block benches and the figures of the filter run that they take
-BLOCKS = {"block_vtoi": {}, "block_cccs": {"ixac": ("ix_ua", 1e-6), "vcmb": ("vcm_quiet_v", 1)},
+BLOCKS = {"block_vtoi": {"vx": ("x1_quiet_v", 1)},
+          "block_cccs": {"ixq": ("ix_quiet_ua", 1e-6), "ixac": ("ix_ua", 1e-6), "vcmb": ("vcm_quiet_v", 1),
+                         "vb": ("b_mv", 1e-3), "phb": ("b_from_ix_deg", 1)},
           "block_resistors": {"va": ("a_mv", 1e-3), "pha": ("a_deg", 1), "vb": ("b_mv", 1e-3),
                               "phb": ("b_deg", 1), "vtuned": ("vtune_v", 1), "vwl": ("well_quiet_v", 1)}}
 
 # injected 4 MHz amplitudes: volts in series with the hold references, vtune and the wells,
 # amperes into ar and into each gate line
-AMPLITUDES = {"b": (2e-3, 6e-3), "a": (2e-3, 6e-3), "ar": (20e-6, 60e-6), "gate": (25e-9, 75e-9),
+# A gets less, because the A loop of cmfb fights the hold and moves ar by about seven times
+# A's ripple. At 6 mV on A the ar driver is no longer linear (10 mV of DC shift at ar).
+AMPLITUDES = {"b": (2e-3, 6e-3), "a": (0.5e-3, 1.5e-3), "ar": (20e-6, 60e-6), "gate": (25e-9, 75e-9),
               "well": (2e-3, 6e-3), "vtune": (2e-3, 6e-3)}
 RIPPLE_NODES = ["b", "a", "ar", "gate", "well", "vtune"]
 
@@ -61,12 +61,6 @@ def read_figures(log):
     return figures
 
 
-def has_gate_lines():
-    netlist = (ROOT / "build" / "xschem" / "rcnet.spice").read_text()
-    gates = {line.split()[2] for line in netlist.splitlines() if line.lower().startswith("xmr")}
-    return gates != {"vtune"}
-
-
 def project_copy(destination, patches):
     files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
                            check=True, capture_output=True, text=True).stdout.split("\0")
@@ -87,10 +81,13 @@ def environment():
     return env
 
 
-def run_thd(out, variant, inject=None, corner="ff_cold"):
+def run_thd(out, variant, inject=None, corner="ff_cold", reuse=False):
     """One probed thd run of a variant on a patched copy; its figures."""
     tag = variant if inject is None else f"{variant}_{inject[0]}_{inject[1]:g}"
     folder = out / tag
+    log = folder / "spec" / "thd_probe" / corner / "command.log"
+    if reuse and "hd3_re" in read_figures(log):
+        return read_figures(log)
     command = "python3 benches/thd_probe.py"
     if inject is not None:
         command += f" --inject {inject[0]}={inject[1]:g}"
@@ -106,7 +103,7 @@ def run_thd(out, variant, inject=None, corner="ff_cold"):
         result = subprocess.run(
             ["signoff", "sim", "signoff/biquad.toml", "thd_probe", "--corner", corner, "--samples", "0",
              "--out", str(folder), "-j", "1"], cwd=copy, env=environment(), capture_output=True, text=True)
-    figures = read_figures(folder / "spec" / "thd_probe" / corner / "command.log")
+    figures = read_figures(log)
     if result.returncode != 0 or "hd3_re" not in figures:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise RuntimeError(f"run {tag} failed, see {folder}")
@@ -117,13 +114,13 @@ def run_block(out, bench, corner, trajectory):
     """One block bench in the tree itself, on the filter's trajectory; its figures."""
     folder = out / bench
     # signoff refuses a parameter that a deck does not use
-    settings = [f"--at={name}={trajectory[name]:.6g}" for name in BLOCKS[bench]]
+    settings = [f"--at={name}={value:.6g}" for name, value in trajectory.items()]
     result = subprocess.run(
         ["signoff", "sim", "signoff/biquad.toml", bench, "--corner", corner, "--samples", "0", *settings,
          "--out", str(folder), "-j", "1"], cwd=ROOT, env=environment(), capture_output=True, text=True)
     logs = list((folder / "spec" / bench).glob(f"{corner}*/run.log"))
     figures = read_figures(logs[0]) if len(logs) == 1 else {}
-    if result.returncode != 0 or "hd3_db" not in figures:
+    if result.returncode != 0 or not figures:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         raise RuntimeError(f"block bench {bench} failed, see {folder}")
     return figures
@@ -160,7 +157,7 @@ def sensitivities(reference, injections, nodes):
               f"inject_{node}_{amplitude:g}_change_db": db(change),
               f"inject_{node}_{amplitude:g}_db_per_mv": db(direct * 1e-3),
               f"inject_{node}_{amplitude:g}_deg": deg(direct)})
-    fit, residual, _, _ = np.linalg.lstsq(np.array(rows), np.array(changes), rcond=None)
+    fit = np.linalg.lstsq(np.array(rows), np.array(changes), rcond=None)[0]
     result = dict(zip(nodes, fit))
     for node, value in result.items():
         show({f"sensitivity_{node}_db_per_mv": db(value * 1e-3), f"sensitivity_{node}_deg": deg(value)})
@@ -170,47 +167,52 @@ def sensitivities(reference, injections, nodes):
     return result
 
 
-def budget(corner, out, jobs):
-    nodes = [node for node in RIPPLE_NODES if node != "gate" or has_gate_lines()]
+def budget(corner, out, jobs, reuse):
+    nodes = RIPPLE_NODES
     runs = [("filter", None), ("hold", None)]
     runs += [("hold", (node, amplitude)) for node in nodes for amplitude in AMPLITUDES[node]]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda run: run_thd(out, *run, corner=corner), runs))
+        results = list(pool.map(lambda run: run_thd(out, *run, corner=corner, reuse=reuse), runs))
     full, hold = results[0], results[1]
     injections = {inject: figures for (_, inject), figures in zip(runs[2:], results[2:])}
 
-    trajectory = {name: full[figure] * scale for setting in BLOCKS.values()
-                  for name, (figure, scale) in setting.items()}
+    full["b_from_ix_deg"] = full["b_deg"] - full["ix_deg"]
+    trajectories = {bench: {name: full[figure] * scale for name, (figure, scale) in setting.items()}
+                    for bench, setting in BLOCKS.items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        blocks = dict(zip(BLOCKS, pool.map(lambda bench: run_block(out, bench, corner, trajectory), BLOCKS)))
+        blocks = dict(zip(BLOCKS, pool.map(
+            lambda bench: run_block(out, bench, corner, trajectories[bench]), BLOCKS)))
 
     print(f"# corner {corner}")
     show({f"filter_{name}": full[name] for name in ("thd_db", "hd2_db", "hd3_db", "hd3_deg", "vtune_v", "q")})
     show({f"filter_ripple_{node}_mv": full[f"ripple_{node}_mv"] for node in nodes + ["agnd"]})
     show({f"hold_{name}": hold[name] for name in ("thd_db", "hd3_db", "hd3_deg")})
     show({f"hold_ripple_{node}_mv": hold[f"ripple_{node}_mv"] for node in nodes})
-    show(trajectory)
+    for bench, trajectory in trajectories.items():
+        show({f"{bench}_{name}": value for name, value in trajectory.items()})
 
     # the parts, each referred to the output through the filter's own transfer
-    chain = "_boot" if has_gate_lines() else ""
     levels = {"vtoi": ("block_vtoi", "hd3_db", "hd3_deg"), "cccs": ("block_cccs", "hd3_db", "hd3_deg"),
-              "r1": ("block_resistors", f"hd3_r1{chain}_db", f"hd3_r1{chain}_deg"),
-              "r2": ("block_resistors", f"hd3_r2{chain}_db", f"hd3_r2{chain}_deg")}
+              "r1": ("block_resistors", "hd3_r1_boot_db", "hd3_r1_boot_deg"),
+              "r2": ("block_resistors", "hd3_r2_boot_db", "hd3_r2_boot_deg")}
     terms = {}
     for part, (bench, level, phase) in levels.items():
         own = phasor(blocks[bench][level], blocks[bench][phase])
         terms[part] = own * phasor(full[f"{part}_to_output_db"], full[f"{part}_to_output_deg"])
         show({f"{part}_own_db": db(own), f"{part}_own_deg": deg(own)})
 
-    # the ripple terms at the filter's own ripple, and the line that keeps each at the target
+    # ripple terms at the filter's own ripple, and the line that holds each at the target
     sensitivity = sensitivities(hold, injections, nodes)
+
+    # The chains make part of the gate ripple themselves, through their nonlinear channel
+    # charge, and that part is inside their block figures, so the gate term takes the rest.
+    chain_ripple = {node: 0 for node in nodes}
+    chain_ripple["gate"] = 1e-3 * (blocks["block_resistors"]["gate_ripple_re"]
+                                   + 1j * blocks["block_resistors"]["gate_ripple_im"])
+    show({"chain_gate_ripple_mv": 1e3 * abs(chain_ripple["gate"]),
+          "filter_gate_ripple_beyond_chain_mv": 1e3 * abs(ripple(full, "gate") - chain_ripple["gate"])})
     for node in nodes:
-        if node == "gate":
-            # the bootstrapped gates follow their channels by design; that part of their
-            # ripple is in the chains and in the A, B and ar terms, and what vtune adds is in
-            # the vtune term
-            continue
-        terms[f"ripple_{node}"] = sensitivity[node] * ripple(full, node)
+        terms[f"ripple_{node}"] = sensitivity[node] * (ripple(full, node) - chain_ripple[node])
         show({f"line_{node}_mv": 1e3 * 10 ** (TERM_TARGET_DB / 20) / abs(sensitivity[node])})
 
     total = sum(terms.values())
@@ -222,9 +224,9 @@ def budget(corner, out, jobs):
           "filter_hd3_db": db(measured), "filter_hd3_deg": deg(measured),
           "rest_db": db(measured - total), "rest_deg": deg(measured - total)})
 
-    # the hold run as a check: the parts with that run's own ar, gate, well and vtune ripple
+    # hold run as a check, the parts with that run's own ripple
     held = sum(terms[part] for part in levels)
-    held += sum(sensitivity[node] * ripple(hold, node) for node in nodes if node not in ("a", "b", "gate"))
+    held += sum(sensitivity[node] * (ripple(hold, node) - chain_ripple[node]) for node in nodes)
     show({"hold_predicted_db": db(held), "hold_predicted_deg": deg(held),
           "hold_measured_db": db(hd3(hold)), "hold_measured_deg": deg(hd3(hold))})
 
@@ -237,6 +239,8 @@ def main():
     parser.add_argument("--thd", metavar="VARIANT", choices=sorted(VARIANTS),
                         help="one probed thd run of a variant instead of the budget")
     parser.add_argument("--inject", metavar="NODE=AMPLITUDE", help="with --thd: a 4 MHz ripple")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the thd runs already complete in --out instead of running them again")
     args = parser.parse_args()
     out = args.out.resolve() / args.corner
 
@@ -247,7 +251,7 @@ def main():
             inject = (node, float(amplitude))
         show(run_thd(out, args.thd, inject, args.corner))
     else:
-        budget(args.corner, out, args.jobs)
+        budget(args.corner, out, args.jobs, args.reuse)
 
 
 if __name__ == "__main__":
