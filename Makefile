@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists main test pytest signoff thd-tones crossings clean
+.PHONY: all venv netlists main test pytest signoff thd-tones crossings hd3-budget clean
 
 all: main
 
@@ -64,6 +64,12 @@ crossings: venv netlists
 	    grep -E "^$$bench $$corner|^row " build/records/$$bench-$$corner.log >> build/records/crossings.txt || \
 	        echo "$$bench $$corner: no figures" >> build/records/crossings.txt; \
 	done; done; cat build/records/crossings.txt
+
+# HD3 by part at ff_cold, outside CI: 14 probed thd runs and three block benches, about 20 minutes on two cores
+hd3-budget: venv netlists
+	@mkdir -p build/hd3
+	python3 benches/hd3_budget.py --corner ff_cold -j 2 > build/hd3/budget_ff_cold.txt
+	@cat build/hd3/budget_ff_cold.txt
 
 clean:
 	rm -rf build
