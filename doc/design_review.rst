@@ -90,3 +90,89 @@ test or run that now covers it. Figures quoted in the last column come from the 
        10.00 MHz when the crossing is at 9.76 MHz, so the case held.
      - tests/test_measure_response.py (third-order case from the review); tune bench prints
        f0_mhz and f90_mhz
+
+Second round: the linearity revision
+------------------------------------
+
+The first cut was reviewed against the requirements and the plan, with runs made outside CI
+on its netlists (findings 8 to 18 of the design review of the architecture). Each row gives
+what was done and the row or run that now covers it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 8
+     - Both common-mode loops cross unity near 1 MHz, so the 4 MHz common-mode current of
+       the resistors moves B by 33 mV and A by 4 mV at ff_cold (THD -21 dBc).
+     - serious
+     - Proportional-integral loops whose proportional part holds each node up to 4 MHz;
+       the B loop crosses unity near 30 MHz. Suppression at least 20.3 dB from 0.1 to
+       4 MHz at every corner and both ends of vtune.
+     - rows suppression_a and suppression_b (cmfb bench); thd row
+   * - 9
+     - The B detector rectifies the swing of B, so the sinks cut off on the peaks.
+     - serious
+     - Each node pair is averaged by equal resistors and capacitors into one pMOS pair, so
+       the detector sees only the mean. The mean shift of B at full scale is -0.5 mV at
+       ff_cold.
+     - rows shift_a and shift_b (thd bench)
+   * - 10
+     - With A and B held, ar, vtune and vwell still move at 4 MHz.
+     - serious
+     - Bootstrapped gate lines (one per resistor unit and side, 1 Mohm rhigh from vtune);
+       vwell decoupled at the devices; ar held by the A loop.
+     - thd row; the ripple terms of the HD3 budget by part in the datasheet
+   * - 11
+     - R2 runs short of overdrive at ff_cold.
+     - serious
+     - Gate bootstrap first. The reserves (agnd at 0.6 vdd, rho = 1) were not needed.
+     - thd row at ff_cold (-53.7 dBc); the resistor line of the HD3 budget by part
+   * - 12
+     - The THD window starts inside the start-up.
+     - moderate
+     - The tone starts at 10 us and the harmonics are read over 8 periods from 12 us, after
+       the 10 us start-up limit.
+     - thd bench
+   * - 13
+     - Unpinned packages, and a system Python that refuses pip.
+     - moderate
+     - Pinned versions in requirements.txt, installed into a virtual environment of the
+       project's own by make and by CI.
+     - .ci/run on a clean clone with an empty HOME
+   * - 14
+     - The HD3 budget by part did not add up, and vtoi was near -52 dBc.
+     - serious
+     - The budget is filled from short runs at ff_cold, one part at a time, with the run
+       behind each line.
+     - the HD3 table by part in the datasheet; thd row
+   * - 15
+     - A common-mode loop cannot hold B on its own while the source is uncut.
+     - serious
+     - The source is cut first by the gate bootstrap, then A and B are held together.
+     - thd row; rows suppression_a and suppression_b
+   * - 16
+     - A fast path without DC feedback rails, and the handover leaves a dip.
+     - serious
+     - No fast path of its own: each loop is one amplifier with a proportional-integral
+       output network, so every amplifier has a DC operating point through its own loop
+       and there is no handover. THD at 0.25, 0.5 and 1 MHz at ff_cold is -50.3, -57.3
+       and -65.0 dBc.
+     - cmfb bench at both vtune ends; network_cm row over 30 samples; make thd-tones, in
+       the records
+   * - 17
+     - The offset does not split as budgeted, and the budget does not close.
+     - serious
+     - Breakdown device by device with the no-mismatch offset first, then the levers in
+       the plan's order. See the offset notes.
+     - offset row, 30 samples at every corner; the breakdown in the datasheet
+   * - 18
+     - agnd at 0.6 vdd buys less overdrive than counted, and B has less room upward.
+     - moderate
+     - The reserve was not used, so agnd stays at vdd/2.
+     - tune at ss_hot; thd at ff_cold
