@@ -1,5 +1,36 @@
 # HD3 budget at ff_cold
 
+## Current revision
+
+After the common-mode holds were retuned (commit "Common-mode holds retuned"), `make
+hd3-budget` was run again at ff_cold (schematic, samples 0). The filter gives -54.4 dBc of
+HD3 and -53.7 dBc of THD, with 1.19 mV of 4 MHz ripple at B and 0.59 mV at A.
+
+| part or term | HD3 at the output (dBc) | phase (deg) | line for a -60 dBc term |
+|---|---|---|---|
+| vtoi | -52.6 | 176 | |
+| R1 chain, gates bootstrapped | -53.6 | 11 | |
+| CCCS | -60.5 | -42 | |
+| R2 chain, gates bootstrapped | -65.4 | 65 | |
+| ripple of B, 1.19 mV | -59.5 | -58 | 1.13 mV |
+| ripple of A, 0.59 mV | -64.2 | -96 | 0.95 mV |
+| ripple of ar, 4.71 mV | -67.2 | 116 | 10.8 mV |
+| gate lines beyond the chains' own ripple | -74.8 | -24 | 0.36 mV |
+| ripple of vwell, 0.82 mV | -59.9 | 79 | 0.80 mV |
+| ripple of vtune, 0.010 mV | below -110 | | |
+| all terms as phasors | -57.6 | 10 | |
+| all terms in amplitude, worst case | -40.7 | | |
+| full filter | -54.4 | -18 | |
+
+The parts did not move with the holds, and the B and A ripple fell from 1.51 and 0.77 mV to
+1.19 and 0.59 mV. The rows ripple_a and ripple_b take the -60 dBc lines, rounded down to
+0.95 and 1.1 mV, so B still misses its line at ff_cold by 0.8 dB. The added terms leave
+-60.3 dBc that they do not explain. The sections below describe the method and the first
+budget, which was made on the revision before the retune (commit "C1, C2 and C3 as arrays of
+0.25 pF units").
+
+## First budget
+
 The filter gives -52.1 dBc of HD3 (THD -51.5 dBc) at ff_cold for the thd bench's stimulus, a
 2 MHz tone at full scale (0.3 V differential peak). This note splits that figure into the parts
 named in skbiquad architecture, section Budgets: vtoi, the CCCS, the resistor chains R1 and R2
@@ -121,8 +152,8 @@ The largest 4 MHz ripple at full scale and ff_cold that keeps each term at or be
 | ripple_a | thd.ripple_a_mv at ff_cold | at most 0.85 mV | 0.77 mV |
 | ripple_b | thd.ripple_b_mv at ff_cold | at most 1.1 mV | 1.51 mV |
 
-B misses its line today by 2.4 dB. vwell is also just over its own line (0.86 against 0.79 mV).
-The rows have not been added to signoff/biquad.toml.
+B missed its line on that revision by 2.4 dB, and vwell was just over its own line (0.86
+against 0.79 mV). The rows in signoff/biquad.toml take the lines of the current revision.
 
 ## Not covered
 
