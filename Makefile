@@ -1,8 +1,11 @@
 # skbiquad: netlists, main job and checks
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = vtoi cccs rcnet cmfb bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+DRAWN = cmfb
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # pinned Python packages in a virtual environment of the project's own, first on PATH for
@@ -10,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists main test pytest signoff clean
+.PHONY: all venv netlists layout main test pytest signoff clean
 
 all: main
 
@@ -30,6 +33,20 @@ $(NETLISTS): build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@
 
+# Magic draws each block from its script; its GDS lacks EXTBlock over poly resistors, which
+# extblock.py adds, and kitrules.py then prints the worst LU.b reach and wide-metal space
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl layout/extblock.py layout/kitrules.py | $(VENV)/installed
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_SCRIPT=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl </dev/null > build/layout/$*.log 2>&1 \
+	    || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^magic drc' build/layout/$*.log | tail -1
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "no GDS from $<" >&2; exit 1; }
+	python3 layout/extblock.py $@
+	python3 layout/kitrules.py $@
+
 main: venv netlists
 	python3 benches/mainjob.py
 
@@ -38,7 +55,7 @@ test: pytest signoff
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv netlists
+signoff: venv netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 clean:

@@ -80,10 +80,10 @@ C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=Rzb w=1e-6 l=8e-6 model=rppd body=vss 
 C {lab_pin.sym} 1100 70 0 1 {name=l81 lab=vcm}
 C {lab_pin.sym} 1100 130 0 1 {name=l82 lab=vcmz}
 T {about 2.1 kohm: a zero near 3.4 MHz, which holds the margin when the resistors are near cut-off and the B pole drops} 1130 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Ccb model=cap_cmim w=122e-6 l=122e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 200 0 0 {name=Ccb model=cap_cmim w=24.4e-6 l=24.4e-6 m=25 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 1 {name=l41 lab=vcmz}
 C {lab_pin.sym} 1100 230 0 1 {name=l42 lab=vss}
-T {22 pF dominant pole: unity gain near 1 MHz, below the B-node pole at every tuning voltage} 1130 200 0 0 0.2 0.2 {}
+T {22 pF dominant pole: unity gain near 1 MHz, below the B-node pole at every tuning voltage; 25 units, since one MIM may cover at most 5625 um2 (MIM.g)} 1130 200 0 0 0.2 0.2 {}
 
 T {A loop} 100 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 650 0 0 {name=Mta l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 780 1000 0 0 {name=l67 lab=na}
 C {lab_pin.sym} 820 970 0 1 {name=l68 lab=vca}
 C {lab_pin.sym} 820 1030 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 820 1000 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1100 1000 0 0 {name=Cca model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1000 0 0 {name=Cca model=cap_cmim w=27.2e-6 l=27.2e-6 m=9 spiceprefix=X}
 C {lab_pin.sym} 1100 970 0 1 {name=l71 lab=vca}
 C {lab_pin.sym} 1100 1030 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 800 0 0 {name=Mdn l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

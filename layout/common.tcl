@@ -1,0 +1,500 @@
+# Shared procedures for the block layouts, sourced by each block script run in Magic
+
+namespace eval lay {
+    variable point
+    variable bbox
+    variable pins
+    variable rows {}
+    variable cell ""
+
+    # cut size of each via level and the pad it leaves on the metals around it
+    variable cut {via1 0.2 via2 0.2 via3 0.2 via4 0.2 via5 0.62 via6 1.9}
+    variable pad {metal1 0.38 metal2 0.38 metal3 0.38 metal4 0.38 metal5 0.8 metal6 1.64 metal7 2.0}
+}
+
+# Geometry
+
+proc lay::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc lay::um {value} {
+    return [format %.3fum [snap $value]]
+}
+
+proc lay::rect {layer x1 y1 x2 y2} {
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    box values [um $left] [um $bottom] [um $right] [um $top]
+    paint $layer
+}
+
+proc lay::square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Named points
+
+proc lay::point {name x y} {
+    variable point
+    set point($name) [list [snap $x] [snap $y]]
+}
+
+# A point is a registered name or a literal {x y}, optionally followed by an offset {name dx dy}.
+proc lay::xy {spec} {
+    variable point
+    if {[llength $spec] == 2 && [string is double -strict [lindex $spec 0]]} {
+        return $spec
+    }
+    set name [lindex $spec 0]
+    if {![info exists point($name)]} {
+        error "no point named $name"
+    }
+    lassign $point($name) x y
+    if {[llength $spec] == 3} {
+        set x [expr {$x + [lindex $spec 1]}]
+        set y [expr {$y + [lindex $spec 2]}]
+    }
+    return [list [snap $x] [snap $y]]
+}
+
+proc lay::x {spec} { return [lindex [xy $spec] 0] }
+proc lay::y {spec} { return [lindex [xy $spec] 1] }
+
+proc lay::bbox {name} {
+    variable bbox
+    return $bbox($name)
+}
+
+# Wires and vias
+
+proc lay::level {layer} {
+    if {![regexp {^metal([1-7])$} $layer -> index]} {
+        error "$layer is not a metal"
+    }
+    return $index
+}
+
+# Straight segments between consecutive points, each extended by half the width at both ends.
+proc lay::wire {layer width args} {
+    set half [expr {$width / 2.0}]
+    set points [lmap spec $args {xy $spec}]
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] x1 y1
+        lassign [lindex $points $i] x2 y2
+        if {$x1 != $x2 && $y1 != $y2} {
+            error "wire on $layer from ($x1, $y1) to ($x2, $y2) is not straight"
+        }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# An L-shaped wire, horizontal first (hv) or vertical first (vh).
+proc lay::bend {layer width from to {order hv}} {
+    lassign [xy $from] x1 y1
+    lassign [xy $to] x2 y2
+    if {$order eq "hv"} {
+        wire $layer $width $from [list $x2 $y1] $to
+    } else {
+        wire $layer $width $from [list $x1 $y2] $to
+    }
+}
+
+# A stack of vias from one metal to another at a point, with pads on every metal it touches.
+proc lay::via {from to at} {
+    variable cut
+    variable pad
+    lassign [xy $at] x y
+    set low [expr {min([level $from], [level $to])}]
+    set high [expr {max([level $from], [level $to])}]
+    for {set index $low} {$index <= $high} {incr index} {
+        square metal$index $x $y [dict get $pad metal$index]
+    }
+    for {set index $low} {$index < $high} {incr index} {
+        square via$index $x $y [dict get $cut via$index]
+    }
+}
+
+# A horizontal track at height y joined to every point by a vertical wire and a via.
+# The track runs past the outermost points by reach, and its ends are registered as NAME.w and NAME.e.
+proc lay::comb {name vertical horizontal y width points {reach 0.6} {stub 0.2}} {
+    set xs {}
+    foreach spec $points {
+        lassign [xy $spec] x py
+        lappend xs $x
+        wire $vertical $stub [list $x $py] [list $x $y]
+        via $vertical $horizontal [list $x $y]
+    }
+    set west [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+    set east [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+    wire $horizontal $width [list $west $y] [list $east $y]
+    point $name.w $west $y
+    point $name.e $east $y
+}
+
+# A vertical bus at x on one metal that joins points lying on horizontal wires of another.
+# Each wire is extended along its own metal to x before the via.  Returns the top end.
+proc lay::spine {layer x width wire_layer wire_width args} {
+    set ys {}
+    foreach spec $args {
+        lassign [xy $spec] px py
+        if {$px != $x} {
+            wire $wire_layer $wire_width [list $px $py] [list $x $py]
+        }
+        via $wire_layer $layer [list $x $py]
+        lappend ys $py
+    }
+    set top [tcl::mathfunc::max {*}$ys]
+    wire $layer $width [list $x [tcl::mathfunc::min {*}$ys]] [list $x $top]
+    return [list $x $top]
+}
+
+# Port label on a metal of the top cell
+proc lay::label {text layer at} {
+    lassign [xy $at] x y
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    magic::label $text c $layer
+    port make
+}
+
+# Devices
+
+# Place a kit device from its generator with the lower-left corner of its box at (x, y).
+# Returns the name of the instance.
+proc lay::device {name generator x y parameters} {
+    variable bbox
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$generator $name {*}$parameters
+    select cell $name
+    set bbox($name) [box values]
+    select clear
+    return $name
+}
+
+proc lay::labelled {name text} {
+    if {[catch {findlabel $name/$text}]} {
+        error "the generator left no label $text in $name"
+    }
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# MOS device: w is the finger width.  Gate contacts are on the top side only, and the
+# points NAME.c0 .. NAME.cN (source and drain columns, left to right) and NAME.g0 ..
+# (gate contacts) are registered.
+proc lay::mos {name model x y w l nf args} {
+    set parameters [dict merge {guard 0 topc 1 botc 0 doports 1} $args [list w $w l $l nf $nf]]
+    device $name $model $x $y $parameters
+    if {$nf == 1} {
+        set first [labelled $name D]
+        set second [labelled $name S]
+        set gates [list [labelled $name G]]
+    } else {
+        set first [labelled $name D0]
+        set second [labelled $name S1]
+        set gates [lmap k [lseq $nf] {labelled $name G$k}]
+    }
+    set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        point $name.c$k [expr {[lindex $first 0] + $k * $pitch}] [lindex $first 1]
+    }
+    set k 0
+    foreach gate $gates {
+        point $name.g$k {*}$gate
+        incr k
+    }
+    return $name
+}
+
+proc lay::lseq {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values $i
+    }
+    return $values
+}
+
+# The net of every source and drain column of a row of fingers, given each finger's device
+# and each device's {drain gate source}.  Neighbouring fingers share a column, so they must
+# share that net.
+proc lay::columns {order nets} {
+    set count [llength $order]
+    set ends [lmap device $order {list [lindex [dict get $nets $device] 0] [lindex [dict get $nets $device] 2]}]
+    set first [lindex $ends 0]
+    if {$count > 1} {
+        set next [lindex $ends 1]
+        set column [expr {[lindex $first 1] in $next && [lindex $first 0] ni $next ? [lindex $first 0] : [lindex $first 1]}]
+    } else {
+        set column [lindex $first 1]
+    }
+    set columns [list $column]
+    for {set k 0} {$k < $count} {incr k} {
+        set pair [lindex $ends $k]
+        if {[lindex $columns end] ni $pair} {
+            error "finger $k ([lindex $order $k]) does not reach column net [lindex $columns end]"
+        }
+        set other [expr {[lindex $pair 0] eq [lindex $columns end] ? [lindex $pair 1] : [lindex $pair 0]}]
+        lappend columns $other
+    }
+    return $columns
+}
+
+# A row of unit fingers in one diffusion, in the order given (a common-centroid order for
+# matched devices), with a dummy device of its own diffusion at each end.  nets maps each
+# device to {drain gate source}; dummy is the net of every dummy terminal.  (x, y) is the
+# lower-left corner of the whole row: an optional tie strip (tie ptap or tie ntap), the
+# source and drain tracks, the devices, then the gate tracks.  reserve names source and
+# drain nets that pins added later will bring.  The tracks are drawn by lay::route.
+proc lay::row {name model x y w l order nets dummy args} {
+    variable bbox
+    variable pins
+    variable rows
+    set options [dict merge {dummies 1 gap 0.5 track 0.4 pitch 1.0 clear 1.0 tie {} reserve {}} $args]
+    dict set rows $name $options
+    dict set rows $name y $y
+    dict with options {}
+    set fingers [llength $order]
+    set columns [columns $order $nets]
+
+    set sdnets [lsort -unique [concat $columns [list $dummy] $reserve]]
+    set base $y
+    if {$tie ne ""} {
+        set base [expr {$y + 0.5 + $clear}]
+    }
+    set low [expr {$base + $track / 2.0}]
+    set devices [expr {$low + ([llength $sdnets] - 1) * $pitch + $clear}]
+
+    mos ${name}_dl $model $x $devices $w $l $dummies
+    lassign $bbox(${name}_dl) x1 y1 x2 y2
+    mos $name $model [expr {$x2 + $gap}] $devices $w $l $fingers
+    lassign $bbox($name) x1 y1 x2 y2
+    mos ${name}_dr $model [expr {$x2 + $gap}] $devices $w $l $dummies
+    lassign $bbox(${name}_dr) x1 y1 x2 y2
+    set bbox($name.row) [list $x $devices $x2 $y2]
+    if {[string match *pmos $model]} {
+        well $x $devices $x2 $y2
+    }
+
+    set pins($name) [dict create gate {} sd {}]
+    for {set k 0} {$k < $fingers} {incr k} {
+        pin $name gate [lindex [dict get $nets [lindex $order $k]] 1] $name.g$k
+    }
+    set k 0
+    foreach net $columns {
+        pin $name sd $net $name.c$k
+        incr k
+    }
+    foreach side {dl dr} {
+        for {set k 0} {$k < $dummies} {incr k} {
+            pin $name gate $dummy ${name}_$side.g$k
+        }
+        for {set k 0} {$k <= $dummies} {incr k} {
+            pin $name sd $dummy ${name}_$side.c$k
+        }
+    }
+
+    # source and drain nets keep the order of their columns, reserved ones last
+    set level $low
+    foreach net [concat [lsort -unique $columns] [list $dummy] $reserve] {
+        if {![dict exists $rows $name level.$net]} {
+            dict set rows $name level.$net $level
+            set level [expr {$level + $pitch}]
+        }
+    }
+
+    if {$tie ne ""} {
+        tie $name.tie $tie $x $y $x2 [expr {$y + 0.5}]
+        via metal1 metal3 $name.tie.w
+        via metal1 metal3 $name.tie.e
+        if {$tie eq "ntap"} {
+            well [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x2 + 0.7}] $devices
+        }
+    }
+    return $name
+}
+
+# Add a terminal to one of a row's combs: kind is gate (tracks above) or sd (tracks below).
+proc lay::pin {name kind net at} {
+    variable pins
+    dict update pins($name) $kind terminals {
+        dict lappend terminals $net $at
+    }
+}
+
+# Draw a row's tracks.  Each track end is registered as NAME.gate.NET.w/e or NAME.sd.NET.w/e,
+# and the whole row's box as bbox(NAME).
+proc lay::route {name} {
+    variable bbox
+    variable pins
+    variable rows
+    set options [dict get $rows $name]
+    lassign $bbox($name.row) x1 y1 x2 y2
+    set track [dict get $options track]
+    set pitch [dict get $options pitch]
+    set level [expr {$y2 + [dict get $options clear]}]
+    dict for {net terminals} [dict get $pins($name) gate] {
+        comb $name.gate.$net metal2 metal3 $level $track $terminals
+        set level [expr {$level + $pitch}]
+    }
+    set top [expr {$level - $pitch + $track / 2.0}]
+    dict for {net terminals} [dict get $pins($name) sd] {
+        if {![dict exists $options level.$net]} {
+            error "row $name has no track reserved for $net"
+        }
+        comb $name.sd.$net metal2 metal3 [dict get $options level.$net] $track $terminals
+    }
+    set bbox($name.all) [list $x1 [dict get $options y] $x2 $top]
+}
+
+# Substrate (ptap) or n-well (ntap) tie: a contacted strip of diffusion on metal1, whose
+# centre and ends are registered as NAME, NAME.w and NAME.e (or NAME.s and NAME.n).
+proc lay::tie {name kind x1 y1 x2 y2} {
+    switch $kind {
+        ptap {set diffusion hvpsd; set contact hvpsc}
+        ntap {set diffusion hvnsd; set contact hvnsc}
+        default {error "tie kind $kind is not ptap or ntap"}
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect $contact [expr {min($x1, $x2) + 0.07}] [expr {min($y1, $y2) + 0.07}] \
+        [expr {max($x1, $x2) - 0.07}] [expr {max($y1, $y2) - 0.07}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    point $name $cx $cy
+    if {abs($x2 - $x1) >= abs($y2 - $y1)} {
+        point $name.w [expr {min($x1, $x2) + 0.3}] $cy
+        point $name.e [expr {max($x1, $x2) - 0.3}] $cy
+    } else {
+        point $name.s $cx [expr {min($y1, $y2) + 0.3}]
+        point $name.n $cx [expr {max($y1, $y2) - 0.3}]
+    }
+}
+
+proc lay::well {x1 y1 x2 y2} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+
+# rppd resistor: w and l of its body.  Its ends are registered as NAME.r1 (top) and NAME.r2.
+# The generator's contact bar breaks CntB.h1, so bar is off.
+proc lay::rppd {name x y w l} {
+    device $name rppd $x $y [list w $w l $l bar 0 guard 0 doports 1]
+    point $name.r1 {*}[labelled $name R1]
+    point $name.r2 {*}[labelled $name R2]
+    return $name
+}
+
+# An array of unit MIM capacitors.  pattern lists the rows from the top, one letter a unit,
+# and nets maps each letter to {top bottom}.  Neighbours with the same top net are joined by
+# TopMetal1 straps and those with the same bottom net by Metal5 across the gap.  Each unit's
+# centre is registered as NAME.ROW.COLUMN and its box in bbox(NAME.ROW.COLUMN).
+proc lay::mim {name x y w l pattern nets args} {
+    variable bbox
+    set options [dict merge {gap 0.6 strap 2.0} $args]
+    dict with options {}
+    set rows [llength $pattern]
+    set columns [string length [lindex $pattern 0]]
+
+    # one generated unit, copied into every place
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::cap_cmim ${name}_unit w $w l $l
+    select cell ${name}_unit
+    lassign [box values] ux1 uy1 ux2 uy2
+    set unit [instance list celldef ${name}_unit]
+    delete
+    set width [expr {$ux2 - $ux1}]
+    set height [expr {$uy2 - $uy1}]
+    set stepx [expr {$width + $gap}]
+    set stepy [expr {$height + $gap}]
+
+    set letters {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set row [lindex $pattern $r]
+        for {set c 0} {$c < $columns} {incr c} {
+            set letter [string index $row $c]
+            dict set letters $r,$c $letter
+            set left [expr {$x + $c * $stepx}]
+            set bottom [expr {$y + ($rows - 1 - $r) * $stepy}]
+            box values [um $left] [um $bottom] [um $left] [um $bottom]
+            getcell $unit
+            identify ${name}_${r}_$c
+            set bbox($name.$r.$c) [list $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]]
+            point $name.$r.$c [expr {$left + $width / 2.0}] [expr {$bottom + $height / 2.0}]
+        }
+    }
+    set bbox($name) [list $x $y [expr {$x + $columns * $stepx - $gap}] [expr {$y + $rows * $stepy - $gap}]]
+
+    # joins between neighbours
+    set half [expr {$strap / 2.0}]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set here [dict get $nets [dict get $letters $r,$c]]
+            lassign $bbox($name.$r.$c) left bottom right top
+            lassign [xy $name.$r.$c] cx cy
+            if {$c + 1 < $columns} {
+                set there [dict get $nets [dict get $letters $r,[expr {$c + 1}]]]
+                if {[lindex $here 0] eq [lindex $there 0]} {
+                    rect metal6 [expr {$right - 1.0}] [expr {$cy - $half}] [expr {$right + $gap + 1.0}] [expr {$cy + $half}]
+                }
+                if {[lindex $here 1] eq [lindex $there 1]} {
+                    rect metal5 $right $bottom [expr {$right + $gap}] $top
+                }
+            }
+            if {$r + 1 < $rows} {
+                set there [dict get $nets [dict get $letters [expr {$r + 1}],$c]]
+                if {[lindex $here 0] eq [lindex $there 0]} {
+                    rect metal6 [expr {$cx - $half}] [expr {$bottom - $gap - 1.0}] [expr {$cx + $half}] [expr {$bottom + 1.0}]
+                }
+                if {[lindex $here 1] eq [lindex $there 1]} {
+                    rect metal5 $left [expr {$bottom - $gap}] $right $bottom
+                    if {$c + 1 < $columns} {
+                        set corner [dict get $nets [dict get $letters [expr {$r + 1}],[expr {$c + 1}]]]
+                        set beside [dict get $nets [dict get $letters $r,[expr {$c + 1}]]]
+                        if {[lindex $corner 1] eq [lindex $here 1] && [lindex $beside 1] eq [lindex $here 1]} {
+                            rect metal5 $right [expr {$bottom - $gap}] [expr {$right + $gap}] $bottom
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $name
+}
+
+# Cell
+
+proc lay::begin {cell {folder build/layout}} {
+    variable point
+    array unset point
+    file mkdir $folder
+    cd $folder
+    set lay::cell $cell
+    drc off
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+}
+
+# Write the cell and its subcells as .mag, then the GDS.  Magic's own DRC count is printed
+# for a first look; the kit's KLayout deck is the one that signs off.  Note that this GDS
+# still lacks EXTBlock over poly resistors: make layout adds it with extblock.py.
+proc lay::finish {} {
+    variable cell
+    load $cell
+    select top cell
+    drc on
+    drc check
+    drc catchup
+    set errors 0
+    foreach {why boxes} [drc listall why] {
+        puts "magic drc: [llength $boxes] x $why"
+        incr errors [llength $boxes]
+    }
+    puts "magic drc: $errors errors in $cell"
+    writeall force
+    gds write $cell.gds
+    puts "wrote [file join [pwd] $cell.gds]"
+}

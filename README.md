@@ -28,7 +28,7 @@ hand-written top level with the estimated wiring between them. The datasheet in
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by
+Every figure below comes from the schematic netlists (no drawn layout enters these runs yet), simulated by
 `signoff run signoff/biquad.toml` on this revision (the run of `.ci/run`), with 30 fixed-seed
 mismatch samples where a row asks for them. "Worst" is the worst corner, or the worst end of
 the 3-sigma band.
@@ -87,5 +87,6 @@ While designing, one bench at one corner runs with
 | benches | testbench decks, the fixture they share, and the command benches in filterbench.py |
 | measure | Python measurement code (numpy, scipy) |
 | signoff | the configuration, the copy of the locked limits, the pending list |
+| layout | Magic Tcl scripts of the drawn blocks, their shared procedures, and the GDS checks (see doc/layout.md) |
 | tests | pytest tests, cases/ and the planted faults in faults/ |
 | doc | datasheet, design review table, design notes, records, plots |
