@@ -5,6 +5,8 @@ namespace eval lay {
     variable bbox
     variable pins
     variable rows {}
+    variable parts {}
+    variable before {}
     variable cell ""
 
     # cut size of each via level and the pad it leaves on the metals around it
@@ -390,10 +392,15 @@ proc lay::rppd {name x y w l} {
 # An array of unit MIM capacitors.  pattern lists the rows from the top, one letter a unit,
 # and nets maps each letter to {top bottom}.  Neighbours with the same top net are joined by
 # TopMetal1 straps and those with the same bottom net by Metal5 across the gap.  Each unit's
-# centre is registered as NAME.ROW.COLUMN and its box in bbox(NAME.ROW.COLUMN).
+# centre (on its top plate) is registered as NAME.ROW.COLUMN and its box as
+# bbox(NAME.ROW.COLUMN).  NAME.ROW.COLUMN.bottom lies 0.4 um left of the unit's Metal5, where
+# a via stack reaches the bottom plate from below: Via4 must keep 0.81 um from the MIM
+# (MIM.i), and the stack's Metal5 pad joins the plate.  Arrays with more than one bottom net
+# get a 1.2 um gap, which leaves room for that pad.
 proc lay::mim {name x y w l pattern nets args} {
     variable bbox
-    set options [dict merge {gap 0.6 strap 2.0} $args]
+    set bottoms [lsort -unique [lmap {letter pair} $nets {lindex $pair 1}]]
+    set options [dict merge [list gap [expr {[llength $bottoms] > 1 ? 1.2 : 0.6}] strap 2.0] $args]
     dict with options {}
     set rows [llength $pattern]
     set columns [string length [lindex $pattern 0]]
@@ -423,6 +430,7 @@ proc lay::mim {name x y w l pattern nets args} {
             identify ${name}_${r}_$c
             set bbox($name.$r.$c) [list $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]]
             point $name.$r.$c [expr {$left + $width / 2.0}] [expr {$bottom + $height / 2.0}]
+            point $name.$r.$c.bottom [expr {$left - 0.4}] [expr {$bottom + $height / 2.0}]
         }
     }
     set bbox($name) [list $x $y [expr {$x + $columns * $stepx - $gap}] [expr {$y + $rows * $stepy - $gap}]]
@@ -464,6 +472,64 @@ proc lay::mim {name x y w l pattern nets args} {
     return $name
 }
 
+# Parts
+
+# A part (one half of a mirrored pair, for example) is drawn in a cell of its own between
+# lay::part and lay::endpart, and lay::place puts copies of it in the top cell.
+proc lay::part {name} {
+    variable point
+    variable before
+    set before [array names point]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc lay::endpart {} {
+    variable point
+    variable before
+    variable parts
+    variable cell
+    set name [cellname list self]
+    set inside {}
+    foreach key [array names point] {
+        if {$key ni $before} {
+            dict set inside $key $point($key)
+            unset point($key)
+        }
+    }
+    select top cell
+    dict set parts $name [list [box values] $inside]
+    select clear
+    load $cell
+}
+
+# Place a part with the lower-left corner of its box at (x, y), mirrored left to right when
+# mirror is 1.  Its points are registered again as INSTANCE.POINT in the top cell.
+proc lay::place {instance part x y {mirror 0}} {
+    variable parts
+    variable bbox
+    lassign [dict get $parts $part] box inside
+    lassign $box x1 y1 x2 y2
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $part
+    identify $instance
+    if {$mirror} {
+        select cell $instance
+        sideways
+        lassign [box values] bx1 by1
+        move [um [expr {$x - $bx1}]] [um [expr {$y - $by1}]]
+    }
+    select clear
+    set bbox($instance) [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+    dict for {key place} $inside {
+        lassign $place px py
+        set nx [expr {$mirror ? $x + $x2 - $px : $x + $px - $x1}]
+        point $instance.$key $nx [expr {$y + $py - $y1}]
+    }
+    return $instance
+}
+
 # Cell
 
 proc lay::begin {cell {folder build/layout}} {
@@ -475,6 +541,7 @@ proc lay::begin {cell {folder build/layout}} {
     drc off
     cellname create $cell
     load $cell
+    catch {cellname delete (UNNAMED)}
     box values 0 0 0 0
 }
 

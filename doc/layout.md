@@ -28,7 +28,9 @@ rest of the script connects those names, so a script holds no coordinates of dev
 | `lay::route NAME` | a Metal3 track for every gate net above the row and every source and drain net below it, Metal2 drops and vias | `NAME.gate.NET.w/e`, `NAME.sd.NET.w/e`, `bbox(NAME.all)` |
 | `lay::tie NAME ptap\|ntap X1 Y1 X2 Y2` | a contacted strip on Metal1 | `NAME`, `NAME.w/e` |
 | `lay::rppd NAME X Y W L` | an rppd with 'bar 0' | `NAME.r1`, `NAME.r2` |
-| `lay::mim NAME X Y W L PATTERN NETS` | unit MIM capacitors, one letter of PATTERN a unit, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom) | `NAME.ROW.COLUMN` (unit centres) |
+| `lay::mim NAME X Y W L PATTERN NETS` | unit MIM capacitors, one letter of PATTERN a unit, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom) | `NAME.ROW.COLUMN` (unit centres), `NAME.ROW.COLUMN.bottom` (where a via stack reaches the bottom plate) |
+| `lay::part NAME` .. `lay::endpart` | draws into a cell of its own, for example one half | |
+| `lay::place INSTANCE PART X Y ?1?` | a copy of the part, mirrored left to right with 1 | `INSTANCE.POINT` for every point of the part |
 | `lay::wire LAYER WIDTH P1 P2 ..`, `lay::bend` | straight segments, or an L | |
 | `lay::via FROM TO POINT` | a via stack with pads on every metal | |
 | `lay::spine LAYER X WIDTH WIRELAYER WIREWIDTH P ..` | a vertical bus joining points on horizontal wires, each wire extended to it | its top end |
@@ -46,6 +48,15 @@ which puts the four devices of the pair on one centroid, with the tail tb on eve
 Neighbouring fingers share a column, so two fingers that share a drain must belong to the same
 device; `lay::row` works the column nets out and stops with a message where the order breaks
 this. A two-finger mirror pair is written `{A B B A}`, which puts the drains of A at the ends.
+
+The halves of a block are drawn once as a part and placed twice, the second copy mirrored, so
+the two are mirror images about the vertical axis between them. An interleaved MIM array such
+as `{AB BA}` with two bottom nets gets a 1.2 um gap, and the script joins the bottoms of each
+capacitor under the array through the `.bottom` points. `tests/layout/parts.tcl` draws both
+(two mirrored mirror pairs and a 2 by 2 array of two capacitors), and `tests/test_layout_parts.py`
+checks that Magic finds no DRC error in it and that `signoff extract` matches it with
+`tests/layout/parts.spice`. The kit's DRC deck also passes on it (`signoff run
+tests/layout/parts.toml --only drc,lvs -j 2`).
 
 In cmfb the rows are stacked in one column, nMOS at the bottom with a substrate tie strip under
 each row and pMOS above with an n-well tie strip under each row. The nets between rows run on
@@ -104,15 +115,19 @@ widget, which fails with an empty message. Magic's commands are called as `magic
 `layout/run.tcl` sources the block script under catch, prints the Tcl trace and exits 1, and
 make checks that a fresh GDS came out.
 
+**Bottom plates from below.** Via4 must keep 0.81 um from a MIM (MIM.i), so a via stack cannot
+sit on the 0.6 um Metal5 margin of a unit. The `.bottom` points lie 0.4 um outside the unit,
+and the stack's Metal5 pad bridges back to the plate.
+
 **Wide-metal measurement.** KLayout's separation check between a metal and its own wide part
 finds nothing when shielded, since the wide part's edges lie on the metal's and hide every
 neighbour. `kitrules.py` runs it unshielded and keeps the smallest space.
 
 ## What is not there yet
 
-The two halves of the CCCS and of rcnet are to be mirror images about one axis; the procedures
-draw everything in the top cell and have no mirrored placement yet. `lay::mim` joins
-neighbours only, so an interleaved array of two capacitors with different bottom plates (C1
-and C3 of rcnet) needs the bottoms of non-adjacent units wired by the block script. rhigh gets
-no nSD from `extblock.py`. biquad.toml still simulates the schematic of cmfb with its estimated
-wiring.
+The mirrored placement and the interleaved MIM array are proven on the test cell only, not yet
+on a block. `lay::mim` joins neighbours only, so the block script wires the bottoms of
+non-adjacent units itself. Points of a part are mirrored, but boxes recorded inside it
+(`bbox(ROW.all)` and the like) stay in the part's own coordinates. rhigh gets no nSD from
+`extblock.py`, and no rhigh has been drawn. biquad.toml still simulates the schematic of cmfb
+with its estimated wiring.
