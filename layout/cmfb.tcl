@@ -65,8 +65,10 @@ foreach row $prows {
 proc spine {net args} {
     lay::spine metal4 [dict get $::channel $net] 0.4 metal3 0.4 {*}$args
 }
-lay::point vss.plate [dict get $channel vss] 131.5
-lay::rect metal5 0.6 130 1.4 132
+# vss meets the Metal5 bottom plates on a tab, 1.1 um above them to keep Via4 off the MIM (MIM.i)
+set plate [lindex [lay::bbox ccb] 3]
+lay::point vss.plate [dict get $channel vss] [expr {$plate + 1.1}]
+lay::wire metal5 0.8 [list [lay::x vss.plate] [expr {$plate - 0.4}]] vss.plate
 lay::via metal4 metal5 vss.plate
 set top(vss) [spine vss vss.plate {*}$vss]
 set top(vdd) [spine vdd {*}$vdd]
@@ -83,13 +85,13 @@ set top(agnd) [spine agnd eab.gate.agnd.w eaa.gate.agnd.w]
 lay::via metal2 metal4 rzb.r1
 set top(vcm) [spine vcm rzb.r1 nldb.sd.vcm.w eab.sd.vcm.w]
 lay::via metal2 metal6 rzb.r2
-lay::wire metal6 2 rzb.r2 [list [lay::x rzb.r2] 120]
+lay::wire metal6 2 rzb.r2 [list [lay::x rzb.r2] [lay::y ccb.0.0]]
 
 # vca reaches the top plates of cca in TopMetal1 above ccb
-lay::point vca.top [dict get $channel vca] 133
+lay::point vca.top [dict get $channel vca] [expr {$plate + 2.6}]
 lay::via metal4 metal6 vca.top
 spine vca vca.top nlda.sd.vca.w ndrv.gate.vca.w eaa.sd.vca.w
-lay::wire metal6 2 vca.top [list [lay::x cca.0.0] 133] [list [lay::x cca.0.0] 75]
+lay::wire metal6 2 vca.top [list [lay::x cca.0.0] [lay::y vca.top]] cca.0.0
 
 # ports
 foreach net {vss vdd ibias vcm ar agnd} {

@@ -65,13 +65,13 @@ plates are fed in TopMetal1.
 
 ## Results on cmfb
 
-From `make layout` and `signoff run signoff/cmfb.toml -j 2` on the extracted layout:
+From `make layout` and `signoff run signoff/cmfb.toml -j 2` (about 15 s in all) on the extracted layout:
 
 | item | result |
 |---|---|
-| kit DRC (KLayout deck) | no violation, 8 s |
-| LVS | 22 devices and 10 ports match, 3 s |
-| extraction (capacitance only) | 393.6 fF of wiring, 3 s |
+| kit DRC (KLayout deck) | no violation, 6 to 13 s over five runs |
+| LVS | 22 devices and 10 ports match, 1 to 3 s |
+| extraction (capacitance only) | 393.6 fF of wiring, 1 to 3 s |
 | b_hold at tt, ss_hot, ff_cold | -0.016 to -0.093 mV (limit +/-15 mV) |
 | planted fault (no EXTBlock) | caught by lvs |
 | LU.b, worst N+ to substrate tie | 8.38 um (limit 20 um) |
