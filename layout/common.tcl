@@ -255,7 +255,7 @@ proc lay::row {name model x y w l order nets dummy args} {
     variable bbox
     variable pins
     variable rows
-    set options [dict merge {dummies 1 gap 0.5 track 0.4 pitch 1.0 clear 1.0 tie {} reserve {}} $args]
+    set options [dict merge {dummies 1 gap 0.5 track 0.4 pitch 1.0 clear 1.0 tie {} reserve {} gates 1} $args]
     dict set rows $name $options
     dict set rows $name y $y
     dict with options {}
@@ -338,11 +338,14 @@ proc lay::route {name} {
     set track [dict get $options track]
     set pitch [dict get $options pitch]
     set level [expr {$y2 + [dict get $options clear]}]
-    dict for {net terminals} [dict get $pins($name) gate] {
-        comb $name.gate.$net metal2 metal3 $level $track $terminals
-        set level [expr {$level + $pitch}]
+    set top $y2
+    if {[dict get $options gates]} {
+        dict for {net terminals} [dict get $pins($name) gate] {
+            comb $name.gate.$net metal2 metal3 $level $track $terminals
+            set level [expr {$level + $pitch}]
+        }
+        set top [expr {$level - $pitch + $track / 2.0}]
     }
-    set top [expr {$level - $pitch + $track / 2.0}]
     dict for {net terminals} [dict get $pins($name) sd] {
         if {![dict exists $options level.$net]} {
             error "row $name has no track reserved for $net"
@@ -350,6 +353,17 @@ proc lay::route {name} {
         comb $name.sd.$net metal2 metal3 [dict get $options level.$net] $track $terminals
     }
     set bbox($name.all) [list $x1 [dict get $options y] $x2 $top]
+}
+
+# The gate contacts of a row by net, as point names with an optional prefix (the instance of
+# a part that holds the row), for rows whose gates the block script routes itself.
+proc lay::gates {name {prefix {}}} {
+    variable pins
+    set found {}
+    dict for {net terminals} [dict get $pins($name) gate] {
+        dict set found $net [lmap terminal $terminals {string cat $prefix $terminal}]
+    }
+    return $found
 }
 
 # Substrate (ptap) or n-well (ntap) tie: a contacted strip of diffusion on metal1, whose
@@ -380,17 +394,18 @@ proc lay::well {x1 y1 x2 y2} {
     rect nwell $x1 $y1 $x2 $y2
 }
 
-# rppd resistor: w and l of its body.  Its ends are registered as NAME.r1 (top) and NAME.r2.
-# The generator's contact bar breaks CntB.h1, so bar is off.
-proc lay::rppd {name x y w l} {
-    device $name rppd $x $y [list w $w l $l bar 0 guard 0 doports 1]
+# Poly resistor (rppd or rhigh): w and l of its body, drawn upright.  Its ends are registered
+# as NAME.r1 (top) and NAME.r2, on Metal1.  The generator's contact bar breaks CntB.h1 and its
+# Via1 pads break M2.d, so both are off.
+proc lay::resistor {name model x y w l} {
+    device $name $model $x $y [list w $w l $l bar 0 guard 0 vias 0 doports 1]
     point $name.r1 {*}[labelled $name R1]
     point $name.r2 {*}[labelled $name R2]
     return $name
 }
 
 # An array of unit MIM capacitors.  pattern lists the rows from the top, one letter a unit,
-# and nets maps each letter to {top bottom}.  Neighbours with the same top net are joined by
+# and nets maps each letter to {top bottom}; a '.' leaves the place empty.  Neighbours with the same top net are joined by
 # TopMetal1 straps and those with the same bottom net by Metal5 across the gap.  Each unit's
 # centre (on its top plate) is registered as NAME.ROW.COLUMN and its box as
 # bbox(NAME.ROW.COLUMN).  NAME.ROW.COLUMN.bottom lies 0.4 um left of the unit's Metal5, where
@@ -423,6 +438,9 @@ proc lay::mim {name x y w l pattern nets args} {
         for {set c 0} {$c < $columns} {incr c} {
             set letter [string index $row $c]
             dict set letters $r,$c $letter
+            if {$letter eq "."} {
+                continue
+            }
             set left [expr {$x + $c * $stepx}]
             set bottom [expr {$y + ($rows - 1 - $r) * $stepy}]
             box values [um $left] [um $bottom] [um $left] [um $bottom]
@@ -437,8 +455,12 @@ proc lay::mim {name x y w l pattern nets args} {
 
     # joins between neighbours
     set half [expr {$strap / 2.0}]
+    dict set nets . {{} {}}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
+            if {[dict get $letters $r,$c] eq "."} {
+                continue
+            }
             set here [dict get $nets [dict get $letters $r,$c]]
             lassign $bbox($name.$r.$c) left bottom right top
             lassign [xy $name.$r.$c] cx cy
@@ -504,19 +526,28 @@ proc lay::endpart {} {
     load $cell
 }
 
-# Place a part with the lower-left corner of its box at (x, y), mirrored left to right when
-# mirror is 1.  Its points are registered again as INSTANCE.POINT in the top cell.
-proc lay::place {instance part x y {mirror 0}} {
+# Place a part with the lower-left corner of its box at (x, y), mirrored left to right with
+# flip x (or 1), upside down with y, or both (turned half round) with xy.  Its points are
+# registered again as INSTANCE.POINT in the top cell.
+proc lay::place {instance part x y {flip {}}} {
     variable parts
     variable bbox
     lassign [dict get $parts $part] box inside
     lassign $box x1 y1 x2 y2
+    if {$flip in {0 1}} {
+        set flip [expr {$flip ? "x" : ""}]
+    }
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $part
     identify $instance
-    if {$mirror} {
+    if {$flip ne ""} {
         select cell $instance
-        sideways
+        if {[string match *x* $flip]} {
+            sideways
+        }
+        if {[string match *y* $flip]} {
+            upsidedown
+        }
         lassign [box values] bx1 by1
         move [um [expr {$x - $bx1}]] [um [expr {$y - $by1}]]
     }
@@ -524,8 +555,9 @@ proc lay::place {instance part x y {mirror 0}} {
     set bbox($instance) [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
     dict for {key place} $inside {
         lassign $place px py
-        set nx [expr {$mirror ? $x + $x2 - $px : $x + $px - $x1}]
-        point $instance.$key $nx [expr {$y + $py - $y1}]
+        set nx [expr {[string match *x* $flip] ? $x + $x2 - $px : $x + $px - $x1}]
+        set ny [expr {[string match *y* $flip] ? $y + $y2 - $py : $y + $py - $y1}]
+        point $instance.$key $nx $ny
     }
     return $instance
 }
