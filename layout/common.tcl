@@ -222,27 +222,23 @@ proc lay::lseq {count} {
 
 # The net of every source and drain column of a row of fingers, given each finger's device
 # and each device's {drain gate source}.  Neighbouring fingers share a column, so they must
-# share that net.
+# share that net.  The row starts on whichever end of the first finger lets every finger fit.
 proc lay::columns {order nets} {
-    set count [llength $order]
     set ends [lmap device $order {list [lindex [dict get $nets $device] 0] [lindex [dict get $nets $device] 2]}]
-    set first [lindex $ends 0]
-    if {$count > 1} {
-        set next [lindex $ends 1]
-        set column [expr {[lindex $first 1] in $next && [lindex $first 0] ni $next ? [lindex $first 0] : [lindex $first 1]}]
-    } else {
-        set column [lindex $first 1]
-    }
-    set columns [list $column]
-    for {set k 0} {$k < $count} {incr k} {
-        set pair [lindex $ends $k]
-        if {[lindex $columns end] ni $pair} {
-            error "finger $k ([lindex $order $k]) does not reach column net [lindex $columns end]"
+    foreach start [lsort -unique [lindex $ends 0]] {
+        set columns [list $start]
+        foreach pair $ends device $order {
+            if {[lindex $columns end] ni $pair} {
+                set broken "finger [expr {[llength $columns] - 1}] ($device) does not reach column net [lindex $columns end]"
+                break
+            }
+            lappend columns [expr {[lindex $pair 0] eq [lindex $columns end] ? [lindex $pair 1] : [lindex $pair 0]}]
         }
-        set other [expr {[lindex $pair 0] eq [lindex $columns end] ? [lindex $pair 1] : [lindex $pair 0]}]
-        lappend columns $other
+        if {[llength $columns] == [llength $order] + 1} {
+            return $columns
+        }
     }
-    return $columns
+    error $broken
 }
 
 # A row of unit fingers in one diffusion, in the order given (a common-centroid order for
@@ -492,6 +488,181 @@ proc lay::mim {name x y w l pattern nets args} {
         }
     }
     return $name
+}
+
+# Fill the free places (?) of an array pattern so that the units of every letter are centred
+# on the array's middle.  Places pair up point-symmetrically, so an even count is centred by
+# construction.  The first odd count takes the middle place; each further odd count takes three
+# places whose centroid is the middle, and their mirror images stay empty (.), as do spare pairs,
+# which go to the outer rows first.  The array needs an odd number of rows and columns.
+proc lay::centroid {pattern counts} {
+    set rows [llength $pattern]
+    set columns [string length [lindex $pattern 0]]
+    if {$rows % 2 == 0 || $columns % 2 == 0} {
+        error "a centroid array needs an odd number of rows and columns, not $rows by $columns"
+    }
+    set hy [expr {($rows - 1) / 2}]
+    set hx [expr {($columns - 1) / 2}]
+
+    # places by offset from the middle, {dy dx} with dy up
+    set grid {}
+    set free {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set place [list [expr {$hy - $r}] [expr {$c - $hx}]]
+            set letter [string index [lindex $pattern $r] $c]
+            dict set grid $place $letter
+            if {$letter eq "?"} {
+                lappend free $place
+            }
+        }
+    }
+    foreach place $free {
+        if {[dict get $grid [image $place]] ne "?"} {
+            error "the free places are not symmetric about the middle at $place"
+        }
+    }
+
+    set left $counts
+    set spare [expr {[llength $free] - [tcl::mathop::+ 0 {*}[dict values $counts]]}]
+    if {$spare < 0} {
+        error "[llength $free] free places cannot hold $counts"
+    }
+    set middle {0 0}
+    foreach {letter count} $counts {
+        if {$count % 2 == 0} {
+            continue
+        }
+        if {[dict get $grid $middle] eq "?"} {
+            dict set grid $middle $letter
+            dict incr left $letter -1
+            continue
+        }
+        set triple [triple $grid]
+        foreach place $triple {
+            dict set grid $place $letter
+            dict set grid [image $place] .
+        }
+        dict incr left $letter -3
+        incr spare -3
+    }
+    if {[dict get $grid $middle] eq "?"} {
+        dict set grid $middle .
+        incr spare -1
+    }
+    if {$spare < 0 || $spare % 2} {
+        error "no centred placement of $counts in this pattern"
+    }
+
+    # pairs in reading order, then the spare ones taken from the outer rows
+    set pairs {}
+    for {set dy $hy} {$dy >= 0} {incr dy -1} {
+        for {set dx -$hx} {$dx <= $hx} {incr dx} {
+            if {($dy > 0 || $dx < 0) && [dict get $grid [list $dy $dx]] eq "?"} {
+                lappend pairs [list $dy $dx]
+            }
+        }
+    }
+    set outer [lsort -command {apply {{a b} {
+        set order [expr {abs([lindex $b 0]) - abs([lindex $a 0])}]
+        expr {$order ? $order : abs([lindex $b 1]) - abs([lindex $a 1])}
+    }}} $pairs]
+    foreach place [lrange $outer 0 [expr {$spare / 2 - 1}]] {
+        dict set grid $place .
+        dict set grid [image $place] .
+        set pairs [lsearch -all -inline -not -exact $pairs $place]
+    }
+
+    # interleave: each pair goes to the letter furthest behind its share
+    set total [llength $pairs]
+    set given [dict map {letter count} $left {expr 0}]
+    set k 0
+    foreach place $pairs {
+        incr k
+        set best ""
+        foreach {letter count} $left {
+            set behind [expr {$count / 2.0 * $k / $total - [dict get $given $letter]}]
+            if {[dict get $given $letter] < $count / 2 && ($best eq "" || $behind > $most)} {
+                set best $letter
+                set most $behind
+            }
+        }
+        dict set grid $place $best
+        dict set grid [image $place] $best
+        dict incr given $best
+    }
+
+    # every letter, fixed ones too, must now sit on the middle
+    set sums {}
+    dict for {place letter} $grid {
+        if {$letter ne "."} {
+            lassign [dict get [dict merge [list $letter {0 0 0}] $sums] $letter] n sy sx
+            dict set sums $letter [list [incr n] [expr {$sy + [lindex $place 0]}] [expr {$sx + [lindex $place 1]}]]
+        }
+    }
+    dict for {letter sum} $sums {
+        lassign $sum n sy sx
+        if {$sy != 0 || $sx != 0 || ([dict exists $counts $letter] && $n != [dict get $counts $letter])} {
+            error "letter $letter is off the middle ($n units, sums $sy $sx)"
+        }
+    }
+
+    set filled {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set line ""
+        for {set c 0} {$c < $columns} {incr c} {
+            append line [dict get $grid [list [expr {$hy - $r}] [expr {$c - $hx}]]]
+        }
+        lappend filled $line
+    }
+    return $filled
+}
+
+proc lay::image {place} {
+    return [list [expr {-[lindex $place 0]}] [expr {-[lindex $place 1]}]]
+}
+
+# Three free places, the nearest as far out as possible, whose centroid is the middle and whose images are
+# free too.
+proc lay::triple {grid} {
+    set free [dict keys [dict filter $grid value ?]]
+    set best {}
+    set reach -1
+    foreach p $free {
+        foreach q $free {
+            if {[lsort $p] eq [lsort $q] || $p eq $q} {
+                continue
+            }
+            set r [list [expr {-[lindex $p 0] - [lindex $q 0]}] [expr {-[lindex $p 1] - [lindex $q 1]}]]
+            set six [list $p $q $r [image $p] [image $q] [image $r]]
+            if {[llength [lsort -unique $six]] != 6 || {0 0} in $six} {
+                continue
+            }
+            if {[lsearch -exact $six {}] >= 0} {
+                continue
+            }
+            set ok 1
+            foreach place $six {
+                if {![dict exists $grid $place] || [dict get $grid $place] ne "?"} {
+                    set ok 0
+                    break
+                }
+            }
+            if {!$ok} {
+                continue
+            }
+            set far [lmap place [list $p $q $r] {expr {abs([lindex $place 0]) + abs([lindex $place 1])}}]
+            set far [expr {1000 * [tcl::mathfunc::min {*}$far] + [tcl::mathop::+ {*}$far]}]
+            if {$far > $reach} {
+                set best [list $p $q $r]
+                set reach $far
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "no three free places are centred on the middle"
+    }
+    return $best
 }
 
 # Parts

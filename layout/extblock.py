@@ -1,4 +1,4 @@
-"""Adds EXTBlock over every poly resistor of a GDS written by Magic, in place."""
+"""Adds EXTBlock over every poly resistor of a GDS written by Magic, and nSD over every rhigh, in place."""
 
 import argparse
 import sys
@@ -27,8 +27,24 @@ def add_extblock(path, cell=None, layers=None):
     poly = region("GatPoly.drawing").interacting(bodies) + bodies
     block = poly.merged().sized(round(ENCLOSURE / layout.dbu)).merged()
     top.shapes(layout.layer(*table["EXTBlock.drawing"])).insert(block)
+    add_rhigh_nsd(layout, table)
     layout.write(str(path))
     return bodies.count()
+
+
+# Magic writes rhigh with pSD alone, which reads back as rppd. The kit's PCell puts nSD on the
+# same shape as pSD, so we copy pSD to nSD inside every cell that Magic's generator named rhigh.
+def add_rhigh_nsd(layout, table):
+    psd = layout.find_layer(*table["pSD.drawing"])
+    nsd = layout.layer(*table["nSD.drawing"])
+    count = 0
+    for cell in layout.each_cell():
+        if cell.name.startswith("rhigh") and psd is not None:
+            shapes = db.Region(cell.shapes(psd))
+            if not shapes.is_empty():
+                cell.shapes(nsd).insert(shapes)
+                count += 1
+    return count
 
 
 def main(argv=None):
