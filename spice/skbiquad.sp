@@ -9,24 +9,13 @@ xrcnet outp outn b1 b2 x1 x2 ar vtune vwell vss agnd rcnet
 xcmfb vdd vss agnd outp outn b1 b2 vcm ar icmfb cmfb
 xbias vdd vss iref agnd ivtoi icccs icmfb vcp vcn vwell bias
 
-* estimated wiring, about 0.1 fF/um of Metal2 to Metal4 over the routes of a first floorplan
-cw_x1 x1 vss 60f
-cw_x2 x2 vss 60f
-cw_b1 b1 vss 80f
-cw_b2 b2 vss 80f
-cw_a1 outp vss 80f
-cw_a2 outn vss 80f
-cw_ar ar vss 40f
+* estimated wiring, about 0.1 fF/um of Metal2 to Metal4 over the routes of a first floorplan;
+* the nets that rcnet joins (x, b, a, ar, vwell) and its C1 bottom plates come from its extraction
 cw_vcm vcm vss 40f
 cw_vcp vcp vss 30f
 cw_vcn vcn vss 30f
-cw_vwell vwell vss 30f
 cw_ivtoi ivtoi vss 30f
 cw_icccs icccs vss 30f
 cw_icmfb icmfb vss 30f
-
-* estimated bottom plate of C1 (MIM over field oxide, about 0.02 fF/um2 on 15500 um2), placed on X
-cp_x1 x1 vss 0.3p
-cp_x2 x2 vss 0.3p
 
 .ends skbiquad
