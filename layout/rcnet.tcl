@@ -18,7 +18,8 @@ set gate_segment 169
 set keeper 92
 
 # drawing grid
-set pitch 15.3
+set gap 1.2
+set pitch [expr {$unit + 2 * 0.6 + $gap}]
 set array_x 36
 set array_y 38
 set row_x 38
@@ -53,24 +54,24 @@ lay::part half
 lay::mim cap $array_x $array_y $unit $unit $pattern {1 {a x} 2 {b vss} 3 {a ar}}
 lassign [lay::bbox cap] ax1 ay1 ax2 ay2
 proc column_x {c} {
-    expr {$::ax1 + $c * $::pitch + ($::pitch - 1.2) / 2.0}
+    expr {$::ax1 + $c * $::pitch + ($::pitch - $::gap) / 2.0}
 }
 
 # C1 and C3 bottoms: a via stack beside every unit onto a Metal3 line of its row, x above, ar below
+set lines {1 {x 3} 3 {r -3}}
 for {set r 0} {$r < $rows} {incr r} {
-    set cy [expr {$ay1 + ($rows - 1 - $r) * $pitch + ($pitch - 1.2) / 2.0}]
-    foreach net {x ar} offset {3 -3} {
-        lay::wire metal3 0.6 [list [dict get $spine [string index $net end]] [expr {$cy + $offset}]] \
-            [list $ax2 [expr {$cy + $offset}]]
+    set cy [expr {$ay1 + ($rows - 1 - $r) * $pitch + ($pitch - $gap) / 2.0}]
+    dict for {letter line} $lines {
+        lassign $line net offset
+        lay::wire metal3 0.6 [list [dict get $spine $net] [expr {$cy + $offset}]] [list $ax2 [expr {$cy + $offset}]]
+        lappend ends($letter) [list [dict get $spine $net] [expr {$cy + $offset}]]
     }
     for {set c 0} {$c < $columns} {incr c} {
         set letter [string index [lindex $pattern $r] $c]
-        if {$letter ni {1 3}} {
-            continue
+        if {[dict exists $lines $letter]} {
+            lay::via metal5 metal3 cap.$r.$c.bottom
+            lay::wire metal3 0.4 cap.$r.$c.bottom [list cap.$r.$c.bottom 0 [lindex [dict get $lines $letter] 1]]
         }
-        lay::via metal5 metal3 cap.$r.$c.bottom
-        lay::wire metal3 0.4 cap.$r.$c.bottom [list cap.$r.$c.bottom 0 [expr {$letter eq "1" ? 3 : -3}]]
-        dict set bottoms $letter [list [dict get $spine [expr {$letter eq "1" ? "x" : "r"}]] [expr {$cy + ($letter eq "1" ? 3 : -3)}]] {}
     }
 }
 
@@ -166,9 +167,9 @@ lay::wire metal4 1.0 [list [dict get $spine a] $a_bus] a
 lay::spine metal4 [dict get $spine b] 1.0 metal3 0.8 res.sd.b.w [list [dict get $spine b] $b_bus]
 lay::spine metal4 [dict get $spine b] 1.0 metal2 0.4 keep_b.r2
 lay::point b [dict get $spine b] $b_bus
-lay::point ar {*}[lay::spine metal4 [dict get $spine r] 1.0 metal3 0.8 res.sd.ar.w {*}[dict keys [dict get $bottoms 3]]]
+lay::point ar {*}[lay::spine metal4 [dict get $spine r] 1.0 metal3 0.8 res.sd.ar.w {*}$ends(3)]
 lay::spine metal4 [dict get $spine r] 1.0 metal2 0.4 keep_r.r2
-lay::point x {*}[lay::spine metal4 [dict get $spine x] 1.0 metal3 0.6 {*}[dict keys [dict get $bottoms 1]]]
+lay::point x {*}[lay::spine metal4 [dict get $spine x] 1.0 metal3 0.6 {*}$ends(1)]
 
 # lines that cross to the other half
 lay::wire metal3 0.8 res.sd.ar.e [list $ax2 [lay::y res.sd.ar.e]]
@@ -181,14 +182,14 @@ lay::point vss.e $ax2 $vss_bus
 lay::endpart
 
 # Halves either side of the decoupling array, mirror images about its middle
-set gap 3
+set apart 3
 lay::place left half {*}[lrange [lindex [dict get $lay::parts half] 0] 0 1]
 lassign [lay::bbox left] lx1 ly1 lx2 ly2
-set cx [expr {$lx2 + $gap}]
+set cx [expr {$lx2 + $apart}]
 set pattern [concat [lrepeat [expr {$decoupling / 5}] AAAAA] [lrepeat [expr {$decoupling / 5}] VVVVV]]
 lay::mim dec $cx $array_y $big $big $pattern {A {agnd vss} V {vtune vss}}
 lassign [lay::bbox dec] dx1 dy1 dx2 dy2
-lay::place right half [expr {$dx2 + $gap}] $ly1 x
+lay::place right half [expr {$dx2 + $apart}] $ly1 x
 
 # shared nets
 foreach net {vtune ar vwell} layer {metal2 metal3 metal3} width {0.6 0.8 0.8} {
