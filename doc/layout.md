@@ -1,20 +1,146 @@
-# Drawing the blocks
+# Layout
 
-Each drawn block is one short Magic Tcl script in `layout/` that places the kit's generated
-devices and wires them with the shared procedures of `layout/common.tcl`. `make layout` runs
-every script in Magic, adds EXTBlock to the GDS (`layout/extblock.py`) and then measures the
-substrate-tie reach and the wide-metal spacing (`layout/kitrules.py`), failing when either is
-broken. The GDS and the .mag files land in `build/layout/`. Each block then has a configuration
-of kind analog whose run gives the kit's DRC, LVS
-against the xschem netlist, capacitance extraction and one row on the block alone.
+rcnet, the MOSFET-C network, is the first block drawn. It is one short Magic Tcl script,
+`layout/rcnet.tcl`, that places the kit's generated devices and wires them with the shared
+procedures of `layout/common.tcl`. The same procedures will draw cccs and cmfb.
+
+![rcnet layout](rcnet_layout.png)
+
+The picture is drawn from `build/layout/rcnet.gds` (Magic's GDS after `make layout`, not an
+extraction) by `python3 layout/picture.py build/layout/rcnet.gds doc/rcnet_layout.png`, with
+TopMetal1, Metal5 and the MIM layers hidden so that the routing under the arrays shows.
+
+## Building and checking
+
+`make layout` runs every script listed in `DRAWN` in Magic, adds the layers that Magic's GDS
+lacks (`layout/extblock.py`) and then measures the substrate-tie reach and the wide-metal
+spacing (`layout/kitrules.py`), failing when either rule is broken. The GDS and the .mag files
+land in `build/layout/`. Each drawn block has a configuration of kind analog that runs the
+kit's DRC, LVS against the xschem netlist, capacitance extraction, one row on the block alone
+and a planted layout fault.
 
 ```
-make layout                                # draw, add EXTBlock, print LU.b and wide-metal spaces
-signoff extract signoff/BLOCK.toml BLOCK   # LVS, writes build/extracted/BLOCK.spice
-signoff run signoff/BLOCK.toml -j 2        # DRC, LVS, extraction, the block row and the layout fault
+make layout                                  # draw, add EXTBlock and nSD, print LU.b and wide-metal spaces
+signoff extract signoff/rcnet.toml rcnet     # LVS, writes build/extracted/rcnet.spice
+signoff run signoff/rcnet.toml -j 2          # DRC, LVS, extraction, the block row, the layout fault
 ```
 
-## How a block is built
+`signoff/biquad.toml` lists rcnet with its layout, so every filter bench simulates the
+extracted network while the other blocks stay schematic. The estimated wiring on the nets that
+rcnet joins, and the estimate of the C1 bottom plates, are gone from `spice/skbiquad.sp`.
+
+## rcnet
+
+The block is 737 by 277 um. The two halves are drawn once as a part and placed either side of
+the decoupling array, the right one mirrored, so they are mirror images about the vertical
+axis through the middle of that array.
+
+| region | contents |
+|---|---|
+| middle | Cvt (vtune) and Cag (agnd), 20 units of 25.7 um each, Cvt in the lower four rows |
+| each half, top | C1, C2, C3 in one array of 17 by 15 places of 12.9 um units |
+| each half, bottom left | the six resistor units in one row, under the array |
+| each half, outer edge | the gate resistors with their tie strips, the DC keepers, and the Metal4 spines of b, a, ar and x |
+
+Nets that both halves share (ar, vwell, vtune) cross under the decoupling array in Metal2 and
+Metal3, and vss crosses above it in Metal5.
+
+### Capacitor arrays
+
+C2 takes whole columns, spread evenly over the width (columns 2, 6, 10 and 14), so its top
+plates (b) are joined by one TopMetal1 line down each column to a bus above the array. C1 and
+C3 share their top plate (a), and they fill the other columns, whose TopMetal1 lines run down
+to a bus below the array. `lay::centroid` fills those places so that each capacitor's units
+are centred exactly on the middle of the array:
+
+```
+..2.132313213.2..
+13213123132113213
+1321312313213.211
+...
+31231123132131231
+..2.3123132.1.2..
+```
+
+Places pair up point-symmetrically about the middle, so an even count is centred by
+construction. C1 (95 units, odd) takes the middle place. C3 (85, also odd) takes three places
+whose centroid is the middle, and the mirror images of those three stay empty. The 12 other
+spare places go to the top and bottom rows in pairs. The procedure checks every letter's
+centroid before it returns and stops if one is off.
+
+The unit counts are read from variables at the top of the script (95, 60 and 85 per half, as
+in the schematic), and the script stops if C2 does not fill an even number of whole columns.
+
+Each C1 or C3 unit has a via stack in the gap on its left from its bottom plate down to
+Metal3, where a short stub reaches one of two lines that run along its row under the plates:
+x 3 um above the row's middle, ar 3 um below. The lines end on the x and ar spines at the
+outer edge. C2's bottom plates (vss) join up through Metal5 across the gaps of its column and
+a Metal5 bus above the array.
+
+### Resistor units and gate lines
+
+The six pMOS units of one half (W/L 168, 14 fingers of 12 um by 1 um each) sit in one
+diffusion in the order R2b, R2a, R1, R1, R2a, R2b, seven fingers a group, so the three units
+share one centroid. A dummy of its own diffusion, with every terminal on vwell, closes each end,
+and an n-well tie strip runs both below and above the row so that no finger is more than 20 um
+from one.
+
+Every unit has its own gate line: a Metal3 track above the row, fed by its own 1 Mohm rhigh from
+vtune. The tracks are stacked as vss, gr22, vss, gr21, vss, gr11, vss, so a vss shield lies
+between every two gate lines along their whole run. Each shield ends on a substrate tie strip.
+A gate resistor is two straight rhigh segments of 169 um in series, joined at the top, with
+vtune and the gate line both at the bottom. The three pairs sit between four vertical
+substrate tie strips (vss), so their bodies are shielded from each other too. The track of the
+lowest gate line ends at the nearest resistor, and the highest at the farthest, so no gate
+line crosses another on its way.
+
+## Results
+
+From `make layout` and `signoff run signoff/rcnet.toml` (with `-j 1` and `-j 2`) on the
+extracted layout, run on this revision:
+
+| item | result |
+|---|---|
+| Magic DRC, as drawn | 0 errors, whole script 1.8 s |
+| kit DRC (KLayout deck) | no violation, 15 to 25 s |
+| LVS | 24 devices and 11 ports match, 2.5 s |
+| extraction (capacitance only) | 5138 fF of wiring, 2.4 s |
+| area | 203,700 um2 |
+| LU.b, N+ to substrate tie | nothing to measure: the only N+ diffusion is the n-well ties |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 1.00 um (0.24 um), M5.e 1.00 um (0.24 um), M5.f 1.00 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
+| planted fault (one C1 unit drawn as C3 in each half) | caught by lvs |
+
+The largest extracted capacitances are the bottom plates: ar to vss 0.98 pF (C3 of both
+halves), x1 and x2 to vss 0.50 pF each (C1). The Metal3 lines under the arrays add 0.30 pF
+between x and ar in each half, where an ar line passes under C1 plates and an x line under C3
+plates. The rest is below 0.18 pF a net pair (a to x, a to ar, b to vss) and 0.08 pF between a
+and b.
+
+The block row is `cap_ratio`, (C1 + C3)/C2 of one half as seen at its pins at 10 MHz with
+every resistor unit off (benches/block_rcnet.sp). It is 3 by unit count, and the row holds it
+to 2%. From `signoff sim signoff/rcnet.toml block_rcnet` with and without `--schematic`, no
+mismatch samples:
+
+| corner | C1, C2, C3 schematic (pF) | C1, C2, C3 extracted (pF) | cap_ratio schematic | cap_ratio extracted |
+|---|---|---|---|---|
+| tt | 23.91, 15.11, 21.40 | 24.09, 15.28, 21.57 | 2.999 | 2.988 |
+| ss_hot | 26.29, 16.61, 23.52 | 26.47, 16.78, 23.70 | 2.999 | 2.989 |
+| ff_cold | 21.53, 13.61, 19.27 | 21.71, 13.78, 19.45 | 2.999 | 2.987 |
+
+The tuned filter with the extracted rcnet and the other four blocks as schematics, from
+`signoff sim signoff/biquad.toml tune --corner CORNER --samples 0`:
+
+| corner | f0 | Q | vtune | f0 with vtune at vss |
+|---|---|---|---|---|
+| tt | 9.999 MHz | 3.07 | 0.434 V | 16.4 MHz |
+| ff_cold | 9.999 MHz | 3.12 | 0.729 V | 24.5 MHz |
+| ss_hot | 10.000 MHz | 2.95 | 0.089 V | 11.0 MHz |
+
+The same run at tt with `--schematic` (rcnet as schematic, and none of its estimated wiring)
+gives Q = 3.15, vtune = 0.441 V and 16.6 MHz, so the drawn network lowers Q by about 3% at
+typical. We have not yet split that shift by net.
+
+## Shared procedures
 
 Everything is in um, on the 5 nm grid. Devices, rows and wires register named points, and the
 rest of the script connects those names, so a script holds no coordinates of device terminals.
@@ -23,61 +149,55 @@ rest of the script connects those names, so a script holds no coordinates of dev
 |---|---|---|
 | `lay::begin CELL` | a new top cell, in build/layout | |
 | `lay::mos NAME MODEL X Y W L NF` | one generated MOS, gates contacted on top only; W is the finger width | `NAME.c0` .. `NAME.cNF` (source and drain columns), `NAME.g0` .. (gates) |
-| `lay::row NAME MODEL X Y W L ORDER NETS DUMMY ?options?` | fingers in one diffusion in the order given, a dummy device at each end, an n-well over pMOS, an optional tie strip (`tie ptap` or `tie ntap`) | the columns of each finger from the nets of its device |
+| `lay::row NAME MODEL X Y W L ORDER NETS DUMMY ?options?` | fingers in one diffusion in the order given, a dummy device at each end, an n-well over pMOS, an optional tie strip (`tie ptap` or `tie ntap`); `gates 0` leaves the gate tracks to the script | the columns of each finger from the nets of its device |
 | `lay::pin NAME gate\|sd NET POINT` | adds a terminal of another device to a row's tracks | |
 | `lay::route NAME` | a Metal3 track for every gate net above the row and every source and drain net below it, Metal2 drops and vias | `NAME.gate.NET.w/e`, `NAME.sd.NET.w/e`, `bbox(NAME.all)` |
-| `lay::tie NAME ptap\|ntap X1 Y1 X2 Y2` | a contacted strip on Metal1 | `NAME`, `NAME.w/e` |
-| `lay::rppd NAME X Y W L` | an rppd with 'bar 0' | `NAME.r1`, `NAME.r2` |
-| `lay::mim NAME X Y W L PATTERN NETS` | unit MIM capacitors, one letter of PATTERN a unit, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom) | `NAME.ROW.COLUMN` (unit centres), `NAME.ROW.COLUMN.bottom` (where a via stack reaches the bottom plate) |
+| `lay::gates NAME` | | the gate contacts of a row by net, for gate lines the script routes |
+| `lay::comb NAME VERTICAL HORIZONTAL Y WIDTH POINTS` | one track joined to every point by a drop and a via | `NAME.w/e` |
+| `lay::tie NAME ptap\|ntap X1 Y1 X2 Y2` | a contacted strip on Metal1 | `NAME`, `NAME.w/e` or `NAME.s/n` |
+| `lay::resistor NAME rppd\|rhigh X Y W L` | a straight poly resistor with 'bar 0' and no Via1 pads | `NAME.r1` (top), `NAME.r2` |
+| `lay::mim NAME X Y W L PATTERN NETS` | unit MIM capacitors, one letter of PATTERN a unit and `.` an empty place, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom) | `NAME.ROW.COLUMN` (unit centres), `NAME.ROW.COLUMN.bottom` (where a via stack reaches the bottom plate) |
+| `lay::centroid PATTERN COUNTS` | | a pattern whose free places (`?`) are filled so that every letter is centred on the middle |
 | `lay::part NAME` .. `lay::endpart` | draws into a cell of its own, for example one half | |
-| `lay::place INSTANCE PART X Y ?1?` | a copy of the part, mirrored left to right with 1 | `INSTANCE.POINT` for every point of the part |
+| `lay::place INSTANCE PART X Y ?FLIP?` | a copy of the part, mirrored left to right with `x` (or 1), upside down with `y`, turned half round with `xy` | `INSTANCE.POINT` for every point of the part |
 | `lay::wire LAYER WIDTH P1 P2 ..`, `lay::bend` | straight segments, or an L | |
 | `lay::via FROM TO POINT` | a via stack with pads on every metal | |
 | `lay::spine LAYER X WIDTH WIRELAYER WIREWIDTH P ..` | a vertical bus joining points on horizontal wires, each wire extended to it | its top end |
 | `lay::label NET LAYER POINT` | a port label on metal in the top cell | |
 | `lay::finish` | Magic's own DRC count, the .mag files and the GDS | |
 
-A matched group goes in one `lay::row`. For example the B-loop error amplifier of cmfb is
+A matched group goes in one `lay::row`. rcnet's resistor units, for example, are
 
 ```
-lay::row eab sg13_hv_pmos $left $y 10 0.5 {Mb1 Mb2 Mrb1 Mrb2 Mrb2 Mrb1 Mb2 Mb1} \
-    {Mb1 {nb b1 tb} Mb2 {nb b2 tb} Mrb1 {vcm agnd tb} Mrb2 {vcm agnd tb}} vdd tie ntap
+lay::row res sg13_hv_pmos $row_x 0 $finger $length $order \
+    {MR11 {ar gr11 a} MR21 {m gr21 a} MR22 {b gr22 m}} vwell tie ntap track 0.8 pitch 1.6 gates 0
 ```
 
-which puts the four devices of the pair on one centroid, with the tail tb on every other column.
+with `$order` holding seven fingers of MR22, MR21, MR11, MR11, MR21 and MR22 in turn.
 Neighbouring fingers share a column, so two fingers that share a drain must belong to the same
-device; `lay::row` works the column nets out and stops with a message where the order breaks
-this. A two-finger mirror pair is written `{A B B A}`, which puts the drains of A at the ends.
+device. `lay::row` works the column nets out from whichever end of the first finger lets every
+finger fit, and stops with a message where the order breaks this.
 
-The halves of a block are drawn once as a part and placed twice, the second copy mirrored, so
-the two are mirror images about the vertical axis between them. An interleaved MIM array such
-as `{AB BA}` with two bottom nets gets a 1.2 um gap, and the script joins the bottoms of each
-capacitor under the array through the `.bottom` points. `tests/layout/parts.tcl` draws both
-(two mirrored mirror pairs and a 2 by 2 array of two capacitors), and `tests/test_layout_parts.py`
-checks that Magic finds no DRC error in it and that `signoff extract` matches it with
-`tests/layout/parts.spice`. The kit's DRC deck also passes on it (`signoff run
-tests/layout/parts.toml --only drc,lvs -j 2`).
-
-In cmfb the rows are stacked in one column, nMOS at the bottom with a substrate tie strip under
-each row and pMOS above with an n-well tie strip under each row. The nets between rows run on
-Metal4 spines in a channel to the left, the two capacitor arrays sit underneath, and their top
-plates are fed in TopMetal1.
+`tests/layout/parts.tcl` draws two mirrored mirror pairs and an interleaved 2 by 2 MIM array,
+and `tests/test_layout_parts.py` checks that Magic finds no DRC error in it and that
+`signoff extract` matches it with `tests/layout/parts.spice`. `tests/test_layout_centroid.py`
+checks the centroid placement, including rcnet's, and `tests/test_extblock.py` the layers that
+`extblock.py` adds.
 
 ## Traps
 
-**EXTBlock.** Magic's GDS has no EXTBlock (111/0) over rppd, and the extraction then finds no
-resistor. `extblock.py` draws it over the resistor's poly with its contact heads, 0.18 um around
-(Rppd.d), as the kit's PCell does. rhigh needs nSD (7/0) too, which is not added yet. The fault
-`tests/faults/cmfb_layout_no_extblock.patch` drops this step and must fail lvs.
+**EXTBlock and nSD.** Magic's GDS has no EXTBlock (111/0) over rppd or rhigh, and no nSD (7/0)
+over rhigh, so the extraction finds no resistor, or reads an rhigh as rppd. `extblock.py` draws
+EXTBlock over the resistor's poly with its contact heads, 0.18 um around (Rppd.d), as the kit's
+PCell does, and copies pSD to nSD inside every cell that Magic's generator named rhigh.
 
 **MIM size.** One MIM may cover at most 5625 um2 (MIM.g, in the kit's full deck but not in the
 one that signoff runs), and Magic's generator draws at most 30 um a side. LVS merges parallel
-capacitors only when w and l are equal (m is summed), so the schematic must name the unit:
-Ccb is 25 units of 24.4 um and Cca 9 of 27.2 um, the same area as before. The extra perimeter
-adds 0.35% to Ccb in ngspice; cmfb_phase_margin at ss_cold stayed at 79.1 deg.
+capacitors only when w and l are equal (m is summed), so the schematic names the unit (12.9 um
+for C1, C2 and C3, 25.7 um for the decoupling).
 
 **Finger width.** The generator's w is the width of one finger, while the schematic's w is the
-total. A w=20u ng=2 device is two unit fingers of 10 um.
+total. A w=168u ng=14 device is 14 fingers of 12 um.
 
 **Labels of generated devices.** With one finger the generator labels D, S and G; with more it
 labels D0, S1 and G0 onwards and leaves some shared columns unlabelled. `lay::mos` takes the
@@ -85,13 +205,20 @@ column pitch from D0 and S1 and finds every label with `findlabel INSTANCE/LABEL
 
 **Dummies.** A dummy finger in the same diffusion shares a column with a live device, so it is
 not shorted and LVS counts it. Dummies get their own diffusion with gate, source, drain and
-body on one net, which the comparison drops.
+body on one net, which the comparison drops. In rcnet a Metal2 bend ties each dummy's gate to
+its outer column.
 
 **Wells.** Each generated pMOS brings its own n-well, and two of them 0.5 um apart break NW.b
 (0.62 um), so `lay::row` paints one well over the row.
 
 **Ties.** A painted hvpsc or hvnsc alone breaks Cnt.c and M1.c1. The strip is diffusion with
 the contact 0.07 um inside and Metal1 over the whole strip.
+
+**Resistor ends.** With `vias 0` the generator leaves only a small Metal1 pad at each end,
+which breaks M1.d until a via or a wire lands on it.
+
+**Long rhigh.** The gate resistors are two straight segments in series rather than one bent
+resistor, because LVS merges series resistors and a straight segment extracts at its drawn l.
 
 **Tcl names.** Inside the namespace, `label` finds our own `lay::label`, and `::label` is Tk's
 widget, which fails with an empty message. Magic's commands are called as `magic::label`.
@@ -102,7 +229,8 @@ make checks that a fresh GDS came out.
 
 **Bottom plates from below.** Via4 must keep 0.81 um from a MIM (MIM.i), so a via stack cannot
 sit on the 0.6 um Metal5 margin of a unit. The `.bottom` points lie 0.4 um outside the unit,
-and the stack's Metal5 pad bridges back to the plate.
+and the stack's Metal5 pad bridges back to the plate. This needs the 1.2 um gap that
+`lay::mim` leaves in arrays with more than one bottom net.
 
 **Wide-metal measurement.** KLayout's separation check between a metal and its own wide part
 finds nothing when shielded, since the wide part's edges lie on the metal's and hide every
@@ -110,9 +238,8 @@ neighbour. `kitrules.py` runs it unshielded and keeps the smallest space.
 
 ## What is not there yet
 
-The mirrored placement and the interleaved MIM array are proven on the test cell only, not yet
-on a block. `lay::mim` joins neighbours only, so the block script wires the bottoms of
-non-adjacent units itself. Points of a part are mirrored, but boxes recorded inside it
-(`bbox(ROW.all)` and the like) stay in the part's own coordinates. rhigh gets no nSD from
-`extblock.py`, and no rhigh has been drawn. biquad.toml still simulates the schematic of cmfb
-with its estimated wiring.
+cccs and cmfb are not drawn, so their estimated wiring stays in `spice/skbiquad.sp`, and the
+routes between the blocks are not drawn either. Points of a part are mirrored, but boxes
+recorded inside it (`bbox(ROW.all)` and the like) stay in the part's own coordinates. The
+extraction is capacitance only, so the resistance of the Metal3 tracks that join the fingers
+of the resistor units is not simulated.
