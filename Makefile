@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout main test pytest signoff clean
+.PHONY: all venv netlists layout pictures main test pytest signoff clean
 
 all: main
 
@@ -46,6 +46,12 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl layout/extbloc
 	@test -f $@ || { tail -20 build/layout/$*.log; echo "no GDS from $<" >&2; exit 1; }
 	python3 layout/extblock.py $@
 	python3 layout/kitrules.py $@
+
+# pictures for the docs, made by hand after a change of layout and committed
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py | $(VENV)/installed
+	python3 layout/picture.py $< $@
 
 main: venv netlists
 	python3 benches/mainjob.py

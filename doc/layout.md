@@ -7,7 +7,7 @@ procedures of `layout/common.tcl`. The same procedures will draw cccs and cmfb.
 ![rcnet layout](rcnet_layout.png)
 
 The picture is drawn from `build/layout/rcnet.gds` (Magic's GDS after `make layout`, not an
-extraction) by `python3 layout/picture.py build/layout/rcnet.gds doc/rcnet_layout.png`, with
+extraction) by `make pictures` (`layout/picture.py` in KLayout's batch mode), with
 TopMetal1, Metal5 and the MIM layers hidden so that the routing under the arrays shows.
 
 ## Building and checking
