@@ -23,14 +23,16 @@ and 3).
 ```
 
 The five leaf blocks are xschem schematics in `xschem/`, and `spice/skbiquad.sp` is the
-hand-written top level with the estimated wiring between them. The datasheet in
+hand-written top level with the estimated wiring between them. rcnet is drawn in Magic
+(`layout/rcnet.tcl`, see `doc/layout.md`) and signed off on its own by `signoff/rcnet.toml`. The datasheet in
 `doc/datasheet.md` describes the design, its ports and its figures.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no drawn layout enters these runs yet), simulated by
-`signoff run signoff/biquad.toml` on this revision (the run of `.ci/run`), with 30 fixed-seed
-mismatch samples where a row asks for them. "Worst" is the worst corner, or the worst end of
+Every figure below comes from the schematic netlists with estimated wiring, simulated by
+`signoff run signoff/biquad.toml` (the run of `.ci/run`) on the revision before rcnet was drawn,
+with 30 fixed-seed mismatch samples where a row asks for them. The configuration now simulates
+rcnet as extracted from its layout; the tuned figures on that netlist are in `doc/layout.md`. "Worst" is the worst corner, or the worst end of
 the 3-sigma band.
 
 | row | limit | worst | where | status |

@@ -2,8 +2,9 @@
 
 skbiquad is a balanced current-mode Sallen-Key lowpass biquad with f0 = 10.0 MHz and Q = 3,
 tuned by the gate voltage of its pMOS triode resistors. It is the first cut of the design:
-every figure here comes from the schematic netlists with estimated wiring, and no block is
-drawn yet.
+every figure here comes from the schematic netlists with estimated wiring, run before rcnet was
+drawn. The figures of the drawn rcnet, and the tuned filter around its extracted netlist, are
+in `layout.md`.
 
 ![Magnitude response at tt, tuned](response_tt.png)
 
