@@ -29,31 +29,33 @@ hand-written top level with the estimated wiring between them. rcnet is drawn in
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wiring, simulated by
-`signoff run signoff/biquad.toml` (the run of `.ci/run`) on the revision before rcnet was drawn,
-with 30 fixed-seed mismatch samples where a row asks for them. The configuration now simulates
-rcnet as extracted from its layout; the tuned figures on that netlist are in `doc/layout.md`. "Worst" is the worst corner, or the worst end of
-the 3-sigma band.
+Every figure below comes from `signoff run signoff/biquad.toml -j 2` on this branch, with
+rcnet extracted from its layout (capacitance only) and the other four blocks as schematic
+netlists with estimated wiring, and with 30 fixed-seed mismatch samples where a row asks for
+them. "Worst" is the worst corner, or the worst end of the 3-sigma band.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 31.5 dB | tt | met |
-| main: the same at every corner | at least 26 dB | 29.3 dB | ss_hot | met |
-| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 10.001 MHz | ff_cold | met |
-| vtune_headroom | at least 0 V | 0.08 V | ss_hot | met |
-| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.65 to 3.30 | ff_cold | met |
-| q_sensitivity to the mirror gain | at most 8 | 5.2 | ff_cold | met |
-| network_cm, 3 sigma | +/-15 mV | 8.4 mV | ff_hot | met |
-| offset, 3 sigma | +/-6 mV | 11.3 mV | ss_cold | not met, pending |
-| thd, 2 MHz full scale | at most -50 dBc | -18.3 dBc | ff_cold | not met, pending |
-| thd_stretch | at most -60 dBc | -18.3 dBc | ff_cold | stretch, not met |
-| stopband: DC gain minus 60 MHz gain | at least 26 dB | 29.3 dB | ss_hot | met |
-| power at tt | at most 12 mW | 5.3 mW | tt | met |
-| snr (stretch) | at least 60 dB | 58.1 dB | ss_hot | stretch, not met |
-| cmfb_phase_margin | at least 55 deg | 79 deg | ss_cold | met |
-| startup, 1 us and 100 us ramps | at most 10 us | 6.8 us | ss_cold | met |
+| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 32.1 dB | tt | met |
+| main: the same at every corner | at least 26 dB | 29.6 dB | ss_hot | met |
+| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 9.999 MHz | tt | met |
+| vtune_headroom | at least 0 V | 0.09 V | ss_hot | met |
+| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.73 to 3.49 | ff_cold | met |
+| q_sensitivity to the mirror gain | at most 8 | 5.5 | ff_cold | met |
+| network_cm, 3 sigma | +/-15 mV | -11.6 mV | ff_hot | met |
+| offset, 3 sigma | +/-6 mV | 9.8 mV | ss_cold | not met, pending |
+| thd, 2 MHz full scale | at most -50 dBc | -50.9 dBc | ff_cold | met |
+| thd_stretch | at most -60 dBc | -50.9 dBc | ff_cold | stretch, not met |
+| stopband: DC gain minus 60 MHz gain | at least 26 dB | 29.7 dB | ss_hot | met |
+| power at tt | at most 12 mW | 6.6 mW | tt | met |
+| snr (stretch) | at least 60 dB | 57.8 dB | ss_hot | stretch, not met |
+| cmfb_phase_margin | at least 55 deg | 56.9 deg | ff_hot | met |
+| startup, 1 us and 100 us ramps | at most 10 us | 4.8 us | ss_cold | met |
 | model_f0 | at most 3 % | | | model not built, pending |
-| input_loop_phase_margin (project row) | at least 55 deg | 73 deg | ss_cold | met |
+| input_loop_phase_margin (project row) | at least 55 deg | 96.7 deg | ff_cold | met |
+
+The planted circuit fault `tests/faults/cmfb_swapped_inputs.patch` no longer applies to the
+current cmfb schematic, so the faults check of that run ends in an error.
 
 The rows that are not met stand in `signoff/pending` with their reasons. The design notes in
 `doc/notes/` record each design failure met on the way, and `doc/design_review.rst` keeps the
