@@ -1,8 +1,11 @@
 # skbiquad: netlists, main job and checks
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = vtoi cccs rcnet cmfb bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
+DRAWN = rcnet
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # pinned Python packages in a virtual environment of the project's own, first on PATH for
@@ -10,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists main test pytest signoff thd-tones crossings hd3-budget clean
+.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones crossings hd3-budget clean
 
 all: main
 
@@ -30,6 +33,26 @@ $(NETLISTS): build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@
 
+# Magic draws each block from its script; its GDS lacks EXTBlock over poly resistors, which
+# extblock.py adds, and kitrules.py then prints the worst LU.b reach and wide-metal space
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl layout/extblock.py layout/kitrules.py | $(VENV)/installed
+	@mkdir -p build/layout
+	rm -f $@
+	LAYOUT_SCRIPT=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl </dev/null > build/layout/$*.log 2>&1 \
+	    || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^magic drc' build/layout/$*.log | tail -1
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "no GDS from $<" >&2; exit 1; }
+	python3 layout/extblock.py $@
+	python3 layout/kitrules.py $@
+
+# pictures for the docs, made by hand after a change of layout and committed
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/picture.py | $(VENV)/installed
+	python3 layout/picture.py $< $@
+
 main: venv netlists
 	python3 benches/mainjob.py
 
@@ -38,7 +61,7 @@ test: pytest signoff
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv netlists
+signoff: venv netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # records outside CI: each run's figure lines are collected in build/records, failures too
@@ -47,7 +70,7 @@ TONE_BENCHES = thd_250k thd_500k thd_1m
 CROSSING_CORNERS = ff_hot_3v0 ss_cold_3v6 ff_cold_wcs ss_hot_bcs
 CROSSING_BENCHES = block_vtoi block_bias rgc cmfb tune dc
 
-thd-tones: venv netlists
+thd-tones: venv netlists layout
 	@mkdir -p build/records; rm -f build/records/thd_tones.txt
 	@for bench in $(TONE_BENCHES); do \
 	    signoff sim $(RECORDS) $$bench --corner ff_cold --out build/records/$$bench \
@@ -56,7 +79,7 @@ thd-tones: venv netlists
 	        echo "$$bench ff_cold: no figures" >> build/records/thd_tones.txt; \
 	done; cat build/records/thd_tones.txt
 
-crossings: venv netlists
+crossings: venv netlists layout
 	@mkdir -p build/records; rm -f build/records/crossings.txt
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	    signoff sim $(RECORDS) $$bench --corner $$corner --out build/records/$$bench-$$corner \
@@ -66,7 +89,7 @@ crossings: venv netlists
 	done; done; cat build/records/crossings.txt
 
 # HD3 by part at ff_cold, outside CI: 14 probed thd runs and three block benches, about 20 minutes on two cores
-hd3-budget: venv netlists
+hd3-budget: venv netlists layout
 	@mkdir -p build/hd3
 	python3 benches/hd3_budget.py --corner ff_cold -j 2 > build/hd3/budget_ff_cold.txt
 	@cat build/hd3/budget_ff_cold.txt
