@@ -66,7 +66,7 @@ signoff: venv netlists layout
 
 # records outside CI: each run's figure lines are collected in build/records, failures too
 RECORDS = records/offcorner.toml
-TONE_BENCHES = thd_250k thd_500k thd_1m
+TONE_BENCHES = thd_100k thd_250k thd_500k thd_1m
 CROSSING_CORNERS = ff_hot_3v0 ss_cold_3v6 ff_cold_wcs ss_hot_bcs
 CROSSING_BENCHES = block_vtoi block_bias rgc cmfb tune dc
 

@@ -176,3 +176,96 @@ what was done and the row or run that now covers it. Figures are from the schema
      - moderate
      - The reserve was not used, so agnd stays at vdd/2.
      - tune at ss_hot; thd at ff_cold
+
+Third round: the changed plan
+-----------------------------
+
+The changes to the plan for the linearity revision (see the changes to the plan in doc/) were
+reviewed after they had been built, by a reviewer who had no part in them and read only the
+requirements, the plan and that page. The reviewer ran nothing, so the figures in the second
+column are the reviewer's estimates from the ideal network. The last column gives the run or
+row that answers each case on the design itself (schematic unless stated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - F1
+     - A gain of 10 at 4 MHz and a crossover near 30 MHz cannot both hold with one pole in
+       the B loop; an estimated 33 to 40 degrees of margin, worse with the resistors off.
+     - serious
+     - The loop has a second pole near 8.5 MHz in its own output network (Rzb and Ccb),
+       whose zero restores the phase below the crossover. Measured margins are 57.9 to
+       63.1 degrees over the corners at both ends of vtune. A common-mode step at the
+       high-resistance end was not run.
+     - cmfb_phase_margin and hold_phase_margin_b rows; the design note on the common-mode
+       holds
+   * - F2
+     - The two cascodes that split the B sink put their threshold mismatch into B1 and B2 as
+       differential current (estimated 1.1 mV sigma).
+     - serious
+     - Measured at 0.36 mV of offset sigma (1.5 % of the variance) in the breakdown by
+       part; the mirrors of the CCCS dominate.
+     - offset row; the offset breakdown by part
+   * - F3
+     - The form of the sense network is not stated; a capacitor to ground would put a pole
+       at 5.6 MHz in the loop.
+     - moderate
+     - Each sense capacitor sits across its rhigh resistor, from the node to the sense
+       point, with two units so the pair's gate is small against it. Q is taken from the
+       whole filter.
+     - q row, 30 samples at every corner; cmfb bench
+   * - F4
+     - The bootstrap corner is near 230 kHz, so tones whose second harmonic falls near it
+       lose the bootstrap.
+     - moderate
+     - Confirmed in part: -50.3 dBc at 0.25 MHz at ff_cold, against -53.7 dBc at 2 MHz.
+       0.1 MHz was added to the records target. The row is at 2 MHz and met; the datasheet
+       states the lower tones.
+     - make thd-tones, in the records
+   * - F5
+     - The startup bench does not see the gate lines settle.
+     - moderate
+     - Not changed. The main bench tunes the filter from power-up and reads its 1 MHz and
+       60 MHz tones from 14 us, which a gate line still off would fail. A start-up check on
+       the gate lines themselves is not built.
+     - main row at every corner (indirect)
+   * - F6
+     - Q centring is not stated, and the bootstrap moved Q by 17 % at ff_cold.
+     - moderate
+     - C1, C2 and C3 were re-centred with the bootstrap in place.
+     - q and q_sensitivity rows at every corner
+   * - F7
+     - The split cascodes are a weak, noisy and nonlinear load on B.
+     - moderate
+     - Their effects are inside the filter figures.
+     - q, thd and snr rows
+   * - F8
+     - The A loop and the cmfb bench's breaks are not specified.
+     - moderate
+     - The bench breaks the B loop at the sink gate and the A loop at the return driver,
+       each with the other loop closed. The A loop has 96 to 118 degrees of margin.
+     - hold_phase_margin_a row; suppression_a row
+   * - F9
+     - At the low-resistance end of vtune the suppression falls to an estimated 11 dB.
+     - minor
+     - Not seen: the smallest suppression over both ends and every corner is 20.3 dB (B,
+       ss_hot, vtune at vss).
+     - suppression_a and suppression_b rows
+   * - F10
+     - The THD margin and whether it holds extracted are not given.
+     - minor
+     - The thd row is judged with rcnet extracted in the CI run, and the stretch row is
+       printed as unmet.
+     - thd and thd_stretch rows
+   * - F11
+     - The 600 uA tail takes much of the power lever, and the pair's headroom at 3.0 V is
+       not shown.
+     - minor
+     - Power is 7.9 mW at tt. The loops work at ss_cold and ss_hot at 3.0 V.
+     - power row; cmfb bench at ss_cold and ss_hot

@@ -2,8 +2,9 @@
 
 The plan's order for linearity (gate bootstrap, then common-mode holds of A and B, then the
 reserves) was followed. Where a step did not behave as the plan expected, the design took
-another form, listed here with the reason. These changes were reviewed before the sign-off
-run, and the findings are kept in the design review.
+another form, listed here with the reason. These changes were built first and reviewed
+afterwards, by a reviewer who had no part in them and read only the specification, the plan
+and this page. The findings, with the runs that answer them, are in the design review.
 
 | plan | built | reason |
 |---|---|---|
