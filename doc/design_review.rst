@@ -180,7 +180,8 @@ what was done and the row or run that now covers it. Figures are from the schema
 Third round: the changed plan
 -----------------------------
 
-The changes to the plan for the linearity revision (see the changes to the plan in doc/) were
+The changes to the plan for the linearity revision (the page "Changes to the plan in the
+linearity revision") were
 reviewed after they had been built, by a reviewer who had no part in them and read only the
 requirements, the plan and that page. The reviewer ran nothing, so the figures in the second
 column are the reviewer's estimates from the ideal network. The last column gives the run or
@@ -232,8 +233,8 @@ row that answers each case on the design itself (schematic unless stated).
      - The startup bench does not see the gate lines settle.
      - moderate
      - Not changed. The main bench tunes the filter from power-up and reads its 1 MHz and
-       60 MHz tones from 14 us, which a gate line still off would fail. A start-up check on
-       the gate lines themselves is not built.
+       60 MHz tones from 14 us, so a gate line far from its level then would show there, but
+       no run has tested that case. A start-up check on the gate lines is not built.
      - main row at every corner (indirect)
    * - F6
      - Q centring is not stated, and the bootstrap moved Q by 17 % at ff_cold.
