@@ -68,7 +68,7 @@ signoff: venv netlists layout
 RECORDS = records/offcorner.toml
 TONE_BENCHES = thd_100k thd_250k thd_500k thd_1m
 CROSSING_CORNERS = ff_hot_3v0 ss_cold_3v6 ff_cold_wcs ss_hot_bcs
-CROSSING_BENCHES = block_vtoi block_bias rgc cmfb tune dc
+CROSSING_BENCHES = block_vtoi block_bias block_cccs block_rcnet rgc cmfb tune dc
 
 thd-tones: venv netlists layout
 	@mkdir -p build/records; rm -f build/records/thd_tones.txt
@@ -82,7 +82,7 @@ thd-tones: venv netlists layout
 crossings: venv netlists layout
 	@mkdir -p build/records; rm -f build/records/crossings.txt
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(RECORDS) $$bench --corner $$corner --out build/records/$$bench-$$corner \
+	    signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 --out build/records/$$bench-$$corner \
 	        > build/records/$$bench-$$corner.log 2>&1 || echo "$$bench $$corner: run failed" >> build/records/crossings.txt; \
 	    grep -E "^$$bench $$corner|^row " build/records/$$bench-$$corner.log >> build/records/crossings.txt || \
 	        echo "$$bench $$corner: no figures" >> build/records/crossings.txt; \
