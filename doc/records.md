@@ -51,3 +51,31 @@ near 230 kHz), where the gates follow their channels only in part. A longer boot
 resistor would lower the corner but lengthen the gates' settling beyond the 2 us that the
 start-up allows. The common-mode holds are not the cause: the ripple at A and B is no larger
 than at 2 MHz.
+
+## Corner crossings
+
+`make crossings` runs every block's own bench, and the tuned-filter benches that judge the
+loops, at four corners outside the specification's five: fast transistors hot at 3.0 V
+(ff_hot_3v0), slow transistors cold at 3.6 V (ss_cold_3v6), and the transistors against the
+other passive corner (ff_cold_wcs with slow resistors and capacitors, ss_hot_bcs with fast
+ones). The corners are in `records/offcorner.toml`. It was run once on commit "Crossings
+target: every block's own bench, no mismatch samples", with rcnet extracted and the other
+blocks as schematics, samples 0. The lines below are copied from build/records/crossings.txt.
+
+| bench | ff_hot_3v0 | ss_cold_3v6 | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|
+| block_vtoi: G_m, HD3 | 281 uS, -54.2 dBc | 251 uS, -60.2 dBc | 255 uS, -60.3 dBc | 276 uS, -54.3 dBc |
+| block_bias: vtoi and CCCS current, settling | 26.2 uA, 0.05 us | 15.9 uA, 0.10 us | 15.2 uA, 0.10 us | 27.3 uA, 0.05 us |
+| block_cccs: K, HD3 | 3.48, -59.5 dBc | 3.50, -64.1 dBc | 3.50, -64.1 dBc | 3.49, -61.8 dBc |
+| block_rcnet: (C1 + C3)/C2 | 2.987 | 2.989 | 2.989 | 2.987 |
+| rgc: input loop margin | 97.5 deg | 105.5 deg | 106.2 deg | 97.9 deg |
+| cmfb: B and A margin | 63.6, 93.2 deg | 57.2, 115.0 deg | 63.2, 115.7 deg | 59.3, 91.9 deg |
+| cmfb: A and B suppression | 25.7, 24.4 dB | 26.1, 22.5 dB | 26.5, 23.1 dB | 25.3, 24.0 dB |
+| tune: f0, Q, vtune | 10.000 MHz, 2.79, 0.40 V | 10.001 MHz, 2.99, 0.49 V | 10.001 MHz, 3.02, 0.63 V | 10.000 MHz, 2.77, 0.25 V |
+| tune: 60 MHz attenuation | 32.9 dB | 31.2 dB | 31.1 dB | 33.0 dB |
+| dc: network common mode | -2.6 mV | -2.3 mV | -3.0 mV | -1.7 mV |
+
+Every block works at every crossing and every row that these benches feed is met, so no case
+was added as a row. The block_cccs bench holds vcm at its ff_cold level, so its common-mode
+current (icm_ua) is not meaningful at other corners and is left out. The crossings were run
+before the CCCS offset work and before cmfb and cccs were drawn.
