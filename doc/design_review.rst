@@ -225,9 +225,10 @@ row that answers each case on the design itself (schematic unless stated).
      - The bootstrap corner is near 230 kHz, so tones whose second harmonic falls near it
        lose the bootstrap.
      - moderate
-     - Confirmed in part: -50.3 dBc at 0.25 MHz at ff_cold, against -53.7 dBc at 2 MHz.
-       0.1 MHz was added to the records target. The row is at 2 MHz and met; the datasheet
-       states the lower tones.
+     - Confirmed: -47.7 dBc at 0.1 MHz and -50.3 dBc at 0.25 MHz at ff_cold, against
+       -53.7 dBc at 2 MHz. The specification's row is at 2 MHz and met. Not fixed, because a
+       longer bootstrap time constant would exceed the 2 us that start-up allows; the
+       datasheet states the lower tones.
      - make thd-tones, in the records
    * - F5
      - The startup bench does not see the gate lines settle.

@@ -33,24 +33,27 @@ the design the same contribution is zero, because there is nothing to match.
 
 ## THD at lower tones, ff_cold
 
-`make thd-tones` runs the thd bench at ff_cold with the tone at 0.25, 0.5 and 1 MHz (full
-scale, 8 periods from 12 us, schematic, samples 0), through the configuration
-`records/offcorner.toml`. Run on commit "Common-mode holds retuned"; its lines are copied from
-build/records/thd_tones.txt.
+`make thd-tones` runs the thd bench at ff_cold with the tone at 0.1, 0.25, 0.5 and 1 MHz (full
+scale, 8 periods from 12 us, samples 0), through the configuration `records/offcorner.toml`.
+The 0.25 to 1 MHz lines were run on commit "Common-mode holds retuned" (schematic), and the
+0.1 MHz line, added after the review of the changed plan, on commit "Design review: cite the
+changed plan by title" with rcnet extracted. The lines are copied from each run's log.
 
 | tone | THD | HD3 | 2nd-harmonic ripple A, B | mean shift A, B |
 |---|---|---|---|---|
+| 0.1 MHz | -47.7 dBc | -47.9 dBc | 0.46, 4.85 mV | 0.47, -3.14 mV |
 | 0.25 MHz | -50.3 dBc | -50.3 dBc | 0.40, 1.22 mV | 0.34, -0.96 mV |
 | 0.5 MHz | -57.3 dBc | -57.3 dBc | 0.34, 0.81 mV | 0.25, -0.61 mV |
 | 1 MHz | -65.0 dBc | -65.3 dBc | 0.37, 0.78 mV | 0.22, -0.50 mV |
 | 2 MHz (thd bench in CI) | -53.7 dBc | -54.4 dBc | 0.59, 1.19 mV | 0.22, -0.50 mV |
 
-No run failed. The 0.25 MHz tone has the least margin, 0.3 dB. Its second harmonic at
-0.5 MHz lies near the corner of the gate bootstrap (1 Mohm against about 0.7 pF of gate,
-near 230 kHz), where the gates follow their channels only in part. A longer bootstrap
+No run failed, but the 0.1 MHz tone misses -50 dBc by 2.3 dB and the 0.25 MHz tone meets it
+by only 0.3 dB. The thd row of the specification is at 2 MHz, so neither is a row. The second
+harmonics of these tones lie near or below the corner of the gate bootstrap (1 Mohm against about 0.7 pF of gate,
+near 230 kHz), where the gates follow their channels only in part, so the resistors' even-order current
+grows again and the B ripple with it (4.85 mV at 0.1 MHz). A longer bootstrap
 resistor would lower the corner but lengthen the gates' settling beyond the 2 us that the
-start-up allows. The common-mode holds are not the cause: the ripple at A and B is no larger
-than at 2 MHz.
+start-up allows.
 
 ## Corner crossings
 
