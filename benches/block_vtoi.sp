@@ -14,9 +14,10 @@ vsign sign agnd dc 0 ac 0.5 180 sin(0 -0.15 2meg)
 rsrcp sigp inp 50
 rsrcn sign inn 50
 
-* outputs held at agnd - 0.1 V, the sources sense the drain currents
-voutp outp 0 {vdd/2-0.1}
-voutn outn 0 {vdd/2-0.1}
+* outputs held at vx, agnd - 0.1 V unless set, the sources sense the drain currents
+.param vx={vdd/2-0.1}
+voutp outp 0 {vx}
+voutn outn 0 {vx}
 
 .option method=gear reltol=1e-4
 
@@ -66,6 +67,10 @@ let ipeak_ua = h1 * 1e6
 print ipeak_ua
 print hd2_db
 print hd3_db
+let conj1 = mean(idiff * cos(w * t)) + j(mean(idiff * sin(w * t)))
+let x3 = mean(idiff * cos(3 * w * t)) - j(mean(idiff * sin(3 * w * t)))
+let hd3_deg = ph(x3 * conj1 * conj1 * conj1) * 180 / pi
+print hd3_deg
 .endc
 
 .end
