@@ -18,7 +18,7 @@ set x0 34
 set apart 3
 set spines {
     vss 2.0 vdd 4.0 vbp 5.8 ibias 7.4 ar 9.0 tb 10.6 ta 12.2 nb 13.8 na 15.4
-    vcm 17.0 vca 18.6 agnd 20.2 bs 21.8 as 23.4 b1 25.0 b2 26.6 a1 28.2 a2 29.8
+    vcm 17.0 vca 18.6 b1 20.2 bs 21.8 b2 23.4 agnd 25.0 a1 26.6 as 28.2 a2 29.8
 }
 
 # Fingers of a matched row, two a letter, so that each pair of fingers shares its drain
@@ -99,7 +99,7 @@ lay::via metal4 metal5 [list [dict get $spines vss] $vss_bottom]
 set segment [expr {$sense_length / 2}]
 set sense_order {dummy Rsb1 Rsb2 Rsb2 Rsb1 Rsa1 Rsa2 Rsa2 Rsa1 dummy}
 set sense_ends {Rsb1 {b1 bs} Rsb2 {b2 bs} Rsa1 {a1 as} Rsa2 {a2 as} dummy {vss vss}}
-set levels {vss 0 b1 1 b2 2 bs 3 a1 4 a2 5 as 6}
+set levels {b1 0 bs 1 b2 2 vss 3 a1 4 as 5 a2 6}
 set level_y [expr {$rows_top + 1}]
 set resistor_y [expr {$level_y + [dict size $levels] + 0.5}]
 set x [expr {$x0 + 2}]
@@ -160,6 +160,9 @@ dict lappend joins as {sense.0.2.bottom 0 -3.5}
 dict for {net points} $joins {
     set top($net) [lay::spine metal4 [dict get $spines $net] [expr {$net in {vdd vss} ? 1.0 : 0.6}] metal3 0.4 {*}$points]
 }
+
+# a1 runs on beside as as far as a2 does, so that as sees both sides alike
+lay::wire metal4 0.6 $top(a1) [list [lay::x $top(a1)] [lay::y $top(as)]]
 
 # ports
 foreach net {vdd vss agnd a1 a2 b1 b2 vcm ar ibias} {
