@@ -163,6 +163,14 @@ proc lay::label {text layer at} {
     port make
 }
 
+# Name of an inner net on metal in the top cell, not a port, for probes that must find it
+# when the layout differs from the schematic
+proc lay::name {text layer at} {
+    lassign [xy $at] x y
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    magic::label $text c $layer
+}
+
 # Devices
 
 # Place a kit device from its generator with the lower-left corner of its box at (x, y).
