@@ -70,26 +70,29 @@ stack diode sg13_hv_pmos 8 $tail_length {Mpd} {Mpd {vbp vbp vdd}} vdd ntap
 
 set rows_top $y
 
-# Zero networks beside the rows: Rzb from vcm of load_b, Rza from vca of load_a
-set zero_x [expr {[lindex [lay::bbox tail.all] 2] + 3}]
+# Zero networks beside the rows under the tails: Rzb from vcm of load_b, Rza from vca of load_a
+set zero_x [expr {[tcl::mathfunc::max {*}[lmap row {bias sink load_a load_b pair_b pair_a} {lindex [lay::bbox $row.all] 2}]] + 4}]
 foreach {name model length row net} [list Rzb rppd [lindex $zero_b 1] load_b vcm Rza rppd [lindex $zero_a 1] load_a vca] {
     lay::resistor $name $model $zero_x [expr {[lay::y $row.sd.$net.e] + 1}] 1 $length
     lay::via metal1 metal3 $name.r2
     lay::bend metal3 0.4 $row.sd.$net.e $name.r2
     lay::via metal1 metal6 $name.r1
-    set zero_x [expr {$zero_x + 3}]
+    set zero_x [expr {$zero_x + 4}]
 }
 
 # Ccb (16 um units) and Cca (15 um) above it, beside the zero resistors
 lassign $zero_b unit_b
 lassign $zero_a unit_a
 set cap_x [expr {$zero_x + 1}]
-lay::mim ccb $cap_x 20 $unit_b $unit_b {BB BB BB B.} {B {vcmz vss}}
+lay::mim ccb $cap_x 0 $unit_b $unit_b {BB BB BB B.} {B {vcmz vss}}
 lassign [lay::bbox ccb] bx1 by1 bx2 by2
 lay::mim cca $cap_x [expr {$by2 + 3}] $unit_a $unit_a {AA AA} {A {vcaz vss}}
 lassign [lay::bbox cca] ax1 ay1 ax2 ay2
 lay::bend metal6 2 Rzb.r1 ccb.0.0 vh
 lay::bend metal6 2 Rza.r1 cca.1.0 vh
+if {$ay2 > [lindex [lay::bbox tail.row] 1] - 3} {
+    error "Cca reaches the tail row"
+}
 lay::rect metal5 $bx1 $by2 [lindex [lay::bbox ccb.0.1] 2] $ay1
 set vss_bottom [lay::y ccb.3.0]
 lay::wire metal5 2 [list [dict get $spines vss] $vss_bottom] [list [expr {$bx1 + 0.5}] $vss_bottom]
