@@ -23,8 +23,9 @@ and 3).
 ```
 
 The five leaf blocks are xschem schematics in `xschem/`, and `spice/skbiquad.sp` is the
-hand-written top level with the estimated wiring between them. rcnet is drawn in Magic
-(`layout/rcnet.tcl`, see `doc/layout.md`) and signed off on its own by `signoff/rcnet.toml`. The datasheet in
+hand-written top level with the estimated wiring between them. rcnet and cmfb are drawn in Magic
+(`layout/rcnet.tcl` and `layout/cmfb.tcl`, see `doc/layout.md`) and signed off on their own by
+`signoff/rcnet.toml` and `signoff/cmfb.toml`. The datasheet in
 `doc/datasheet.md` describes the design, its ports and its figures.
 
 ## Results
@@ -32,7 +33,7 @@ hand-written top level with the estimated wiring between them. rcnet is drawn in
 Every figure below comes from the schematic netlists with estimated wiring, simulated by
 `signoff run signoff/biquad.toml` (the run of `.ci/run`) on the revision before rcnet was drawn,
 with 30 fixed-seed mismatch samples where a row asks for them. The configuration now simulates
-rcnet as extracted from its layout; the tuned figures on that netlist are in `doc/layout.md`. "Worst" is the worst corner, or the worst end of
+rcnet and cmfb as extracted from their layouts; the figures on those netlists are in `doc/layout.md`. "Worst" is the worst corner, or the worst end of
 the 3-sigma band.
 
 | row | limit | worst | where | status |

@@ -3,8 +3,8 @@
 skbiquad is a balanced current-mode Sallen-Key lowpass biquad with f0 = 10.0 MHz and Q = 3,
 tuned by the gate voltage of its pMOS triode resistors. It is the first cut of the design:
 every figure here comes from the schematic netlists with estimated wiring, run before rcnet was
-drawn. The figures of the drawn rcnet, and the tuned filter around its extracted netlist, are
-in `layout.md`.
+drawn. The figures of the drawn rcnet and cmfb, and of the filter around their extracted
+netlists, are in `layout.md`.
 
 ![Magnitude response at tt, tuned](response_tt.png)
 

@@ -2,7 +2,8 @@
 
 rcnet, the MOSFET-C network, is the first block drawn. It is one short Magic Tcl script,
 `layout/rcnet.tcl`, that places the kit's generated devices and wires them with the shared
-procedures of `layout/common.tcl`. The same procedures will draw cccs and cmfb.
+procedures of `layout/common.tcl`. cmfb, the two common-mode holds, is drawn the same way
+(`layout/cmfb.tcl`, described below), and cccs will be too.
 
 ![rcnet layout](rcnet_layout.png)
 
@@ -140,6 +141,125 @@ The same run at tt with `--schematic` (rcnet as schematic, and none of its estim
 gives Q = 3.15, vtune = 0.441 V and 16.6 MHz, so the drawn network lowers Q by about 3% at
 typical. We have not yet split that shift by net.
 
+## cmfb
+
+![cmfb layout](cmfb_layout.png)
+
+The picture is drawn like rcnet's, from `build/layout/cmfb.gds` by `make pictures`, with the
+MIM layers, Metal5 and TopMetal1 hidden.
+
+The block is 119 by 228 um. Its transistors sit in eight rows stacked one above the other, each
+a `lay::row` with a dummy at each end and a tie strip along its lower edge (substrate ties
+under the nMOS rows, n-well ties under the pMOS rows). Every row's Metal3 tracks run out to the
+left, into a channel of vertical Metal4 spines, one for each net, which joins the rows to each
+other, to the sense network above them and to the ports. The ports are labelled at the top of
+their spines. The zero networks of the two holds (Rzb with Ccb, Rza with Cca) sit to the right
+of the narrow rows, under the tail row, and take vcm and vca from the east ends of the load
+rows' tracks.
+
+| row, from the bottom | devices | finger W / L (um) | order |
+|---|---|---|---|
+| bias | Mnd, Mn1 | 4 / 2 | Mnd Mn1 |
+| sink | Mdn | 10 / 0.5 | four fingers |
+| load_a | Mla (A), Mlao (B) | 5 / 1 | ABBA |
+| load_b | Mlb (A), Mlo (B) | 5 / 1 | ABABAB BABABA |
+| pair_b | Mb1 (A), Mb2 (B) | 10 / 0.5 | ABAB BABA |
+| pair_a | Ma1 (A), Ma2 (B) | 10 / 0.5 | ABAB BABA |
+| tail | Mdp (D), Mta (T), Mtb (B) | 10 / 1 | DDTT BBBBBB BBBBBB TTDD |
+| diode | Mpd | 8 / 1 | one finger |
+
+Each letter of an order stands for two fingers that share their drain, with the source (tb,
+ta, vss or vdd) on the outer columns, so every order is symmetric about the middle of its row
+and each device of a pair has its centroid there.
+
+### Sense network
+
+The four sense resistors are eight rhigh segments of 20 um in one row above the transistors,
+in the order Rsb1 Rsb2 Rsb2 Rsb1 Rsa1 Rsa2 Rsa2 Rsa1, with a dummy segment at each end shorted
+to vss. The two segments of a resistor are joined at the top, inner pairs on Metal1 and outer
+pairs on Metal2 over them, and the lower ends drop to Metal3 combs below the row.
+
+The sense capacitors are one array of six 12.9 um units above the resistors:
+
+```
+P Q S
+R Q P
+```
+
+P is Csb1, Q Csb2, R Csa1 and S Csa2. Csb1 and Csb2 are common centroid. Csa1 and Csa2 are one
+unit each, so they can only be placed point-symmetrically about the same centre. The bottom
+plates of the B units (bs) are strapped in Metal5, and each A unit (as) has its own via stack.
+Every top plate leaves on TopMetal1, up or down, to a via stack at a height of its own, so that
+no two escapes cross.
+
+The spines of the sense nets are ordered b1, bs, b2, agnd, a1, as, a2, so each sense node lies
+between the two sides it averages, and agnd screens the B group from the A group. The a1 spine
+is carried on beside as for as far as a2 runs, because otherwise as would couple more to a2.
+From the extraction, in fF:
+
+| pair | b1 | b2 | a1 | a2 |
+|---|---|---|---|---|
+| bs | 7.34 | 7.95 | 0.26 | 0.36 |
+| as | 0.36 | 0.27 | 5.64 | 5.64 |
+
+The difference of 0.6 fF between b1 and b2 is 0.06% of the 1 pF on bs.
+
+### Results
+
+From `make layout` and `signoff run signoff/cmfb.toml -j 1` on this revision:
+
+| item | result |
+|---|---|
+| Magic DRC, as drawn | 0 errors |
+| kit DRC (KLayout deck) | no violation, 18 s |
+| LVS | 27 devices and 10 ports match |
+| extraction (capacitance only) | 643 fF of wiring |
+| area | 27,110 um2 |
+| LU.b, N+ to substrate tie | worst 9.48 um (limit 20 um), in the sink row |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 1.00 um (0.24 um), M5.e 1.20 um (0.24 um), M5.f 1.20 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
+| planted fault (the gates of Mb1 and Mb2 swapped in pair_b) | caught by lvs |
+
+The largest extracted capacitances are vbp to vdd (78 fF), nb to vss (37 fF) and tb to vdd
+(31 fF). vcm carries 11 fF to vss and 14 fF to tb.
+
+The block row is `hold_gain_b`, the gain of the B error amplifier from the common mode of b1
+and b2 to vcm at 4 MHz, with vcm loaded only by Rzb and Ccb (`benches/block_cmfb.sp`, inputs
+and ar at agnd, 20 uA into ibias). The row asks for at least 24 dB, which the schematic meets
+at its weakest corner with 0.46 dB to spare. The bench also prints gm_a, the current into ar per
+volt of common mode at a1 and a2. From `signoff sim signoff/cmfb.toml block_cmfb` with and
+without `--schematic`, no mismatch samples:
+
+| corner | gain_b schematic | gain_b extracted | gm_a schematic | gm_a extracted |
+|---|---|---|---|---|
+| tt | 25.83 dB | 25.77 dB | 65.9 mS | 64.8 mS |
+| ss_hot | 24.46 dB | 24.40 dB | 44.1 mS | 43.4 mS |
+| ff_cold | 27.24 dB | 27.17 dB | 103.5 mS | 101.6 mS |
+
+`signoff/biquad.toml` now lists cmfb with its layout too, and the estimated wiring on vcm and
+icmfb is gone from `spice/skbiquad.sp`. The loops of the filter, from `signoff sim
+signoff/biquad.toml cmfb --corner CORNER --samples 0`, each figure the worse of the two ends of
+the tuning range:
+
+| corner | netlists | B margin | A margin | B suppression | A suppression |
+|---|---|---|---|---|---|
+| ss_cold | every block schematic, no estimated wiring on rcnet's or cmfb's nets | 60.9 deg | 118.6 deg | 22.3 dB | 26.1 dB |
+| ss_cold | rcnet extracted, cmfb schematic with its estimated wiring (the previous revision) | 58.0 deg | 115.7 deg | 22.0 dB | 25.8 dB |
+| ss_cold | rcnet and cmfb extracted | 59.1 deg | 109.7 deg | 22.0 dB | 25.7 dB |
+| ss_hot | every block schematic, no estimated wiring on rcnet's or cmfb's nets | 65.7 deg | 109.3 deg | 20.4 dB | 22.8 dB |
+| ss_hot | rcnet extracted, cmfb schematic with its estimated wiring (the previous revision) | 63.1 deg | 106.6 deg | 20.1 dB | 22.5 dB |
+| ss_hot | rcnet and cmfb extracted | 64.1 deg | 102.2 deg | 20.1 dB | 22.4 dB |
+
+The rows ask for 55 deg and 20 dB. Every figure holds, but B suppression at ss_hot (20.12 dB)
+keeps only 0.12 dB. The drawn cmfb costs the A loop about 6 deg, and it gives the B loop 1 deg
+back, because vcm now carries less than the 40 fF that was estimated for it.
+
+The planted circuit fault of `signoff/biquad.toml` swaps the inputs of the B error amplifier.
+Since the filter now simulates cmfb as extracted, a change to the schematic alone would no
+longer reach the simulation (and would break the LVS of the extraction), so the patch swaps the
+gates of pair_b in `layout/cmfb.tcl` as well, and its build redraws the layout. The extracted
+block then matches the patched schematic, and the cmfb bench finds no working operating point
+at any corner, so cmfb_phase_margin is not measured and fails.
+
 ## Shared procedures
 
 Everything is in um, on the 5 nm grid. Devices, rows and wires register named points, and the
@@ -164,6 +284,7 @@ rest of the script connects those names, so a script holds no coordinates of dev
 | `lay::via FROM TO POINT` | a via stack with pads on every metal | |
 | `lay::spine LAYER X WIDTH WIRELAYER WIREWIDTH P ..` | a vertical bus joining points on horizontal wires, each wire extended to it | its top end |
 | `lay::label NET LAYER POINT` | a port label on metal in the top cell | |
+| `lay::name NET LAYER POINT` | a label that names an inner net, not a port | |
 | `lay::finish` | Magic's own DRC count, the .mag files and the GDS | |
 
 A matched group goes in one `lay::row`. rcnet's resistor units, for example, are
@@ -232,14 +353,22 @@ sit on the 0.6 um Metal5 margin of a unit. The `.bottom` points lie 0.4 um outsi
 and the stack's Metal5 pad bridges back to the plate. This needs the 1.2 um gap that
 `lay::mim` leaves in arrays with more than one bottom net.
 
+**TopMetal1 spacing.** TopMetal1 lines must be 1.64 um apart (TM1.b), so two 2 um bends that
+land on neighbouring resistors need about 4 um between the resistors.
+
+**Extracted devices in benches.** The extraction names devices X0, X1 and so on, and every
+finger is a device of its own, so a bench that edits a drawn block's netlist finds a device by
+its nets (the cmfb bench moves the gate of every MOS on vca). Under a layout fault only the
+nets labelled in the top cell keep their names for probes, so cmfb names vca with `lay::name`.
+
 **Wide-metal measurement.** KLayout's separation check between a metal and its own wide part
 finds nothing when shielded, since the wide part's edges lie on the metal's and hide every
 neighbour. `kitrules.py` runs it unshielded and keeps the smallest space.
 
 ## What is not there yet
 
-cccs and cmfb are not drawn, so their estimated wiring stays in `spice/skbiquad.sp`, and the
-routes between the blocks are not drawn either. Points of a part are mirrored, but boxes
+cccs is not drawn, so its estimated wiring stays in `spice/skbiquad.sp`, and the routes
+between the blocks are not drawn either. Points of a part are mirrored, but boxes
 recorded inside it (`bbox(ROW.all)` and the like) stay in the part's own coordinates. The
 extraction is capacitance only, so the resistance of the Metal3 tracks that join the fingers
 of the resistor units is not simulated.
