@@ -144,10 +144,10 @@ lassign [lay::bbox sense] sx1 sy1 sx2 sy2
 # tops: each unit up or down on TopMetal1 to its own via stack, at its own height
 foreach {place net offset} [list 0.0 b1 2.5 0.1 b2 5 0.2 a2 7.5 1.0 a1 -2.5 1.2 b1 -5] {
     set edge [expr {$offset > 0 ? $sy2 : $sy1}]
-    set stack [list [lay::x sense.$place] [expr {$edge + $offset}]]
-    lay::wire metal6 2 sense.$place $stack
-    lay::via metal6 metal3 $stack
-    dict lappend joins $net $stack
+    set landing [list [lay::x sense.$place] [expr {$edge + $offset}]]
+    lay::wire metal6 2 sense.$place $landing
+    lay::via metal6 metal3 $landing
+    dict lappend joins $net $landing
 }
 
 # bottoms: bs from the top left unit, as from the two A units
