@@ -251,14 +251,18 @@ the tuning range:
 
 The rows ask for 55 deg and 20 dB. Every figure holds, but B suppression at ss_hot (20.12 dB)
 keeps only 0.12 dB. The drawn cmfb costs the A loop about 6 deg, and it gives the B loop 1 deg
-back, because vcm now carries less than the 40 fF that was estimated for it.
+back, because vcm now carries less than the 40 fF that was estimated for it. With both blocks
+extracted, the other three corners give B margins of 62.7 deg (tt), 61.3 deg (ff_cold) and
+64.1 deg (ff_hot), A margins of at least 90 deg and suppressions of at least 23.3 dB.
 
 The planted circuit fault of `signoff/biquad.toml` swaps the inputs of the B error amplifier.
 Since the filter now simulates cmfb as extracted, a change to the schematic alone would no
 longer reach the simulation (and would break the LVS of the extraction), so the patch swaps the
 gates of pair_b in `layout/cmfb.tcl` as well, and its build redraws the layout. The extracted
 block then matches the patched schematic, and the cmfb bench finds no working operating point
-at any corner, so cmfb_phase_margin is not measured and fails.
+at any corner, so cmfb_phase_margin is not measured and fails. This was seen in the fault's
+own run under `signoff run signoff/biquad.toml --only faults`, which was stopped before its
+reference run of the whole specification had finished.
 
 ## Shared procedures
 
