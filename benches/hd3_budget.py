@@ -101,7 +101,7 @@ def run_thd(out, variant, inject=None, corner="ff_cold", reuse=False):
         with open(copy / "signoff" / "biquad.toml", "a") as config:
             config.write(bench)
         result = subprocess.run(
-            ["signoff", "sim", "signoff/biquad.toml", "thd_probe", "--corner", corner, "--samples", "0",
+            ["signoff", "sim", "signoff/biquad.toml", "thd_probe", "--schematic", "--corner", corner, "--samples", "0",
              "--out", str(folder), "-j", "1"], cwd=copy, env=environment(), capture_output=True, text=True)
     figures = read_figures(log)
     if result.returncode != 0 or "hd3_re" not in figures:
@@ -116,7 +116,7 @@ def run_block(out, bench, corner, trajectory):
     # signoff refuses a parameter that a deck does not use
     settings = [f"--at={name}={value:.6g}" for name, value in trajectory.items()]
     result = subprocess.run(
-        ["signoff", "sim", "signoff/biquad.toml", bench, "--corner", corner, "--samples", "0", *settings,
+        ["signoff", "sim", "signoff/biquad.toml", bench, "--schematic", "--corner", corner, "--samples", "0", *settings,
          "--out", str(folder), "-j", "1"], cwd=ROOT, env=environment(), capture_output=True, text=True)
     logs = list((folder / "spec" / bench).glob(f"{corner}*/run.log"))
     figures = read_figures(logs[0]) if len(logs) == 1 else {}

@@ -25,7 +25,10 @@ HD3 and -53.7 dBc of THD, with 1.19 mV of 4 MHz ripple at B and 0.59 mV at A.
 The parts did not move with the holds, and the B and A ripple fell from 1.51 and 0.77 mV to
 1.19 and 0.59 mV. The rows ripple_a and ripple_b take the -60 dBc lines, rounded down to
 0.95 and 1.1 mV, so B still misses its line at ff_cold by 0.8 dB. The added terms leave
--60.3 dBc that they do not explain. The sections below describe the method and the first
+-60.3 dBc that they do not explain. The target simulates every block as a schematic (`signoff sim --schematic`), also once a
+block is drawn. Both runs above were made before rcnet and cmfb were drawn, when the top level
+still held estimated wiring on their nets, which it no longer does, so a rerun on a later
+revision will differ a little. The sections below describe the method and the first
 budget, which was made on the revision before the retune (commit "C1, C2 and C3 as arrays of
 0.25 pF units").
 
