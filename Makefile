@@ -10,7 +10,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists main test pytest signoff clean
+.PHONY: all venv netlists main test pytest signoff offset-breakdown clean
 
 all: main
 
@@ -40,6 +40,11 @@ pytest: venv
 
 signoff: venv netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# dc bench with mismatch in one part at a time, outside CI; runs are kept in build/offset
+offset-breakdown: venv netlists
+	python3 benches/offset_breakdown.py parts --corner ss_cold --samples 16
+	python3 benches/offset_breakdown.py parts --corner tt --samples 16
 
 clean:
 	rm -rf build
