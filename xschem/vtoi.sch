@@ -12,52 +12,52 @@ C {opin.sym} -440 -100 0 0 {name=p5 lab=outp}
 C {opin.sym} -440 -60 0 0 {name=p6 lab=outn}
 C {ipin.sym} -440 -20 0 0 {name=p7 lab=ibias}
 T {input pair, four units per side for a common-centroid layout} -40 -440 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 -300 0 0 {name=M1A l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 -300 0 0 {name=M1A l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -300 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 60 -330 0 1 {name=l2 lab=outn}
 C {lab_pin.sym} 60 -270 0 1 {name=l3 lab=source_p}
 C {lab_pin.sym} 60 -300 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -300 0 0 {name=M2A l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 -300 0 0 {name=M2A l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 -300 0 0 {name=l5 lab=inn}
 C {lab_pin.sym} 800 -330 0 1 {name=l6 lab=outp}
 C {lab_pin.sym} 800 -270 0 1 {name=l7 lab=source_n}
 C {lab_pin.sym} 800 -300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 210 -300 0 0 {name=M1B l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 210 -300 0 0 {name=M1B l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 190 -300 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 230 -330 0 1 {name=l10 lab=outn}
 C {lab_pin.sym} 230 -270 0 1 {name=l11 lab=source_p}
 C {lab_pin.sym} 230 -300 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 950 -300 0 0 {name=M2B l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 -300 0 0 {name=M2B l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 930 -300 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 970 -330 0 1 {name=l14 lab=outp}
 C {lab_pin.sym} 970 -270 0 1 {name=l15 lab=source_n}
 C {lab_pin.sym} 970 -300 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -300 0 0 {name=M1C l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -300 0 0 {name=M1C l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -300 0 0 {name=l17 lab=inp}
 C {lab_pin.sym} 400 -330 0 1 {name=l18 lab=outn}
 C {lab_pin.sym} 400 -270 0 1 {name=l19 lab=source_p}
 C {lab_pin.sym} 400 -300 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -300 0 0 {name=M2C l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -300 0 0 {name=M2C l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -300 0 0 {name=l21 lab=inn}
 C {lab_pin.sym} 1140 -330 0 1 {name=l22 lab=outp}
 C {lab_pin.sym} 1140 -270 0 1 {name=l23 lab=source_n}
 C {lab_pin.sym} 1140 -300 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 550 -300 0 0 {name=M1D l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 550 -300 0 0 {name=M1D l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 530 -300 0 0 {name=l25 lab=inp}
 C {lab_pin.sym} 570 -330 0 1 {name=l26 lab=outn}
 C {lab_pin.sym} 570 -270 0 1 {name=l27 lab=source_p}
 C {lab_pin.sym} 570 -300 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1290 -300 0 0 {name=M2D l=0.7u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1290 -300 0 0 {name=M2D l=1.4u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1270 -300 0 0 {name=l29 lab=inn}
 C {lab_pin.sym} 1310 -330 0 1 {name=l30 lab=outp}
 C {lab_pin.sym} 1310 -270 0 1 {name=l31 lab=source_n}
 C {lab_pin.sym} 1310 -300 0 1 {name=l32 lab=vss}
-T {W/L 80 per unit, 25 uA at 0.31 uA/sq:} 20 -240 0 0 0.25 0.25 {}
+T {W/L 80 per unit (112u/1.4u), 25 uA at 0.31 uA/sq:} 20 -240 0 0 0.25 0.25 {}
 T {near weak inversion for the least Vgs and HD3} 20 -220 0 0 0.25 0.25 {}
-T {L 0.7u, not shorter: the kit's L mismatch} 20 -195 0 0 0.25 0.25 {}
-T {grows fast below it under back bias} 20 -175 0 0 0.25 0.25 {}
-T {as M1A to M1D, 157 um2 per side for} 760 -240 0 0 0.25 0.25 {}
-T {0.85 mV input offset sigma with R1, R2} 760 -220 0 0 0.25 0.25 {}
+T {L 1.4u: four times the area of 56u/0.7u} 20 -195 0 0 0.25 0.25 {}
+T {halves the pair's part of the offset} 20 -175 0 0 0.25 0.25 {}
+T {as M1A to M1D, 627 um2 per side for} 760 -240 0 0 0.25 0.25 {}
+T {about 0.5 mV input offset sigma} 760 -220 0 0 0.25 0.25 {}
 T {degeneration, one leg per side into the shared tail} -40 -100 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=R1 w=12e-6 l=122e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l33 lab=source_p}
