@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Offset breakdown: the dc bench with mismatch left on in one part of the filter at a time.
-
-Every other instance gets mm_ok=0, and a dummy resistor beside it takes the same number of
-random draws, so each part sees exactly the draws it has in the whole-part run with the same
-seed. The parts' offsets then add per sample, and the residue against the whole-part run
-shows nonlinearity or a part left out.
-"""
+"""Offset breakdown: the dc bench with mismatch left on in one part of the filter at a time."""
 
 import argparse
 import hashlib
@@ -77,6 +71,8 @@ def edit_netlist(cell, text, selectors):
         if not match or selected(cell, match.group(1), selectors):
             lines.append(line)
             continue
+        # A switched-off instance takes no random numbers, which would move every later draw.
+        # The dummy takes the same count, so each part sees the draws of the whole-part run.
         lines.append(line + " mm_ok=0")
         draws = "+".join(["agauss(0, 1, 1)"] * DRAWS[match.group(2)])
         name = re.sub(r"\W", "_", match.group(1))

@@ -11,9 +11,10 @@ kit.
 `make offset-breakdown` runs both tables below. Each part is one `signoff sim
 signoff/biquad.toml dc --corner CORNER --samples 16` on a copy of the netlists, started by
 the command in its row, and the runs are kept in build/offset. The capacitors are in no part,
-because they carry no DC current. All figures are from the schematic netlists of the revision
-that adds this note, and the offset is the dc bench's vos_mv minus its value with no
-mismatch.
+because they carry no DC current. All figures are from the schematic netlists as they stood
+before the attempts in the design note "Offset of the CCCS mirrors" (mirror units 10u/1u
+pMOS and 5u/2u nMOS, vtoi units 56u/0.7u), and the offset is the dc bench's vos_mv minus its
+value with no mismatch.
 
 ## ss_cold
 

@@ -17,3 +17,82 @@ mismatch of the 10 um2 units at 0.45 V of overdrive remains, and the CI run give
 13 %, so the two full runs before and after the change do not resolve it. Larger mirror
 devices slow the CCCS, so the next step belongs to the speed and power trade-off of the
 offset budget, and the row stays pending.
+
+## Attempts after the breakdown
+
+The breakdown by part (design note "Offset breakdown by part") put 87 % of the variance in
+five mirror pairs and 11 % in the vtoi pair, with 9.8 mV at 3 sigma at ss_cold. Every figure
+below is |mean| + 3 sigma of the dc bench's vos_mv over the 30 sign-off seeds (schematic),
+from `signoff sim signoff/biquad.toml dc --corner CORNER --samples 30`, and the tuning figures
+are from `signoff sim signoff/biquad.toml tune --corner CORNER --samples 0` unless a sample
+count is given. Reach is f0 with vtune at vss, which the plan budgets at 10.5 MHz or more at
+ss_hot, and the f0 row fails below 10.0 MHz.
+
+| step | offset at ss_cold | Q at ff_cold | Q at ss_hot | reach at ss_hot |
+|---|---|---|---|---|
+| start of this work | 9.79 mV | 3.155 | 2.973 | 11.05 MHz |
+| attempt 1, nMOS mirror L 4u | 8.03 mV | 3.076 | 2.827 | 10.57 MHz |
+| attempt 2, pMOS mirror W 10u L 1.5u | 6.34 mV | 2.970 | 2.654 | 9.98 MHz |
+| attempt 2, pMOS mirror W 10u L 2u | 5.60 mV | 2.784 | | 9.40 MHz (no tuned f0) |
+| attempt 2, pMOS mirror 3u/1.2u units, 8 and 14 | 9.64 mV | 3.057 | 2.782 | 10.45 MHz |
+| attempt 3, vtoi pair four times the area | 7.64 mV | 2.977 | 2.767 | 10.53 MHz |
+
+### Attempt 1: nMOS mirror at higher overdrive
+
+**Cause:** M41 and M51 (and the second half's M42 and M52) gave 2.0 mV of sigma, the largest
+group, because the kit's nMOS threshold mismatch is 7 mV um against 4.5 mV um for the pMOS and
+the units ran at only 0.40 V of overdrive at ss_cold. More unit instances would not help
+here, since at L 2u the length draw is only 2 % of the pair's variance.
+
+**Fix:** the units went from W 5u L 2u to W 5u L 4u. That doubles the area and lowers gm/I
+from 5.0 to 3.7 per volt at ss_cold, so the group's sigma halves. Its higher Vgs needs
+0.17 V more drain voltage, which RVCN provides (27k in place of 20k) because the 2u replica
+MRN also sets the vcnt mirrors of the bias block. The mirror pole at q1 falls by about 2.8,
+and the reach at ss_hot falls to 10.57 MHz, just inside its budget. Q falls slightly with the
+added lag.
+
+### Attempt 2: pMOS mirrors, longer or at higher overdrive
+
+**Cause:** the pMOS mirrors then gave about 1.9 mV of sigma. The diode M21 counts twice,
+because it scales both copies of its half.
+
+**Tried:** with the units at L 1.5u or 2u (W 10u, vcp moved to keep their Vsd) the offset at
+ss_cold fell to 6.34 and 5.60 mV, but p1 carries the gates of all 15 units of a half, so the
+lag on both output paths grew and the reach at ss_hot fell to 9.98 and 9.40 MHz. The filter
+then no longer tunes to 10 MHz there, so both were dropped. Units of 3u/1.2u at the same
+pole (8 per diode and copy, 14 per output copy, 0.53 V of overdrive) gave no measurable
+gain. Their pMOS part, run alone with `python3 benches/offset_breakdown.py run ... --corner
+ss_cold --samples 60`, was 2.03 mV of sigma against 1.90 mV before, and the reach fell to
+10.45 MHz. Note that a change in the number of instances moves every later random draw, so
+the 9.64 mV of that run is a new set of samples and not comparable one to one. This was
+reverted as well.
+
+### Attempt 3: vtoi input pair
+
+**Cause:** the vtoi pair gave 0.95 mV of sigma, and its area costs no speed because node X
+sits at the low input resistance of the regulated common-gate stage.
+
+**Fix:** each of the eight units went from 56u/0.7u to 112u/1.4u, four times the area at the
+same W/L. The offset at ss_cold fell from 8.03 to 7.64 mV with the same draws.
+
+## Where this leaves the row
+
+The best design (attempts 1 and 3) gives the following over the 30 sign-off seeds
+(`signoff sim signoff/biquad.toml dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30`,
+schematic). The row is still missed by about 1.6 mV and stays pending.
+
+| corner | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | before the attempts (mV) |
+|---|---|---|---|---|
+| tt | +0.47 | 2.28 | 7.32 | 9.51 |
+| ss_cold | +0.54 | 2.37 | 7.64 | 9.79 |
+| ss_hot | +0.45 | 2.31 | 7.38 | 9.47 |
+| ff_cold | +0.50 | 2.30 | 7.38 | 9.66 |
+| ff_hot | +0.41 | 2.25 | 7.15 | 9.33 |
+
+The pMOS mirrors are now the largest part. At a fixed mirror pole the mismatch current
+falls only as the square root of the overdrive, and the reach at ss_hot leaves no room for a
+slower pole. Power does not help on its own either, because the mismatch current grows with
+the square root of the mirror current unless G_m and the network are scaled with it, and the
+network is held as it is. The levers left are the class-AB input, which cuts the quiescent
+mirror current against the signal current, and more reach at ss_hot (a lower vwell or wider
+resistor units), which would let the pMOS mirrors run at L 1.5u.
