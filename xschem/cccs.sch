@@ -107,18 +107,18 @@ C {lab_pin.sym} 1180 300 0 0 {name=l57 lab=vcn}
 C {lab_pin.sym} 1220 270 0 1 {name=l58 lab=q1}
 C {lab_pin.sym} 1220 330 0 1 {name=l59 lab=n41}
 C {lab_pin.sym} 1220 300 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 450 0 0 {name=M41[3:0] l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 450 0 0 {name=M41[3:0] l=3u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 450 0 0 {name=l61 lab=q1}
 C {lab_pin.sym} 1220 420 0 1 {name=l62 lab=n41}
 C {lab_pin.sym} 1220 480 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 450 0 1 {name=l64 lab=vss}
-T {nMOS mirror input, 4 units W 5u L 4u at Vov 0.55 V; against L 2u this halves the offset of the nMOS mirror and costs 0.5 MHz of reach at ss_hot} 1250 460 0 0 0.2 0.2 {}
+T {nMOS mirror input, 4 units W 5u L 3u at Vov 0.48 V for less offset than L 2u; L 4u took the B loop of cmfb below 55 deg at ff_hot} 1250 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M51c l=0.5u w=35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l65 lab=vcn}
 C {lab_pin.sym} 1620 270 0 1 {name=l66 lab=z1}
 C {lab_pin.sym} 1620 330 0 1 {name=l67 lab=n51}
 C {lab_pin.sym} 1620 300 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 450 0 0 {name=M51[6:0] l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 450 0 0 {name=M51[6:0] l=3u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 450 0 0 {name=l69 lab=q1}
 C {lab_pin.sym} 1620 420 0 1 {name=l70 lab=n51}
 C {lab_pin.sym} 1620 480 0 1 {name=l71 lab=vss}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1180 1300 0 0 {name=l157 lab=vcn}
 C {lab_pin.sym} 1220 1270 0 1 {name=l158 lab=q2}
 C {lab_pin.sym} 1220 1330 0 1 {name=l159 lab=n42}
 C {lab_pin.sym} 1220 1300 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1450 0 0 {name=M42[3:0] l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1450 0 0 {name=M42[3:0] l=3u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1450 0 0 {name=l161 lab=q2}
 C {lab_pin.sym} 1220 1420 0 1 {name=l162 lab=n42}
 C {lab_pin.sym} 1220 1480 0 1 {name=l163 lab=vss}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 1580 1300 0 0 {name=l165 lab=vcn}
 C {lab_pin.sym} 1620 1270 0 1 {name=l166 lab=z2}
 C {lab_pin.sym} 1620 1330 0 1 {name=l167 lab=n52}
 C {lab_pin.sym} 1620 1300 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1450 0 0 {name=M52[6:0] l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1450 0 0 {name=M52[6:0] l=3u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1450 0 0 {name=l169 lab=q2}
 C {lab_pin.sym} 1620 1420 0 1 {name=l170 lab=n52}
 C {lab_pin.sym} 1620 1480 0 1 {name=l171 lab=vss}
