@@ -36,6 +36,7 @@ ss_hot, and the f0 row fails below 10.0 MHz.
 | attempt 2, pMOS mirror W 10u L 2u | 5.60 mV | 2.784 | | 9.40 MHz (no tuned f0) |
 | attempt 2, pMOS mirror 3u/1.2u units, 8 and 14 | 9.64 mV | 3.057 | 2.782 | 10.45 MHz |
 | attempt 3, vtoi pair four times the area | 7.64 mV | 2.977 | 2.767 | 10.53 MHz |
+| attempt 3 with the nMOS mirror at L 3u (kept) | 8.21 mV | 3.022 | 2.850 | 10.78 MHz |
 
 ### Attempt 1: nMOS mirror at higher overdrive
 
@@ -75,19 +76,27 @@ sits at the low input resistance of the regulated common-gate stage.
 **Fix:** each of the eight units went from 56u/0.7u to 112u/1.4u, four times the area at the
 same W/L. The offset at ss_cold fell from 8.03 to 7.64 mV with the same draws.
 
+**Broke:** the full recheck of attempts 1 and 3 found the phase margin of the B loop of cmfb
+at 53.8 deg at ff_hot (57.2 deg before), below the 55 deg of the specification. The same run
+with the vtoi change alone gave 57.2 deg, so the nMOS mirror at L 4u caused it. The units
+now sit at W 5u L 3u (RVCN 23.6k), which gives 55.4 deg at ff_hot and 8.21 mV at ss_cold.
+The margin of 0.4 deg is thin, so this trade belongs to the main line's retuning of the
+common-mode hold.
+
 ## Where this leaves the row
 
-The best design (attempts 1 and 3) gives the following over the 30 sign-off seeds
+The design as it stands (nMOS mirror at L 3u, vtoi pair 112u/1.4u) gives the following
+over the 30 sign-off seeds
 (`signoff sim signoff/biquad.toml dc --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 30`,
-schematic). The row is still missed by about 1.6 mV and stays pending.
+schematic). The row is still missed and stays pending.
 
 | corner | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | before the attempts (mV) |
 |---|---|---|---|---|
-| tt | +0.47 | 2.28 | 7.32 | 9.51 |
-| ss_cold | +0.54 | 2.37 | 7.64 | 9.79 |
-| ss_hot | +0.45 | 2.31 | 7.38 | 9.47 |
-| ff_cold | +0.50 | 2.30 | 7.38 | 9.66 |
-| ff_hot | +0.41 | 2.25 | 7.15 | 9.33 |
+| tt | +0.57 | 2.44 | 7.89 | 9.51 |
+| ss_cold | +0.63 | 2.53 | 8.21 | 9.79 |
+| ss_hot | +0.55 | 2.47 | 7.94 | 9.47 |
+| ff_cold | +0.59 | 2.46 | 7.96 | 9.66 |
+| ff_hot | +0.50 | 2.40 | 7.71 | 9.33 |
 
 The pMOS mirrors are now the largest part. At a fixed mirror pole the mismatch current
 falls only as the square root of the overdrive, and the reach at ss_hot leaves no room for a
@@ -96,3 +105,27 @@ the square root of the mirror current unless G_m and the network are scaled with
 network is held as it is. The levers left are the class-AB input, which cuts the quiescent
 mirror current against the signal current, and more reach at ss_hot (a lower vwell or wider
 resistor units), which would let the pMOS mirrors run at L 1.5u.
+
+## Other rows after the changes
+
+Before is the design at the start of this work, after is attempts 1 and 3 with the nMOS
+mirror at L 4u, and the last column is the design as it stands (L 3u). Each figure is from
+`signoff sim signoff/biquad.toml BENCH --corner CORNER` on the schematic, with 30 samples for
+the q row and none for the others. Blank cells were not run.
+
+| row | corner | before | L 4u | L 3u |
+|---|---|---|---|---|
+| f0 | ff_cold, ss_hot | 10.000, 10.000 MHz | 10.001, 10.000 MHz | 10.001, 10.000 MHz |
+| vtune_headroom | ss_hot | 0.095 V | 0.053 V | 0.074 V |
+| q, 3-sigma band | ff_cold and ss_hot | 2.80 to 3.47 | 2.64 to 3.21 | |
+| q_sensitivity | ff_cold | 5.61 | 5.04 | |
+| cmfb_phase_margin | worst of tt, ss_cold, ss_hot, ff_cold | 58.1 deg (ss_cold) | 56.2 deg (ff_cold) | 57.3 deg (ff_cold) |
+| cmfb_phase_margin | ff_hot | 57.2 deg | 53.8 deg | 55.4 deg |
+| input_loop_phase_margin | ss_cold, ff_cold | 96.7 deg | 96.7 deg | |
+| network_cm, 3 sigma | worst of five | 11.94 mV (ff_hot) | 11.94 mV (ff_hot) | 11.94 mV (ff_hot) |
+| thd | ff_cold | -51.5 dBc | -53.8 dBc | |
+| power | tt | 6.61 mW | 6.61 mW | |
+| startup, 1 us ramp | ss_cold | 4.68 us | 4.80 us | |
+
+The before column of cmfb at tt and ss_hot was not run. The q, q_sensitivity, thd, power
+and startup rows were not rerun for L 3u, which sits between the two runs.
