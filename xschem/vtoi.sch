@@ -57,7 +57,7 @@ T {near weak inversion for the least Vgs and HD3} 20 -220 0 0 0.25 0.25 {}
 T {L 1.4u: four times the area of 56u/0.7u} 20 -195 0 0 0.25 0.25 {}
 T {halves the pair's part of the offset} 20 -175 0 0 0.25 0.25 {}
 T {as M1A to M1D, 627 um2 per side for} 760 -240 0 0 0.25 0.25 {}
-T {about 0.5 mV input offset sigma} 760 -220 0 0 0.25 0.25 {}
+T {about 0.5 mV offset sigma, by area} 760 -220 0 0 0.25 0.25 {}
 T {degeneration, one leg per side into the shared tail} -40 -100 0 0 0.35 0.35 {}
 C {sg13g2_pr/rppd.sym} 220 0 0 0 {name=R1 w=12e-6 l=122e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -30 0 1 {name=l33 lab=source_p}
