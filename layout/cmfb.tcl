@@ -84,7 +84,7 @@ foreach {name model length row net} [list Rzb rppd [lindex $zero_b 1] load_b vcm
 lassign $zero_b unit_b
 lassign $zero_a unit_a
 set cap_x [expr {$zero_x + 1}]
-lay::mim ccb $cap_x 0 $unit_b $unit_b {BB BB BB B.} {B {vcmz vss}}
+lay::mim ccb $cap_x 0 $unit_b $unit_b {BB BB B. B.} {B {vcmz vss}}
 lassign [lay::bbox ccb] bx1 by1 bx2 by2
 lay::mim cca $cap_x [expr {$by2 + 3}] $unit_a $unit_a {AA AA} {A {vcaz vss}}
 lassign [lay::bbox cca] ax1 ay1 ax2 ay2

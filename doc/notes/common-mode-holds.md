@@ -44,3 +44,9 @@ schematic, samples 0):
 The margins are thin at ss_hot (suppression of B) and ss_cold (phase of B). A longer Rzb
 trades one for the other at about 2 degrees per dB, so the next lever is a smaller vcm node
 (a sink gate with less area at the same current) rather than the resistor.
+
+Once rcnet and cmfb were drawn and the CCCS resized for offset, the extracted filter gave
+59.2 degrees at ss_cold and only 20.0 dB of B suppression at ss_hot (cmfb bench, rcnet and
+cmfb extracted, samples 0). Ccb went from seven units to six, which moves the zero to about
+10 MHz and gives 57.9 degrees and 20.8 dB on the same netlists. The schematic alone gave
+61.2 degrees and 20.3 dB with seven units, and 59.9 degrees and 21.1 dB with six.
