@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones crossings hd3-budget clean
+.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones crossings hd3-budget offset-breakdown clean
 
 all: main
 
@@ -93,6 +93,11 @@ hd3-budget: venv netlists layout
 	@mkdir -p build/hd3
 	python3 benches/hd3_budget.py --corner ff_cold -j 2 > build/hd3/budget_ff_cold.txt
 	@cat build/hd3/budget_ff_cold.txt
+
+# dc bench with mismatch in one part at a time, outside CI; runs are kept in build/offset
+offset-breakdown: venv netlists
+	python3 benches/offset_breakdown.py parts --corner ss_cold --samples 16
+	python3 benches/offset_breakdown.py parts --corner tt --samples 16
 
 clean:
 	rm -rf build
