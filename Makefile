@@ -4,7 +4,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = vtoi cccs rcnet cmfb bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = rcnet
+DRAWN = rcnet cccs
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -241,6 +241,112 @@ proc lay::columns {order nets} {
     error $broken
 }
 
+# A finger order for unit devices that share their source, such as the units of mirrors: fingers
+# go in pairs that share a drain, and a device with an odd count puts its odd finger at one end
+# of the row (two such devices at most).  Pairs are dealt out in turn and then swapped while that
+# brings the devices' centroids closer to the middle of the row.
+proc lay::interleave {counts} {
+    set singles {}
+    set left {}
+    foreach {device count} $counts {
+        if {$count % 2} {
+            lappend singles $device
+        }
+        dict set left $device [expr {$count / 2}]
+    }
+    if {[llength $singles] > 2} {
+        error "more than two of $counts have an odd count"
+    }
+
+    # pairs in turn, largest share first
+    set slots {}
+    while {[tcl::mathop::+ 0 {*}[dict values $left]]} {
+        dict for {device count} $left {
+            if {$count} {
+                lappend slots $device
+                dict incr left $device -1
+            }
+        }
+    }
+
+    # finger offsets from the middle of the row
+    set fingers [expr {2 * [llength $slots] + [llength $singles]}]
+    set middle [expr {($fingers - 1) / 2.0}]
+    set start [expr {[llength $singles] ? 1 : 0}]
+    set offsets [lmap k [lseq [llength $slots]] {expr {$start + 2 * $k + 0.5 - $middle}}]
+    set fixed {}
+    foreach device $singles place [list [expr {-$middle}] $middle] {
+        dict set fixed $device $place
+    }
+
+    # swap pairs, alone or with their mirror images, while the cost falls
+    set last [expr {[llength $slots] - 1}]
+    set better 1
+    while {$better} {
+        set better 0
+        set cost [interleave_cost $slots $offsets $fixed]
+        for {set i 0} {$i < [llength $slots]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $slots]} {incr j} {
+                if {[lindex $slots $i] eq [lindex $slots $j]} {
+                    continue
+                }
+                set trial [swap $slots $i $j]
+                set trial_cost [interleave_cost $trial $offsets $fixed]
+                set mirrored [swap $trial [expr {$last - $i}] [expr {$last - $j}]]
+                set mirrored_cost [interleave_cost $mirrored $offsets $fixed]
+                if {$mirrored_cost < $trial_cost} {
+                    set trial $mirrored
+                    set trial_cost $mirrored_cost
+                }
+                if {$trial_cost < $cost - 1e-9} {
+                    set slots $trial
+                    set cost $trial_cost
+                    set better 1
+                }
+            }
+        }
+    }
+
+    set order [lrange $singles 0 0]
+    foreach device $slots {
+        lappend order $device $device
+    }
+    return [concat $order [lrange $singles 1 1]]
+}
+
+proc lay::swap {items i j} {
+    set first [lindex $items $i]
+    lset items $i [lindex $items $j]
+    lset items $j $first
+    return $items
+}
+
+proc lay::interleave_cost {slots offsets fixed} {
+    set sums $fixed
+    set spreads [dict map {device place} $fixed {expr {abs($place)}}]
+    set counts [dict map {device place} $fixed {expr 1}]
+    foreach device $slots offset $offsets {
+        if {![dict exists $sums $device]} {
+            dict set sums $device 0
+            dict set spreads $device 0
+            dict set counts $device 0
+        }
+        dict set sums $device [expr {[dict get $sums $device] + 2 * $offset}]
+        dict set spreads $device [expr {[dict get $spreads $device] + 2 * abs($offset)}]
+        dict incr counts $device 2
+    }
+
+    # centroids first; a small term keeps every device spread over the row alike
+    set fingers [tcl::mathop::+ {*}[dict values $counts]]
+    set spread [expr {[tcl::mathop::+ {*}[dict values $spreads]] / $fingers}]
+    set cost 0
+    dict for {device sum} $sums {
+        set n [dict get $counts $device]
+        set cost [expr {$cost + ($sum / $n) ** 2 + 0.01 * ([dict get $spreads $device] / $n - $spread) ** 2}]
+    }
+    return $cost
+}
+
 # A row of unit fingers in one diffusion, in the order given (a common-centroid order for
 # matched devices), with a dummy device of its own diffusion at each end.  nets maps each
 # device to {drain gate source}; dummy is the net of every dummy terminal.  (x, y) is the
