@@ -106,7 +106,10 @@ class Spice:
 # netlist editing
 
 def splice(text, subckt, instance, pin, new_net, extra):
-    """Move one pin of one instance of a subcircuit to a new net and add lines to that subcircuit."""
+    """Move one pin of one instance of a subcircuit to a new net and add lines to that subcircuit.
+
+    instance is a name, or a GateNet that picks every MOS whose gate is on one net.
+    """
     lines = text.splitlines()
     inside = False
     found = False
@@ -120,7 +123,7 @@ def splice(text, subckt, instance, pin, new_net, extra):
         elif inside and key.startswith(".ends"):
             lines[index:index] = extra
             break
-        elif inside and key == instance.lower():
+        elif inside and (instance.picks(words) if isinstance(instance, GateNet) else key == instance.lower()):
             if len(words) <= pin:
                 raise SimulationError(f"{instance} in {subckt} has no pin {pin}")
             words[pin] = new_net
@@ -129,6 +132,20 @@ def splice(text, subckt, instance, pin, new_net, extra):
     if not found:
         raise SimulationError(f"no instance {instance} in subcircuit {subckt}")
     return "\n".join(lines) + "\n"
+
+
+class GateNet:
+    """Every MOS of a subcircuit whose gate is on one net. A netlist extracted from a layout numbers
+    its devices afresh, and splits fingers into devices of their own, so a device is found by its gate."""
+
+    def __init__(self, net):
+        self.net = net.lower()
+
+    def picks(self, words):
+        return len(words) > 5 and words[2].lower() == self.net and words[5].lower().endswith("mos")
+
+    def __str__(self):
+        return f"MOS with its gate on {self.net}"
 
 
 # decks
@@ -439,8 +456,8 @@ def bench_cmfb(workdir):
 def bench_rgc(workdir):
     vdd = supply()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    netlist = splice(netlist, "cccs", "xma1", 2, "gabreak1", ["vbreak1 gabreak1 ga1 dc 0 ac {break1}"])
-    netlist = splice(netlist, "cccs", "xma2", 2, "gabreak2", ["vbreak2 gabreak2 ga2 dc 0 ac {break2}"])
+    netlist = splice(netlist, "cccs", GateNet("ga1"), 2, "gabreak1", ["vbreak1 gabreak1 ga1 dc 0 ac {break1}"])
+    netlist = splice(netlist, "cccs", GateNet("ga2"), 2, "gabreak2", ["vbreak2 gabreak2 ga2 dc 0 ac {break2}"])
     body = ".param break1=0 break2=0\nvginp ginp vmid dc 0\nvginn ginn vmid dc 0\n"
     spice = Spice(write_deck(workdir, "rgc", body, netlist=netlist), workdir)
     loops = {"x1": ("break1", "v(xdut.xcccs.ga1)", "v(xdut.xcccs.gabreak1)"),

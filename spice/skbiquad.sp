@@ -10,12 +10,9 @@ xcmfb vdd vss agnd outp outn b1 b2 vcm ar icmfb cmfb
 xbias vdd vss iref agnd ivtoi icccs icmfb vcp vcn vwell bias
 
 * estimated wiring, about 0.1 fF/um of Metal2 to Metal4 over the routes of a first floorplan;
-* the nets that rcnet joins (x, b, a, ar, vwell) and its C1 bottom plates come from its extraction
-cw_vcm vcm vss 40f
-cw_vcp vcp vss 30f
-cw_vcn vcn vss 30f
+* the nets that rcnet joins (x, b, a, ar, vwell) and its C1 bottom plates come from its extraction,
+* and vcm, vcp, vcn and icccs from that of cccs
 cw_ivtoi ivtoi vss 30f
-cw_icccs icccs vss 30f
 cw_icmfb icmfb vss 30f
 
 .ends skbiquad
