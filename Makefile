@@ -47,11 +47,14 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl layout/extbloc
 	python3 layout/extblock.py $@
 	python3 layout/kitrules.py $@
 
-# pictures for the docs, made by hand after a change of layout and committed
+# pictures for the docs, made by hand after a change of layout and committed; a block that is
+# taller than wide gets a picture of its own shape
 pictures: $(DRAWN:%=doc/%_layout.png)
 
+PICTURE_cccs = --width 300 --height 720
+
 doc/%_layout.png: build/layout/%.gds layout/picture.py | $(VENV)/installed
-	python3 layout/picture.py $< $@
+	python3 layout/picture.py $< $@ $(PICTURE_$*)
 
 main: venv netlists
 	python3 benches/mainjob.py

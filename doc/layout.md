@@ -1,8 +1,9 @@
 # Layout
 
-rcnet, the MOSFET-C network, is the first block drawn. It is one short Magic Tcl script,
-`layout/rcnet.tcl`, that places the kit's generated devices and wires them with the shared
-procedures of `layout/common.tcl`. The same procedures will draw cccs and cmfb.
+rcnet, the MOSFET-C network, and cccs, the balanced current amplifier, are drawn. Each is one
+short Magic Tcl script (`layout/rcnet.tcl`, `layout/cccs.tcl`) that places the kit's generated
+devices and wires them with the shared procedures of `layout/common.tcl`. The same procedures
+will draw cmfb.
 
 ![rcnet layout](rcnet_layout.png)
 
@@ -25,9 +26,12 @@ signoff extract signoff/rcnet.toml rcnet     # LVS, writes build/extracted/rcnet
 signoff run signoff/rcnet.toml -j 2          # DRC, LVS, extraction, the block row, the layout fault
 ```
 
-`signoff/biquad.toml` lists rcnet with its layout, so every filter bench simulates the
-extracted network while the other blocks stay schematic. The estimated wiring on the nets that
-rcnet joins, and the estimate of the C1 bottom plates, are gone from `spice/skbiquad.sp`.
+`signoff/biquad.toml` lists rcnet and cccs with their layouts, so every filter bench simulates
+them extracted while the other blocks stay schematic. The estimated wiring on the nets that
+rcnet joins, and the estimate of the C1 bottom plates, are gone from `spice/skbiquad.sp`, and so
+is the estimate on the four bias and control lines that reach cccs (vcm, vcp, vcn, icccs). The
+extraction puts more on those lines inside cccs alone (vcp 176 fF, vcn 135 fF) than the 30 fF
+each that the estimate gave them.
 
 ## rcnet
 
@@ -140,6 +144,103 @@ The same run at tt with `--schematic` (rcnet as schematic, and none of its estim
 gives Q = 3.15, vtune = 0.441 V and 16.6 MHz, so the drawn network lowers Q by about 3% at
 typical. We have not yet split that shift by net.
 
+## cccs
+
+![cccs layout](cccs_layout.png)
+
+The block is 185 by 447 um. It is a stack of rows between two channels of Metal4 spines, one
+spine for every net. The left channel holds the nets of half 1 and the shared ones, and the
+right channel mirrors it with the nets of half 2. Every row draws its own Metal3 tracks (gates
+above, sources and drains below, a tie strip at the bottom), and each track runs out at its own
+height to the spine of its net. The nets that both channels hold (vdd, vss, vcp, vcn, vbpc,
+ibias, z1, z2) are joined by Metal5 crossings above the stack.
+
+| rows, bottom to top | contents |
+|---|---|
+| nMOS mirror | M41, M42, M51, M52, 22 units of 5 um by 4 um in one diffusion |
+| split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 12 um by 4 um fingers |
+| halves | a part drawn once and placed twice, the right copy mirrored, so the halves are mirror images about the vertical axis |
+| pMOS mirror | M21, M22, M31, M32, M61, M62, 30 units of 10 um by 1 um in one diffusion |
+| sources | Mps1, Mps2, 8 fingers of 15 um by 4 um each, as 4 Mps1, 8 Mps2, 4 Mps1 |
+| shared bias | Mad with Mbn, Mcm, Mcr, Mrep with Mbp (two fingers of 4 um), then Rcr as four 42.5 um rppd segments in series |
+
+Each half, from the bottom, holds M4c, M5c, Ma, Mi, Mpl, M2c, M3c, M6c and Mpsc, one row each,
+and above them RL, Rb and Cc. The rows sit at the edge of the part that faces the spines, so
+their tracks run straight out. M6c sits in the half whose mirror feeds it but drains into the
+other half's z, which is why z1 and z2 have spines on both edges.
+
+Every size and unit count is a variable at the top of `layout/cccs.tcl`. The mirror rows take
+their finger order from the unit counts, so a change of units in the schematic needs only the
+variable.
+
+### Mirror rows
+
+The units of a mirror share their source, so `lay::interleave` puts them in pairs that share a
+drain, with vdd (or vss) columns between pairs. A device with an odd number of units puts its
+odd finger at an end of the row. The pairs are dealt out in turn and then swapped, singly or
+together with their mirror images, while the centroids move towards the middle and every
+device stays spread over the row. For the pMOS mirror this gives
+
+```
+61 62 62 31 31 32 32 61 61 22 22 21 21 62 62 61 61 21 21 22 22 62 62 32 32 31 31 61 61 62
+```
+
+(61 is a unit of M61, and so on). The script prints each device's centroid against the middle
+of its row:
+
+| row | devices on the middle | off the middle |
+|---|---|---|
+| pMOS mirror | M21, M22, M31, M32 | M61 -0.099 um, M62 +0.099 um |
+| nMOS mirror | M41, M42 | M51 -0.313 um, M52 +0.313 um |
+| sources | Mps1, Mps2 | |
+| split cascodes | Mcmc1, Mcmc2 | |
+
+Seven units cannot be centred in one row when both halves need the one odd place, because
+the odd finger must take an end. The two 7-unit mirrors are therefore off by a tenth (pMOS) and
+a third (nMOS) of a micron, in opposite directions.
+
+### Coupling capacitors
+
+Cc1 and Cc2 are 31.6 um squares in the schematic. Magic's generator stops at 30 um a side by
+default, but that is only its `wmax` and `lmax`, so the script passes 31.6 for both and draws
+each as one unit (998 um2, well under the 5625 um2 of MIM.g). An array of smaller units does not
+match, because the kit's LVS setup adds up area and perimeter of parallel MIMs and compares
+both within 1%, and four 15.8 um units have twice the perimeter. The top plate leaves the unit
+on TopMetal1 to a via stack 3 um above it, and the bottom plate (ga) is reached from the left
+as in `lay::mim`.
+
+### Results
+
+From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted layout:
+
+| item | result |
+|---|---|
+| Magic DRC, as drawn | 0 errors |
+| kit DRC (KLayout deck) | no violation, 12 to 14 s |
+| LVS | 87 devices and 10 ports match, 1.5 s |
+| extraction (capacitance only) | 1860 fF of wiring |
+| area | 82,884 um2 |
+| LU.b, N+ to substrate tie | 17.38 um at worst, in the split cascode row (12 um fingers) |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 0.60 um (0.24 um), M5.e 1.20 um (0.24 um); the other wide-metal rules find no neighbour within their search distance |
+| planted fault (the odd M61 unit drawn as an M62 unit) | caught by lvs: M61 60 um and M62 80 um against 70 um each |
+
+The block row is `k`, the differential current gain from x1, x2 to b1, b2 at 1 MHz with b1 and
+b2 held at vdd/2, vcm at 0.82 V, 100 uA into each x, 20 uA into ibias, and vcp and vcn from
+ideal sources (vdd - 1.7 V and 1.75 V, near what the bias block gives). It is 3.5 by unit
+count, and the row holds it within 3.4 to 3.6 (benches/block_cccs_gain.sp). The bench prints K
+at 10 MHz too, where the wiring shows. From `signoff sim signoff/cccs.toml block_cccs_gain
+--corner CORNER` with and without `--schematic`, no mismatch samples:
+
+| corner | k schematic | k extracted | K at 10 MHz, schematic | K at 10 MHz, extracted |
+|---|---|---|---|---|
+| tt | 3.4995 | 3.4995 | 3.4698, -9.07 deg | 3.4672, -9.15 deg |
+| ss_hot | 3.4995 | 3.4995 | 3.4599, -10.34 deg | 3.4561, -10.47 deg |
+| ff_cold | 3.4992 | 3.4992 | 3.4767, -7.95 deg | 3.4749, -7.98 deg |
+
+The extracted block lags about 0.1 deg more at 10 MHz. The largest extracted capacitances are
+on the supplies (vss 834 fF, vdd 596 fF), vcp (176 fF), z1 and z2 (162 fF each) and vcn
+(135 fF).
+
 ## Shared procedures
 
 Everything is in um, on the 5 nm grid. Devices, rows and wires register named points, and the
@@ -150,6 +251,7 @@ rest of the script connects those names, so a script holds no coordinates of dev
 | `lay::begin CELL` | a new top cell, in build/layout | |
 | `lay::mos NAME MODEL X Y W L NF` | one generated MOS, gates contacted on top only; W is the finger width | `NAME.c0` .. `NAME.cNF` (source and drain columns), `NAME.g0` .. (gates) |
 | `lay::row NAME MODEL X Y W L ORDER NETS DUMMY ?options?` | fingers in one diffusion in the order given, a dummy device at each end, an n-well over pMOS, an optional tie strip (`tie ptap` or `tie ntap`); `gates 0` leaves the gate tracks to the script | the columns of each finger from the nets of its device |
+| `lay::interleave COUNTS` | | a finger order for unit devices that share their source, each device centred as nearly as one row allows |
 | `lay::pin NAME gate\|sd NET POINT` | adds a terminal of another device to a row's tracks | |
 | `lay::route NAME` | a Metal3 track for every gate net above the row and every source and drain net below it, Metal2 drops and vias | `NAME.gate.NET.w/e`, `NAME.sd.NET.w/e`, `bbox(NAME.all)` |
 | `lay::gates NAME` | | the gate contacts of a row by net, for gate lines the script routes |
@@ -192,7 +294,8 @@ EXTBlock over the resistor's poly with its contact heads, 0.18 um around (Rppd.d
 PCell does, and copies pSD to nSD inside every cell that Magic's generator named rhigh.
 
 **MIM size.** One MIM may cover at most 5625 um2 (MIM.g, in the kit's full deck but not in the
-one that signoff runs), and Magic's generator draws at most 30 um a side. LVS merges parallel
+one that signoff runs), and Magic's generator draws at most 30 um a side unless its `wmax` and
+`lmax` are given. LVS merges parallel
 capacitors only when w and l are equal (m is summed), so the schematic names the unit (12.9 um
 for C1, C2 and C3, 25.7 um for the decoupling).
 
@@ -238,8 +341,8 @@ neighbour. `kitrules.py` runs it unshielded and keeps the smallest space.
 
 ## What is not there yet
 
-cccs and cmfb are not drawn, so their estimated wiring stays in `spice/skbiquad.sp`, and the
-routes between the blocks are not drawn either. Points of a part are mirrored, but boxes
+cmfb is not drawn, so its estimated wiring stays in `spice/skbiquad.sp`, and the routes
+between the blocks are not drawn either. Points of a part are mirrored, but boxes
 recorded inside it (`bbox(ROW.all)` and the like) stay in the part's own coordinates. The
 extraction is capacitance only, so the resistance of the Metal3 tracks that join the fingers
 of the resistor units is not simulated.
