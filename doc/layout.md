@@ -283,8 +283,8 @@ finger fit, and stops with a message where the order breaks this.
 `tests/layout/parts.tcl` draws two mirrored mirror pairs and an interleaved 2 by 2 MIM array,
 and `tests/test_layout_parts.py` checks that Magic finds no DRC error in it and that
 `signoff extract` matches it with `tests/layout/parts.spice`. `tests/test_layout_centroid.py`
-checks the centroid placement, including rcnet's, and `tests/test_extblock.py` the layers that
-`extblock.py` adds.
+checks the centroid placement, including rcnet's, `tests/test_layout_interleave.py` the finger
+order of cccs's mirrors, and `tests/test_extblock.py` the layers that `extblock.py` adds.
 
 ## Traps
 
