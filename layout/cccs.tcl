@@ -6,7 +6,7 @@ lay::begin cccs
 # sizes from the schematic: finger width, length and fingers; mirrors in units of one finger
 set pmos_unit {10 1}
 set pmos_units {M2 4 M3 4 M6 7}
-set nmos_unit {5 4}
+set nmos_unit {5 3}
 set nmos_units {M4 4 M5 7}
 set source_pair {15 4 8}
 set split_pair {12 4 2}
@@ -29,8 +29,9 @@ set apart 3
 set spine_pitch 1.6
 set margin 2
 
-# Spines, from the outer edge in; a role is a net of the half, or a shared net
-set roles {vss vdd vcp vcn vbpc ibias vcnc ncm vcm ncr zown zother x p g ga n2 n3 n6 q n4 n5 nps}
+# Spines, from the outer edge in; a role is a net of the half, or a shared net.  The two outputs
+# are kept apart by the vdd spine, since what couples them counts twice on the differential B.
+set roles {vss zown vdd zother vcp vcn vbpc ibias vcnc ncm vcm ncr x p g ga n2 n3 n6 q n4 n5 nps}
 foreach side {1 2} other {2 1} {
     set nets($side) {}
     foreach role $roles {
@@ -235,6 +236,8 @@ centred Split split
 lay::place left half $inner $y
 lay::place right half [expr {$total - $inner - [width half]}] $y x
 set y [expr {$y + [height half] + $apart}]
+set crossing_z [dict create z1 $y z2 [expr {$y + 2}]]
+set y [expr {$y + 2 + $apart}]
 centred Pmir pmir
 centred Psrc psrc
 foreach name {ndiode sink replica pdiode} {
@@ -287,7 +290,8 @@ lay::via metal2 metal3 [list $last 0 -2]
 dict lappend joins(1) vss [list $last 0 -2]
 set y [expr {[lay::y Rcr0.r1] + 3}]
 
-# Spines, and Metal5 crossings above everything for the nets on both edges
+# Spines, and Metal5 crossings for the nets on both edges: the outputs just above the halves to
+# keep their spines short, the others above everything
 proc spine_x {side role} {
     set x [expr {$::margin + ([lsearch -exact $::roles $role] + 0.5) * $::spine_pitch}]
     expr {$side == 1 ? $x : $::total - $x}
@@ -295,14 +299,19 @@ proc spine_x {side role} {
 set crossing $y
 foreach net [dict keys $joins(1)] {
     if {[llength [sides $net]] == 2 && [dict exists $joins(2) $net]} {
-        set crossing [expr {$crossing + 2}]
+        if {[dict exists $crossing_z $net]} {
+            set at [dict get $crossing_z $net]
+        } else {
+            set crossing [expr {$crossing + 2}]
+            set at $crossing
+        }
         foreach side {1 2} {
             set role [lindex [dict keys [dict filter $nets($side) value $net]] 0]
-            dict lappend joins($side) $net [list [spine_x $side $role] $crossing]
-            lay::via metal4 metal5 [list [spine_x $side $role] $crossing]
+            dict lappend joins($side) $net [list [spine_x $side $role] $at]
+            lay::via metal4 metal5 [list [spine_x $side $role] $at]
         }
-        lay::wire metal5 0.8 [list [spine_x 1 [lindex [dict keys [dict filter $nets(1) value $net]] 0]] $crossing] \
-            [list [spine_x 2 [lindex [dict keys [dict filter $nets(2) value $net]] 0]] $crossing]
+        lay::wire metal5 0.8 [list [spine_x 1 [lindex [dict keys [dict filter $nets(1) value $net]] 0]] $at] \
+            [list [spine_x 2 [lindex [dict keys [dict filter $nets(2) value $net]] 0]] $at]
     }
 }
 foreach side {1 2} {
