@@ -30,7 +30,7 @@ signoff run signoff/rcnet.toml -j 2          # DRC, LVS, extraction, the block r
 them extracted while the other blocks stay schematic. The estimated wiring on the nets that
 rcnet joins, and the estimate of the C1 bottom plates, are gone from `spice/skbiquad.sp`, and so
 is the estimate on the four bias and control lines that reach cccs (vcm, vcp, vcn, icccs). The
-extraction puts more on those lines inside cccs alone (vcp 176 fF, vcn 135 fF) than the 30 fF
+extraction puts more on those lines inside cccs alone (vcp 155 fF, vcn 132 fF) than the 30 fF
 each that the estimate gave them.
 
 ## rcnet
@@ -148,16 +148,19 @@ typical. We have not yet split that shift by net.
 
 ![cccs layout](cccs_layout.png)
 
-The block is 185 by 447 um. It is a stack of rows between two channels of Metal4 spines, one
+The block is 163 by 448 um. It is a stack of rows between two channels of Metal4 spines, one
 spine for every net. The left channel holds the nets of half 1 and the shared ones, and the
 right channel mirrors it with the nets of half 2. Every row draws its own Metal3 tracks (gates
 above, sources and drains below, a tie strip at the bottom), and each track runs out at its own
 height to the spine of its net. The nets that both channels hold (vdd, vss, vcp, vcn, vbpc,
-ibias, z1, z2) are joined by Metal5 crossings above the stack.
+ibias, z1, z2) are joined by Metal5 crossings, z1 and z2 just above the halves and the others
+above the stack. The z1 and z2 spines are kept apart by the vdd spine, because a capacitance
+between the two outputs counts twice on the differential B node. Side by side they coupled by
+58 fF, and with vdd between them and the shorter run by 21 fF.
 
 | rows, bottom to top | contents |
 |---|---|
-| nMOS mirror | M41, M42, M51, M52, 22 units of 5 um by 4 um in one diffusion |
+| nMOS mirror | M41, M42, M51, M52, 22 units of 5 um by 3 um in one diffusion |
 | split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 12 um by 4 um fingers |
 | halves | a part drawn once and placed twice, the right copy mirrored, so the halves are mirror images about the vertical axis |
 | pMOS mirror | M21, M22, M31, M32, M61, M62, 30 units of 10 um by 1 um in one diffusion |
@@ -191,13 +194,13 @@ of its row:
 | row | devices on the middle | off the middle |
 |---|---|---|
 | pMOS mirror | M21, M22, M31, M32 | M61 -0.099 um, M62 +0.099 um |
-| nMOS mirror | M41, M42 | M51 -0.313 um, M52 +0.313 um |
+| nMOS mirror | M41, M42 | M51 -0.241 um, M52 +0.241 um |
 | sources | Mps1, Mps2 | |
 | split cascodes | Mcmc1, Mcmc2 | |
 
 Seven units cannot be centred in one row when both halves need the one odd place, because
 the odd finger must take an end. The two 7-unit mirrors are therefore off by a tenth (pMOS) and
-a third (nMOS) of a micron, in opposite directions.
+a quarter (nMOS) of a micron, in opposite directions.
 
 ### Coupling capacitors
 
@@ -216,12 +219,12 @@ From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted lay
 | item | result |
 |---|---|
 | Magic DRC, as drawn | 0 errors |
-| kit DRC (KLayout deck) | no violation, 12 to 14 s |
+| kit DRC (KLayout deck) | no violation, 12 to 21 s |
 | LVS | 87 devices and 10 ports match, 1.5 s |
-| extraction (capacitance only) | 1860 fF of wiring |
-| area | 82,884 um2 |
+| extraction (capacitance only) | 1742 fF of wiring, 1.5 s |
+| area | 73,065 um2 |
 | LU.b, N+ to substrate tie | 17.38 um at worst, in the split cascode row (12 um fingers) |
-| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 0.60 um (0.24 um), M5.e 1.20 um (0.24 um); the other wide-metal rules find no neighbour within their search distance |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um); the other wide-metal rules find no neighbour within their search distance |
 | planted fault (the odd M61 unit drawn as an M62 unit) | caught by lvs: M61 60 um and M62 80 um against 70 um each |
 
 The block row is `k`, the differential current gain from x1, x2 to b1, b2 at 1 MHz with b1 and
@@ -233,13 +236,28 @@ at 10 MHz too, where the wiring shows. From `signoff sim signoff/cccs.toml block
 
 | corner | k schematic | k extracted | K at 10 MHz, schematic | K at 10 MHz, extracted |
 |---|---|---|---|---|
-| tt | 3.4995 | 3.4995 | 3.4698, -9.07 deg | 3.4672, -9.15 deg |
-| ss_hot | 3.4995 | 3.4995 | 3.4599, -10.34 deg | 3.4561, -10.47 deg |
-| ff_cold | 3.4992 | 3.4992 | 3.4767, -7.95 deg | 3.4749, -7.98 deg |
+| tt | 3.4998 | 3.4998 | 3.4825, -7.71 deg | 3.4817, -7.69 deg |
+| ss_hot | 3.5000 | 3.5000 | 3.4776, -8.70 deg | 3.4764, -8.73 deg |
+| ff_cold | 3.4994 | 3.4995 | 3.4861, -6.79 deg | 3.4857, -6.74 deg |
 
-The extracted block lags about 0.1 deg more at 10 MHz. The largest extracted capacitances are
-on the supplies (vss 834 fF, vdd 596 fF), vcp (176 fF), z1 and z2 (162 fF each) and vcn
-(135 fF).
+The extracted block differs from the schematic by less than 0.05% in K and 0.05 deg in phase
+at 10 MHz. The largest extracted capacitances are on the supplies (vss 773 fF, vdd 543 fF), vcp
+(155 fF), z1 and z2 (139 fF each) and vcn (132 fF).
+
+The tuned filter with rcnet and cccs extracted and the other blocks as schematics, from
+`signoff sim signoff/biquad.toml tune --corner CORNER --samples 0` and the same for rgc, beside
+the same runs with `--schematic` (every block as schematic, with none of the wiring estimates
+that the two extractions replace):
+
+| corner | f0 | Q | vtune | reach | input loop margin | Q, vtune with `--schematic` |
+|---|---|---|---|---|---|---|
+| tt | 10.001 MHz | 2.73 | 0.412 V | 15.6 MHz | 97.4 deg | 2.88, 0.425 V |
+| ss_cold | 10.000 MHz | 2.78 | 0.178 V | 12.8 MHz | 99.6 deg | 2.92, 0.191 V |
+
+The input loop margin with `--schematic` was 97.1 deg (tt) and 104.0 deg (ss_cold) on the
+revision before the nMOS mirror went to L 3u; it was not run again. Together the two
+extractions lower Q by about 5%, and the Q row (2.4 to 3.6 with 3 sigma of mismatch) has not
+been run on them.
 
 ## Shared procedures
 
