@@ -22,7 +22,7 @@ set bias_p {4 1 2}
 set rl {1 30}
 set rb {0.5 40}
 set rcr {1 170 4}
-set cc 31.6
+set cc {31.6 2}
 
 # drawing grid
 set apart 3
@@ -145,14 +145,14 @@ foreach end {RL.r1 RL.r2 Rb.r1 Rb.r2} {
 }
 set passive_joins [list vdd RL.r1 g RL.r2 ibias Rb.r1 ga Rb.r2]
 
-# Cc is one 31.6 um unit, so its generator's 30 um limit is raised: LVS compares area and perimeter
-lay::device Cc cap_cmim 8 $base [list w $cc l $cc wmax $cc lmax $cc]
-lassign [lay::bbox Cc] cx1 cy1 cx2 cy2
-set cc_middle [list [expr {($cx1 + $cx2) / 2.0}] [expr {($cy1 + $cy2) / 2.0}]]
-lay::point Cc.bottom [expr {$cx1 - 0.4}] [lindex $cc_middle 1]
-lay::point Cc.top [lindex $cc_middle 0] [expr {$cy2 + 3}]
+# Cc as units of equal area, since the generator draws at most 30 um a side
+lassign $cc side split
+set unit [expr {$side / $split}]
+lay::mim Cc 8 $base $unit $unit [lrepeat $split [string repeat C $split]] {C {x ga}}
+lay::point Cc.bottom {*}[lay::xy Cc.[expr {$split - 1}].0.bottom]
+lay::point Cc.top [lay::x Cc.0.0] [expr {[lindex [lay::bbox Cc] 3] + 3}]
 lay::via metal5 metal3 Cc.bottom
-lay::wire metal6 2 $cc_middle Cc.top
+lay::wire metal6 2 Cc.0.0 Cc.top
 lay::via metal6 metal3 Cc.top
 lappend passive_joins ga Cc.bottom x Cc.top
 lay::endpart
