@@ -148,7 +148,7 @@ typical. We have not yet split that shift by net.
 
 ![cccs layout](cccs_layout.png)
 
-The block is 163 by 448 um. It is a stack of rows between two channels of Metal4 spines, one
+The block is 167 by 448 um. It is a stack of rows between two channels of Metal4 spines, one
 spine for every net. The left channel holds the nets of half 1 and the shared ones, and the
 right channel mirrors it with the nets of half 2. Every row draws its own Metal3 tracks (gates
 above, sources and drains below, a tie strip at the bottom), and each track runs out at its own
@@ -204,13 +204,11 @@ a quarter (nMOS) of a micron, in opposite directions.
 
 ### Coupling capacitors
 
-Cc1 and Cc2 are 31.6 um squares in the schematic. Magic's generator stops at 30 um a side by
-default, but that is only its `wmax` and `lmax`, so the script passes 31.6 for both and draws
-each as one unit (998 um2, well under the 5625 um2 of MIM.g). An array of smaller units does not
-match, because the kit's LVS setup adds up area and perimeter of parallel MIMs and compares
-both within 1%, and four 15.8 um units have twice the perimeter. The top plate leaves the unit
-on TopMetal1 to a via stack 3 um above it, and the bottom plate (ga) is reached from the left
-as in `lay::mim`.
+Cc1 and Cc2 are 31.6 um squares in the schematic, above the 30 um a side that Magic's generator
+draws by default. Each is drawn as a 2 by 2 array of 15.8 um units with `lay::mim`, which has the
+same area, and LVS matches the four parallel units with the schematic's single device. The
+top plates leave the array on TopMetal1 to a via stack 3 um above it, and the bottom plate (ga)
+is reached from the left at the lower left unit.
 
 ### Results
 
@@ -221,8 +219,8 @@ From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted lay
 | Magic DRC, as drawn | 0 errors |
 | kit DRC (KLayout deck) | no violation, 12 to 21 s |
 | LVS | 87 devices and 10 ports match, 1.5 s |
-| extraction (capacitance only) | 1742 fF of wiring, 1.5 s |
-| area | 73,065 um2 |
+| extraction (capacitance only) | 1758 fF of wiring, 1.5 s |
+| area | 74,678 um2 |
 | LU.b, N+ to substrate tie | 17.38 um at worst, in the split cascode row (12 um fingers) |
 | wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um); the other wide-metal rules find no neighbour within their search distance |
 | planted fault (the odd M61 unit drawn as an M62 unit) | caught by lvs: M61 60 um and M62 80 um against 70 um each |
@@ -251,8 +249,13 @@ that the two extractions replace):
 
 | corner | f0 | Q | vtune | reach | input loop margin | Q, vtune with `--schematic` |
 |---|---|---|---|---|---|---|
-| tt | 10.001 MHz | 2.73 | 0.412 V | 15.6 MHz | 97.4 deg | 2.88, 0.425 V |
+| tt | 10.001 MHz | 2.74 | 0.412 V | 15.6 MHz | 97.4 deg | 2.88, 0.425 V |
 | ss_cold | 10.000 MHz | 2.78 | 0.178 V | 12.8 MHz | 99.6 deg | 2.92, 0.191 V |
+
+The tt row is from the layout as committed. The ss_cold row, and the block row's table above,
+come from the revision before, where Cc was one 31.6 um unit (the same area, half the
+perimeter); at tt that change moved Q from 2.735 to 2.736 and left f0, vtune and the margin
+as they were.
 
 The input loop margin with `--schematic` was 97.1 deg (tt) and 104.0 deg (ss_cold) on the
 revision before the nMOS mirror went to L 3u; it was not run again. Together the two
