@@ -4,7 +4,7 @@ XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = vtoi cccs rcnet cmfb bias
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
-DRAWN = rcnet cmfb
+DRAWN = rcnet cmfb cccs
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -52,6 +52,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl layout/extbloc
 pictures: $(DRAWN:%=doc/%_layout.png)
 
 PICTURE_cmfb = --width 400 --height 640
+PICTURE_cccs = --width 300 --height 720
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py | $(VENV)/installed
 	python3 layout/picture.py $< $@ $(PICTURE_$*)

@@ -456,8 +456,8 @@ def bench_cmfb(workdir):
 def bench_rgc(workdir):
     vdd = supply()
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    netlist = splice(netlist, "cccs", "xma1", 2, "gabreak1", ["vbreak1 gabreak1 ga1 dc 0 ac {break1}"])
-    netlist = splice(netlist, "cccs", "xma2", 2, "gabreak2", ["vbreak2 gabreak2 ga2 dc 0 ac {break2}"])
+    netlist = splice(netlist, "cccs", GateNet("ga1"), 2, "gabreak1", ["vbreak1 gabreak1 ga1 dc 0 ac {break1}"])
+    netlist = splice(netlist, "cccs", GateNet("ga2"), 2, "gabreak2", ["vbreak2 gabreak2 ga2 dc 0 ac {break2}"])
     body = ".param break1=0 break2=0\nvginp ginp vmid dc 0\nvginn ginn vmid dc 0\n"
     spice = Spice(write_deck(workdir, "rgc", body, netlist=netlist), workdir)
     loops = {"x1": ("break1", "v(xdut.xcccs.ga1)", "v(xdut.xcccs.gabreak1)"),

@@ -1,9 +1,9 @@
 # Layout
 
-rcnet, the MOSFET-C network, is the first block drawn. It is one short Magic Tcl script,
-`layout/rcnet.tcl`, that places the kit's generated devices and wires them with the shared
-procedures of `layout/common.tcl`. cmfb, the two common-mode holds, is drawn the same way
-(`layout/cmfb.tcl`, described below), and cccs will be too.
+rcnet (the MOSFET-C network), cmfb (the two common-mode holds) and cccs (the balanced current
+amplifier) are drawn. Each is one short Magic Tcl script (`layout/rcnet.tcl`, `layout/cmfb.tcl`,
+`layout/cccs.tcl`) that places the kit's generated devices and wires them with the shared
+procedures of `layout/common.tcl`. vtoi and bias stay schematic.
 
 ![rcnet layout](rcnet_layout.png)
 
@@ -264,6 +264,124 @@ at any corner, so cmfb_phase_margin is not measured and fails. This was seen in 
 own run under `signoff run signoff/biquad.toml --only faults`, which was stopped before its
 reference run of the whole specification had finished.
 
+## cccs
+
+![cccs layout](cccs_layout.png)
+
+The block is 167 by 448 um. It is a stack of rows between two channels of Metal4 spines, one
+spine for every net. The left channel holds the nets of half 1 and the shared ones, and the
+right channel mirrors it with the nets of half 2. Every row draws its own Metal3 tracks (gates
+above, sources and drains below, a tie strip at the bottom), and each track runs out at its own
+height to the spine of its net. The nets that both channels hold (vdd, vss, vcp, vcn, vbpc,
+ibias, z1, z2) are joined by Metal5 crossings, z1 and z2 just above the halves and the others
+above the stack. The z1 and z2 spines are kept apart by the vdd spine, because a capacitance
+between the two outputs counts twice on the differential B node. Side by side they coupled by
+58 fF, and with vdd between them and the shorter run by 21 fF.
+
+| rows, bottom to top | contents |
+|---|---|
+| nMOS mirror | M41, M42, M51, M52, 22 units of 5 um by 3 um in one diffusion |
+| split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 12 um by 4 um fingers |
+| halves | a part drawn once and placed twice, the right copy mirrored, so the halves are mirror images about the vertical axis |
+| pMOS mirror | M21, M22, M31, M32, M61, M62, 30 units of 10 um by 1 um in one diffusion |
+| sources | Mps1, Mps2, 8 fingers of 15 um by 4 um each, as 4 Mps1, 8 Mps2, 4 Mps1 |
+| shared bias | Mad with Mbn, Mcm, Mcr, Mrep with Mbp (two fingers of 4 um), then Rcr as four 42.5 um rppd segments in series |
+
+Each half, from the bottom, holds M4c, M5c, Ma, Mi, Mpl, M2c, M3c, M6c and Mpsc, one row each,
+and above them RL, Rb and Cc. The rows sit at the edge of the part that faces the spines, so
+their tracks run straight out. M6c sits in the half whose mirror feeds it but drains into the
+other half's z, which is why z1 and z2 have spines on both edges.
+
+Every size and unit count is a variable at the top of `layout/cccs.tcl`. The mirror rows take
+their finger order from the unit counts, so a change of units in the schematic needs only the
+variable.
+
+### Mirror rows
+
+The units of a mirror share their source, so `lay::interleave` puts them in pairs that share a
+drain, with vdd (or vss) columns between pairs. A device with an odd number of units puts its
+odd finger at an end of the row. The pairs are dealt out in turn and then swapped, singly or
+together with their mirror images, while the centroids move towards the middle and every
+device stays spread over the row. For the pMOS mirror this gives
+
+```
+61 62 62 31 31 32 32 61 61 22 22 21 21 62 62 61 61 21 21 22 22 62 62 32 32 31 31 61 61 62
+```
+
+(61 is a unit of M61, and so on). The script prints each device's centroid against the middle
+of its row:
+
+| row | devices on the middle | off the middle |
+|---|---|---|
+| pMOS mirror | M21, M22, M31, M32 | M61 -0.099 um, M62 +0.099 um |
+| nMOS mirror | M41, M42 | M51 -0.241 um, M52 +0.241 um |
+| sources | Mps1, Mps2 | |
+| split cascodes | Mcmc1, Mcmc2 | |
+
+Seven units cannot be centred in one row when both halves need the one odd place, because
+the odd finger must take an end. The two 7-unit mirrors are therefore off by a tenth (pMOS) and
+a quarter (nMOS) of a micron, in opposite directions.
+
+### Coupling capacitors
+
+Cc1 and Cc2 are 31.6 um squares in the schematic, above the 30 um a side that Magic's generator
+draws by default. Each is drawn as a 2 by 2 array of 15.8 um units with `lay::mim`, which has the
+same area, and LVS matches the four parallel units with the schematic's single device. The
+top plates leave the array on TopMetal1 to a via stack 3 um above it, and the bottom plate (ga)
+is reached from the left at the lower left unit.
+
+### Results
+
+From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted layout:
+
+| item | result |
+|---|---|
+| Magic DRC, as drawn | 0 errors |
+| kit DRC (KLayout deck) | no violation, 12 to 21 s |
+| LVS | 87 devices and 10 ports match, 1.5 s |
+| extraction (capacitance only) | 1758 fF of wiring, 1.5 s |
+| area | 74,678 um2 |
+| LU.b, N+ to substrate tie | 17.38 um at worst, in the split cascode row (12 um fingers) |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um); the other wide-metal rules find no neighbour within their search distance |
+| planted fault (the odd M61 unit drawn as an M62 unit) | caught by lvs: M61 60 um and M62 80 um against 70 um each |
+
+The block row is `k`, the differential current gain from x1, x2 to b1, b2 at 1 MHz with b1 and
+b2 held at vdd/2, vcm at 0.82 V, 100 uA into each x, 20 uA into ibias, and vcp and vcn from
+ideal sources (vdd - 1.7 V and 1.75 V, near what the bias block gives). It is 3.5 by unit
+count, and the row holds it within 3.4 to 3.6 (benches/block_cccs_gain.sp). The bench prints K
+at 10 MHz too, where the wiring shows. From `signoff sim signoff/cccs.toml block_cccs_gain
+--corner CORNER` with and without `--schematic`, no mismatch samples:
+
+| corner | k schematic | k extracted | K at 10 MHz, schematic | K at 10 MHz, extracted |
+|---|---|---|---|---|
+| tt | 3.4998 | 3.4998 | 3.4825, -7.71 deg | 3.4817, -7.69 deg |
+| ss_hot | 3.5000 | 3.5000 | 3.4776, -8.70 deg | 3.4764, -8.73 deg |
+| ff_cold | 3.4994 | 3.4995 | 3.4861, -6.79 deg | 3.4857, -6.74 deg |
+
+The extracted block differs from the schematic by less than 0.05% in K and 0.05 deg in phase
+at 10 MHz. The largest extracted capacitances are on the supplies (vss 773 fF, vdd 543 fF), vcp
+(155 fF), z1 and z2 (139 fF each) and vcn (132 fF).
+
+The tuned filter with rcnet and cccs extracted and the other blocks as schematics, from
+`signoff sim signoff/biquad.toml tune --corner CORNER --samples 0` and the same for rgc, beside
+the same runs with `--schematic` (every block as schematic, with none of the wiring estimates
+that the two extractions replace):
+
+| corner | f0 | Q | vtune | reach | input loop margin | Q, vtune with `--schematic` |
+|---|---|---|---|---|---|---|
+| tt | 10.001 MHz | 2.74 | 0.412 V | 15.6 MHz | 97.4 deg | 2.88, 0.425 V |
+| ss_cold | 10.000 MHz | 2.78 | 0.178 V | 12.8 MHz | 99.6 deg | 2.92, 0.191 V |
+
+The tt row is from the layout as committed. The ss_cold row, and the block row's table above,
+come from the revision before, where Cc was one 31.6 um unit (the same area, half the
+perimeter); at tt that change moved Q from 2.735 to 2.736 and left f0, vtune and the margin
+as they were.
+
+The input loop margin with `--schematic` was 97.1 deg (tt) and 104.0 deg (ss_cold) on the
+revision before the nMOS mirror went to L 3u; it was not run again. Together the two
+extractions lower Q by about 5%, and the Q row (2.4 to 3.6 with 3 sigma of mismatch) has not
+been run on them.
+
 ## Shared procedures
 
 Everything is in um, on the 5 nm grid. Devices, rows and wires register named points, and the
@@ -371,8 +489,8 @@ neighbour. `kitrules.py` runs it unshielded and keeps the smallest space.
 
 ## What is not there yet
 
-cccs is not drawn, so its estimated wiring stays in `spice/skbiquad.sp`, and the routes
-between the blocks are not drawn either. Points of a part are mirrored, but boxes
+vtoi and bias are not drawn, so their estimated wiring (on ivtoi) stays in `spice/skbiquad.sp`,
+and the routes between the blocks are not drawn either. Points of a part are mirrored, but boxes
 recorded inside it (`bbox(ROW.all)` and the like) stay in the part's own coordinates. The
 extraction is capacitance only, so the resistance of the Metal3 tracks that join the fingers
 of the resistor units is not simulated.
