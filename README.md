@@ -29,10 +29,14 @@ hand-written top level with the estimated wiring between them. rcnet is drawn in
 
 ## Results
 
-Every figure below comes from `signoff run signoff/biquad.toml -j 2` on this branch, with
-rcnet extracted from its layout (capacitance only) and the other four blocks as schematic
-netlists with estimated wiring, and with 30 fixed-seed mismatch samples where a row asks for
-them. "Worst" is the worst corner, or the worst end of the 3-sigma band.
+The table below is from `signoff run signoff/biquad.toml -j 2` on an earlier revision of this
+issue, with rcnet extracted (capacitance only), the other blocks as schematics, and 30
+fixed-seed mismatch samples where a row asks for them. Since then the common-mode holds were
+retuned, the CCCS and vtoi resized for offset, and cmfb and cccs drawn and simulated extracted.
+The full sign-off has not been run on this revision yet, so no column of extracted figures for
+all three drawn blocks is given. The figures of the later single-bench runs are in the design
+notes (common-mode holds, linearity, offset), in `doc/records.md` and in `doc/layout.md`, each
+with its command. "Worst" is the worst corner, or the worst end of the 3-sigma band.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -54,8 +58,8 @@ them. "Worst" is the worst corner, or the worst end of the 3-sigma band.
 | model_f0 | at most 3 % | | | model not built, pending |
 | input_loop_phase_margin (project row) | at least 55 deg | 96.7 deg | ff_cold | met |
 
-The planted circuit fault `tests/faults/cmfb_swapped_inputs.patch` no longer applies to the
-current cmfb schematic, so the faults check of that run ends in an error.
+The planted circuit fault `tests/faults/cmfb_swapped_inputs.patch` was retaken for the
+current cmfb, in the schematic and the layout alike, after that run.
 
 The rows that are not met stand in `signoff/pending` with their reasons. The design notes in
 `doc/notes/` record each design failure met on the way, and `doc/design_review.rst` keeps the
