@@ -103,6 +103,27 @@ proc centroids {instance name order} {
     }
 }
 
+# units of both halves, for lay::interleave
+proc unit_counts {units} {
+    set counts {}
+    foreach {mirror count} $units {
+        lappend counts ${mirror}1 $count ${mirror}2 $count
+    }
+    return $counts
+}
+
+# one row for the mirrors of both halves
+proc mirror_row {name model unit order units input rail tie} {
+    lassign $unit finger length
+    set nets {}
+    foreach side {1 2} {
+        foreach {mirror count} $units {
+            dict set nets $mirror$side [list [string map {M n} $mirror]$side $input$side $rail]
+        }
+    }
+    return [row_part $name $model $finger $length $order $nets $rail $tie]
+}
+
 proc abba {a b count} {
     set half [expr {$count / 2}]
     concat [lrepeat $half $a] [lrepeat $count $b] [lrepeat $half $a]
@@ -158,38 +179,16 @@ lappend passive_joins ga Cc.bottom x Cc.top
 lay::endpart
 
 # Matched rows drawn apart, placed once the width is known
-lassign $nmos_unit finger length
-set counts {}
-foreach {mirror units} $nmos_units {
-    lappend counts ${mirror}1 $units ${mirror}2 $units
-}
-set nmir_order [lay::interleave $counts]
-set nmir_nets {}
-foreach side {1 2} {
-    foreach {mirror units} $nmos_units {
-        dict set nmir_nets $mirror$side [list [string map {M n} $mirror]$side q$side vss]
-    }
-}
-set box(nmir) [row_part nmir sg13_hv_nmos $finger $length $nmir_order $nmir_nets vss ptap]
+set nmir_order [lay::interleave [unit_counts $nmos_units]]
+set box(nmir) [mirror_row nmir sg13_hv_nmos $nmos_unit $nmir_order $nmos_units q vss ptap]
 
 lassign $split_pair finger length fingers
 set split_order [abba Mcmc1 Mcmc2 $fingers]
 set box(split) [row_part split sg13_hv_nmos $finger $length $split_order \
     {Mcmc1 {z1 vcnc ncm} Mcmc2 {z2 vcnc ncm}} vss ptap]
 
-lassign $pmos_unit finger length
-set counts {}
-foreach {mirror units} $pmos_units {
-    lappend counts ${mirror}1 $units ${mirror}2 $units
-}
-set pmir_order [lay::interleave $counts]
-set pmir_nets {}
-foreach side {1 2} {
-    foreach {mirror units} $pmos_units {
-        dict set pmir_nets $mirror$side [list [string map {M n} $mirror]$side p$side vdd]
-    }
-}
-set box(pmir) [row_part pmir sg13_hv_pmos $finger $length $pmir_order $pmir_nets vdd ntap]
+set pmir_order [lay::interleave [unit_counts $pmos_units]]
+set box(pmir) [mirror_row pmir sg13_hv_pmos $pmos_unit $pmir_order $pmos_units p vdd ntap]
 
 lassign $source_pair finger length fingers
 set psrc_order [abba Mps1 Mps2 $fingers]

@@ -1,24 +1,12 @@
 """lay::centroid places every capacitor's units on the array's middle, or stops."""
 
-import shutil
-import subprocess
-import tempfile
-from pathlib import Path
-
 import pytest
 
-COMMON = Path(__file__).resolve().parents[1] / "layout" / "common.tcl"
+from layout_tcl import run_tcl
 
 
 def centroid(pattern, counts):
-    tclsh = shutil.which("tclsh")
-    assert tclsh, "tclsh is needed to run the layout procedures"
-    script = f"source {{{COMMON}}}\nputs [join [lay::centroid {{{' '.join(pattern)}}} {{{counts}}}] \\n]\n"
-    # from a file, since tclsh reading its standard input exits 0 on an error
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
-        file.write(script)
-        file.flush()
-        return subprocess.run([tclsh, file.name], capture_output=True, text=True)
+    return run_tcl(f"puts [join [lay::centroid {{{' '.join(pattern)}}} {{{counts}}}] \\n]")
 
 
 def sums(rows):

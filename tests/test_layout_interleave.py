@@ -1,25 +1,14 @@
 """lay::interleave orders unit fingers in drain-sharing pairs with the devices centred."""
 
-import shutil
-import subprocess
-import tempfile
 from collections import Counter
-from pathlib import Path
 
 import pytest
 
-COMMON = Path(__file__).resolve().parents[1] / "layout" / "common.tcl"
+from layout_tcl import run_tcl
 
 
 def interleave(counts):
-    tclsh = shutil.which("tclsh")
-    assert tclsh, "tclsh is needed to run the layout procedures"
-    script = f"source {{{COMMON}}}\nputs [lay::interleave {{{counts}}}]\n"
-    # from a file, since tclsh reading its standard input exits 0 on an error
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
-        file.write(script)
-        file.flush()
-        return subprocess.run([tclsh, file.name], capture_output=True, text=True)
+    return run_tcl(f"puts [lay::interleave {{{counts}}}]")
 
 
 def centroids(order):
