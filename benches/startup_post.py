@@ -14,8 +14,10 @@ from measure import MeasureError  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
-# design supply current at tt; half of it marks a dead circuit
-DESIGN_SUPPLY_CURRENT = 1.6e-3
+# supply current at tt of this revision (startup bench, schematic: 2.40 mA; 2.07 to 2.81 mA
+# over the five corners); half of it marks a dead circuit. With the bias core dead, the
+# common-mode holds, fed from iref, still draw 1.05 to 1.09 mA, so the line must sit above that.
+DESIGN_SUPPLY_CURRENT = 2.4e-3
 
 
 def main():
