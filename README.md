@@ -23,43 +23,57 @@ and 3).
 ```
 
 The five leaf blocks are xschem schematics in `xschem/`, and `spice/skbiquad.sp` is the
-hand-written top level with the estimated wiring between them. rcnet is drawn in Magic
-(`layout/rcnet.tcl`, see `doc/layout.md`) and signed off on its own by `signoff/rcnet.toml`. The datasheet in
+hand-written top level. rcnet, cmfb and cccs are drawn in Magic (`layout/*.tcl`, see
+`doc/layout.md`), each signed off on its own by its configuration in `signoff/`, and the
+filter's sign-off simulates them from their extracted layouts. vtoi and bias stay
+schematics: the specification asks for the layout of the CCCS, the CMFB and the network. The datasheet in
 `doc/datasheet.md` describes the design, its ports and its figures.
 
 ## Results
 
-The table below is from `signoff run signoff/biquad.toml -j 2` on an earlier revision of this
-issue, with rcnet extracted (capacitance only), the other blocks as schematics, and 30
-fixed-seed mismatch samples where a row asks for them. Since then the common-mode holds were
-retuned, the CCCS and vtoi resized for offset, and cmfb and cccs drawn and simulated extracted.
-The full sign-off has not been run on this revision yet, so no column of extracted figures for
-all three drawn blocks is given. The figures of the later single-bench runs are in the design
-notes (common-mode holds, linearity, offset), in `doc/records.md` and in `doc/layout.md`, each
-with its command. "Worst" is the worst corner, or the worst end of the 3-sigma band.
+The table below is from the sign-off inside `.ci/run` (`make test`, which runs `signoff run
+signoff/biquad.toml`) on commit "startup bench: dead-circuit line at half of this revision's
+2.4 mA", in a fresh clone with an empty HOME. rcnet, cmfb and cccs were simulated from their
+extracted layouts (`signoff extract`, with wiring capacitance), vtoi and bias from their
+schematics, with 30 fixed-seed mismatch samples where a row asks for them. signoff marks the
+rows "on the schematic" because vtoi and bias have no layout. "Worst" is the worst corner,
+or the worst end of the 3-sigma band. Rows marked project are the project's own rows in
+`signoff/biquad.toml`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 32.1 dB | tt | met |
-| main: the same at every corner | at least 26 dB | 29.6 dB | ss_hot | met |
-| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 9.999 MHz | tt | met |
-| vtune_headroom | at least 0 V | 0.09 V | ss_hot | met |
-| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.73 to 3.49 | ff_cold | met |
-| q_sensitivity to the mirror gain | at most 8 | 5.5 | ff_cold | met |
-| network_cm, 3 sigma | +/-15 mV | -11.6 mV | ff_hot | met |
-| offset, 3 sigma | +/-6 mV | 9.8 mV | ss_cold | not met, pending |
-| thd, 2 MHz full scale | at most -50 dBc | -50.9 dBc | ff_cold | met |
-| thd_stretch | at most -60 dBc | -50.9 dBc | ff_cold | stretch, not met |
-| stopband: DC gain minus 60 MHz gain | at least 26 dB | 29.7 dB | ss_hot | met |
-| power at tt | at most 12 mW | 6.6 mW | tt | met |
-| snr (stretch) | at least 60 dB | 57.8 dB | ss_hot | stretch, not met |
-| cmfb_phase_margin | at least 55 deg | 56.9 deg | ff_hot | met |
-| startup, 1 us and 100 us ramps | at most 10 us | 4.8 us | ss_cold | met |
+| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 29.9 dB | tt | met |
+| main: the same at every corner | at least 26 dB | 27.3 dB | ss_hot | met |
+| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 9.9996 to 10.0007 MHz | ff_cold, ff_hot | met |
+| vtune_headroom | at least 0 V | 0.05 V | ss_hot | met |
+| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.53 to 2.94 | ff_hot, ff_cold | met |
+| q_sensitivity to the mirror gain | at most 8 | 4.6 | ff_cold | met |
+| network_cm, 3 sigma | +/-15 mV | -7.9 mV | ff_cold | met |
+| offset, 3 sigma | +/-6 mV | -8.5 mV | ss_hot | not met, pending |
+| thd, 2 MHz full scale | at most -50 dBc | -52.2 dBc | ss_cold | met |
+| thd_stretch | at most -60 dBc | -52.2 dBc | ss_cold | stretch, not met |
+| stopband: DC gain minus 60 MHz gain | at least 26 dB | 27.4 dB | ss_hot | met |
+| power at tt | at most 12 mW | 7.93 mW | tt | met |
+| snr (stretch) | at least 60 dB | 58.2 dB | ss_hot | stretch, not met |
+| cmfb_phase_margin | at least 55 deg | 56.6 deg | ss_cold | met |
+| startup, 1 us and 100 us ramps | at most 10 us | 4.7 us | ss_cold | met |
 | model_f0 | at most 3 % | | | model not built, pending |
-| input_loop_phase_margin (project row) | at least 55 deg | 96.7 deg | ff_cold | met |
+| input_loop_phase_margin (project) | at least 55 deg | 96.9 deg | ff_cold | met |
+| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.2 dB | ss_hot | met |
+| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 20.7 dB | ss_hot | met |
+| hold_phase_margin_a (project) | at least 55 deg | 88.1 deg | ff_hot | met |
+| hold_phase_margin_b (project) | at least 55 deg | 56.6 deg | ss_cold | met |
+| ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.57 mV | ff_cold | met |
+| ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 1.03 mV | ff_cold | met |
+| shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV | ff_cold | met |
+| shift_b, mean at full scale (project) | +/-15 mV | -0.48 mV | ff_cold | met |
 
-The planted circuit fault `tests/faults/cmfb_swapped_inputs.patch` was retaken for the
-current cmfb, in the schematic and the layout alike, after that run.
+The planted faults of that run, each applied to a copy by signoff: the cmfb error amplifier
+inputs swapped (`tests/faults/cmfb_swapped_inputs.patch`, schematic and layout) fails
+cmfb_phase_margin, the bias start-up device removed (`bias_no_startup.patch`) fails startup,
+and the B hold sensing one side only (`hold_senses_one_side.patch`) fails thd. The layout
+faults of rcnet, cmfb and cccs are in their own configurations, `signoff/rcnet.toml`,
+`signoff/cmfb.toml` and `signoff/cccs.toml`.
 
 The rows that are not met stand in `signoff/pending` with their reasons. The design notes in
 `doc/notes/` record each design failure met on the way, and `doc/design_review.rst` keeps the

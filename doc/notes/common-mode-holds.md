@@ -50,3 +50,8 @@ Once rcnet and cmfb were drawn and the CCCS resized for offset, the extracted fi
 cmfb extracted, samples 0). Ccb went from seven units to six, which moves the zero to about
 10 MHz and gives 57.9 degrees and 20.8 dB on the same netlists. The schematic alone gave
 61.2 degrees and 20.3 dB with seven units, and 59.9 degrees and 21.1 dB with six.
+
+With cccs drawn as well, the sign-off inside `.ci/run` on commit "startup bench: dead-circuit
+line at half of this revision's 2.4 mA" (rcnet, cmfb and cccs extracted, samples 0 for these
+rows) gave 56.6 degrees of B margin at ss_cold and 20.7 dB of B suppression at ss_hot, both
+still met, with 1.6 degrees and 0.7 dB to spare.

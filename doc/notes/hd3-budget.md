@@ -2,35 +2,38 @@
 
 ## Current revision
 
-After the common-mode holds were retuned (commit "Common-mode holds retuned"), `make
-hd3-budget` was run again at ff_cold (schematic, samples 0). The filter gives -54.4 dBc of
-HD3 and -53.7 dBc of THD, with 1.19 mV of 4 MHz ripple at B and 0.59 mV at A.
+`make hd3-budget` was run at ff_cold (schematic, samples 0) on commit "startup bench:
+dead-circuit line at half of this revision's 2.4 mA", the revision with the holds retuned, the
+CCCS and vtoi resized for offset and Ccb at six units. The target simulates every block as a
+schematic (`signoff sim --schematic`), so the drawn blocks enter without their parasitics.
+The filter gives -56.3 dBc of HD3 and -55.8 dBc of THD, with 0.96 mV of 4 MHz ripple at B
+and 0.55 mV at A. The lines are copied from build/hd3/budget_ff_cold.txt.
 
 | part or term | HD3 at the output (dBc) | phase (deg) | line for a -60 dBc term |
 |---|---|---|---|
-| vtoi | -52.6 | 176 | |
-| R1 chain, gates bootstrapped | -53.6 | 11 | |
-| CCCS | -60.5 | -42 | |
-| R2 chain, gates bootstrapped | -65.4 | 65 | |
-| ripple of B, 1.19 mV | -59.5 | -58 | 1.13 mV |
-| ripple of A, 0.59 mV | -64.2 | -96 | 0.95 mV |
-| ripple of ar, 4.71 mV | -67.2 | 116 | 10.8 mV |
-| gate lines beyond the chains' own ripple | -74.8 | -24 | 0.36 mV |
-| ripple of vwell, 0.82 mV | -59.9 | 79 | 0.80 mV |
+| vtoi | -52.8 | 178 | |
+| R1 chain, gates bootstrapped | -54.9 | 10 | |
+| CCCS | -59.3 | -44 | |
+| R2 chain, gates bootstrapped | -66.3 | 67 | |
+| ripple of B, 0.96 mV | -61.7 | -58 | 1.17 mV |
+| ripple of A, 0.55 mV | -65.2 | -97 | 0.99 mV |
+| ripple of ar, 4.24 mV | -68.5 | 114 | 11.2 mV |
+| gate lines beyond the chains' own ripple (0.05 mV) | -76.9 | -27 | 0.37 mV |
+| ripple of vwell, 0.75 mV | -60.7 | 80 | 0.82 mV |
 | ripple of vtune, 0.010 mV | below -110 | | |
-| all terms as phasors | -57.6 | 10 | |
-| all terms in amplitude, worst case | -40.7 | | |
-| full filter | -54.4 | -18 | |
+| all terms as phasors | -60.5 | 1 | |
+| all terms in amplitude, worst case | -41.4 | | |
+| full filter | -56.3 | -29 | |
 
-The parts did not move with the holds, and the B and A ripple fell from 1.51 and 0.77 mV to
-1.19 and 0.59 mV. The rows ripple_a and ripple_b take the -60 dBc lines, rounded down to
-0.95 and 1.1 mV, so B still misses its line at ff_cold by 0.8 dB. The added terms leave
--60.3 dBc that they do not explain. The target simulates every block as a schematic (`signoff sim --schematic`), also once a
-block is drawn. Both runs above were made before rcnet and cmfb were drawn, when the top level
-still held estimated wiring on their nets, which it no longer does, so a rerun on a later
-revision will differ a little. The sections below describe the method and the first
-budget, which was made on the revision before the retune (commit "C1, C2 and C3 as arrays of
-0.25 pF units").
+Against the run before the offset work (commit "Common-mode holds retuned": HD3 -54.4 dBc,
+THD -53.7 dBc, B and A ripple 1.19 and 0.59 mV), the B ripple fell below its 1.1 mV row, and
+the parts moved by 1 to 1.3 dB (vtoi -52.6 to -52.8, R1 -53.6 to -54.9, CCCS -60.5 to
+-59.3 dBc). vtoi and the R1 chain still set the floor and still lie nearly in antiphase. The
+terms leave -61.4 dBc that they do not explain, and the hold run, predicted at -54.9 dBc from
+the parts and its own ripple, measures -56.6 dBc. The rows ripple_a and ripple_b keep the
+lines of the run before, 0.95 and 1.1 mV, which this run's lines (0.99 and 1.17 mV) still
+cover. The sections below describe the method and the first budget, which was made on the
+revision before the retune (commit "C1, C2 and C3 as arrays of 0.25 pF units").
 
 ## First budget
 
