@@ -24,12 +24,18 @@ test or run that now covers it. Figures quoted in the last column come from the 
        the common mode of both A and B. Not closed: the loops have no gain left at 4 MHz, and
        at ff_cold the tuned overdrive is about 0.33 V against 0.18 V of B swing. The first
        cut gives -18 dBc there and -35 dBc at tt. See the linearity note in the design notes.
-     - thd row at every corner (pending); first-cut thd run at ff_cold in the records
+       Closed since by the gate bootstrap and the common-mode holds of the second round: the
+       sign-off inside .ci/run on commit "startup bench: dead-circuit line at half of this
+       revision's 2.4 mA" (rcnet, cmfb and cccs extracted) gives -52.2 dBc at ss_cold, the
+       worst corner.
+     - thd row at every corner (met); first-cut thd run at ff_cold in the records
    * - R2
      - With the resistor wells at vdd the tuning cannot reach 10 MHz at ss_hot.
      - serious
      - Wells on vwell, 0.3 V above agnd. That alone was not enough in this kit, so the
-       resistor units were widened from W/L 120 to 168. Reach at ss_hot is now 10.9 MHz.
+       resistor units were widened from W/L 120 to 168. Reach at ss_hot was 10.9 MHz on the
+       first cut, and is 10.5 MHz with the drawn blocks extracted (sign-off inside .ci/run,
+       commit named under R1), with vtune 0.05 V above vss when tuned.
      - f0 and vtune_headroom rows; tune bench figure reach_mhz; first-cut tune run at ss_hot
        in the records
    * - R3
@@ -48,22 +54,26 @@ test or run that now covers it. Figures quoted in the last column come from the 
      - Mirrors sized by area for matching (40 um2 per input device, pMOS and nMOS) and drawn
        as unit instances, one vtoi tail with split degeneration, and a single common-mode
        return driver. The first cut gives 11.3 mV at 3 sigma (ss_cold) against 6 mV; the
-       mirrors give most of it, and the offset row stays pending.
+       mirrors give most of it. After three recorded attempts (design note on the offset of
+       the CCCS mirrors) the sign-off inside .ci/run gives 8.5 mV at ss_hot, extracted, and
+       the row stays pending as out of reach, with that figure.
      - offset row, 30 samples at every corner
    * - R5
      - Q and a model's f0 that ignore Rin, the node capacitance and the CCCS lag are wrong by
        several percent.
      - serious
      - Q is taken from the transistor filter by a pole fit, at every corner with mismatch;
-       C1 was re-centred on the real CCCS (32 units against 28 for C3). The model is not
-       built yet.
+       C1 was re-centred on the real CCCS (32 units against 28 for C3 on the first cut; 95
+       against 85 units of 0.25 pF since the gate bootstrap). The model is not built yet.
      - q row (3 sigma, 5 corners); model_f0 row (pending, model not built)
    * - R6
      - Start-up, power and loop benches can pass a dead or inverted circuit.
      - serious
-     - power and startup print only with at least half the 1.6 mA design current and the
-       network common mode within 15 mV; pm_deg only for a loop with DC gain above 1 and the
-       sign of negative feedback.
+     - power and startup print only with at least half the design current and the network
+       common mode within 15 mV; pm_deg only for a loop with DC gain above 1 and the sign of
+       negative feedback. The design current was 1.6 mA on the first cut. Once the holds drew
+       1.07 mA from iref on their own, a dead bias core passed that line, so it is now half of
+       2.4 mA (design note on the bias start-up).
      - planted faults cmfb_swapped_inputs (must fail cmfb_phase_margin) and bias_no_startup
        (must fail startup)
    * - R7

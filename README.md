@@ -31,49 +31,53 @@ schematics: the specification asks for the layout of the CCCS, the CMFB and the 
 
 ## Results
 
-The table below is from the sign-off inside `.ci/run` (`make test`, which runs `signoff run
-signoff/biquad.toml`) on commit "startup bench: dead-circuit line at half of this revision's
-2.4 mA", in a fresh clone with an empty HOME. rcnet, cmfb and cccs were simulated from their
-extracted layouts (`signoff extract`, with wiring capacitance), vtoi and bias from their
-schematics, with 30 fixed-seed mismatch samples where a row asks for them. signoff marks the
-rows "on the schematic" because vtoi and bias have no layout. "Worst" is the worst corner,
-or the worst end of the 3-sigma band. Rows marked project are the project's own rows in
+Two runs of this revision give the table. The extracted column is the sign-off inside
+`.ci/run` (`make test`, which runs `signoff run signoff/biquad.toml`) on commit "startup
+bench: dead-circuit line at half of this revision's 2.4 mA", in a fresh clone with an empty
+HOME: rcnet, cmfb and cccs from their extracted layouts (`signoff extract`, with wiring
+capacitance), vtoi and bias from their schematics. signoff marks those rows "on the
+schematic" because vtoi and bias have no layout. The schematic column is `signoff sim
+signoff/biquad.toml tune main thd noise qsens cmfb rgc dc power startup --schematic` on the
+same commit, with every block from its schematic. Both use 30 fixed-seed mismatch samples
+where a row asks for them. "Worst" is the worst corner, or the worst end of the 3-sigma band;
+the status is that of the extracted run. Rows marked project are the project's own rows in
 `signoff/biquad.toml`.
 
-| row | limit | worst | where | status |
+| row | limit | schematic, worst | extracted, worst | status |
 |---|---|---|---|---|
-| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 29.9 dB | tt | met |
-| main: the same at every corner | at least 26 dB | 27.3 dB | ss_hot | met |
-| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 9.9996 to 10.0007 MHz | ff_cold, ff_hot | met |
-| vtune_headroom | at least 0 V | 0.05 V | ss_hot | met |
-| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.53 to 2.94 | ff_hot, ff_cold | met |
-| q_sensitivity to the mirror gain | at most 8 | 4.6 | ff_cold | met |
-| network_cm, 3 sigma | +/-15 mV | -7.9 mV | ff_cold | met |
-| offset, 3 sigma | +/-6 mV | -8.5 mV | ss_hot | not met, pending |
-| thd, 2 MHz full scale | at most -50 dBc | -52.2 dBc | ss_cold | met |
-| thd_stretch | at most -60 dBc | -52.2 dBc | ss_cold | stretch, not met |
-| stopband: DC gain minus 60 MHz gain | at least 26 dB | 27.4 dB | ss_hot | met |
-| power at tt | at most 12 mW | 7.93 mW | tt | met |
-| snr (stretch) | at least 60 dB | 58.2 dB | ss_hot | stretch, not met |
-| cmfb_phase_margin | at least 55 deg | 56.6 deg | ss_cold | met |
-| startup, 1 us and 100 us ramps | at most 10 us | 4.7 us | ss_cold | met |
+| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 30.8 dB (tt) | 29.9 dB (tt) | met |
+| main: the same at every corner | at least 26 dB | 28.4 dB (ss_hot) | 27.3 dB (ss_hot) | met |
+| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 9.9996 to 10.0005 MHz | 9.9996 to 10.0007 MHz | met |
+| vtune_headroom | at least 0 V | 0.07 V (ss_hot) | 0.05 V (ss_hot) | met |
+| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.61 (ff_hot) to 3.17 (ff_cold) | 2.53 (ff_hot) to 2.94 (ff_cold) | met |
+| q_sensitivity to the mirror gain | at most 8 | 5.0 (ff_cold) | 4.6 (ff_cold) | met |
+| network_cm, 3 sigma | +/-15 mV | -12.5 mV (ff_hot) | -7.9 mV (ff_cold) | met |
+| offset, 3 sigma | +/-6 mV | 8.2 mV (ss_cold) | -8.5 mV (ss_hot) | not met, pending |
+| thd, 2 MHz full scale | at most -50 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | met |
+| thd_stretch | at most -60 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | stretch, not met |
+| stopband: DC gain minus 60 MHz gain | at least 26 dB | 28.4 dB (ss_hot) | 27.4 dB (ss_hot) | met |
+| power at tt | at most 12 mW | 7.93 mW | 7.93 mW | met |
+| snr (stretch) | at least 60 dB | 58.1 dB (ss_hot) | 58.2 dB (ss_hot) | stretch, not met |
+| cmfb_phase_margin | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | met |
+| startup, 1 us and 100 us ramps | at most 10 us | 4.4 us (ss_cold) | 4.7 us (ss_cold) | met |
 | model_f0 | at most 3 % | | | model not built, pending |
-| input_loop_phase_margin (project) | at least 55 deg | 96.9 deg | ff_cold | met |
-| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.2 dB | ss_hot | met |
-| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 20.7 dB | ss_hot | met |
-| hold_phase_margin_a (project) | at least 55 deg | 88.1 deg | ff_hot | met |
-| hold_phase_margin_b (project) | at least 55 deg | 56.6 deg | ss_cold | met |
-| ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.57 mV | ff_cold | met |
-| ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 1.03 mV | ff_cold | met |
-| shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV | ff_cold | met |
-| shift_b, mean at full scale (project) | +/-15 mV | -0.48 mV | ff_cold | met |
+| input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | met |
+| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.7 dB (ss_hot) | 22.2 dB (ss_hot) | met |
+| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 21.1 dB (ss_hot) | 20.7 dB (ss_hot) | met |
+| hold_phase_margin_a (project) | at least 55 deg | 92.6 deg (ff_hot) | 88.1 deg (ff_hot) | met |
+| hold_phase_margin_b (project) | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | met |
+| ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.55 mV (ff_cold) | 0.57 mV (ff_cold) | met |
+| ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.96 mV (ff_cold) | 1.03 mV (ff_cold) | met |
+| shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.21 mV (ff_cold) | met |
+| shift_b, mean at full scale (project) | +/-15 mV | -0.46 mV (ff_cold) | -0.48 mV (ff_cold) | met |
 
-The planted faults of that run, each applied to a copy by signoff: the cmfb error amplifier
+In the extracted run signoff applied each planted fault to a copy and each was caught: the cmfb error amplifier
 inputs swapped (`tests/faults/cmfb_swapped_inputs.patch`, schematic and layout) fails
 cmfb_phase_margin, the bias start-up device removed (`bias_no_startup.patch`) fails startup,
 and the B hold sensing one side only (`hold_senses_one_side.patch`) fails thd. The layout
 faults of rcnet, cmfb and cccs are in their own configurations, `signoff/rcnet.toml`,
-`signoff/cmfb.toml` and `signoff/cccs.toml`.
+`signoff/cmfb.toml` and `signoff/cccs.toml`, which gave SIGNOFF PASS in the same run of
+`.ci/run`.
 
 The rows that are not met stand in `signoff/pending` with their reasons. The design notes in
 `doc/notes/` record each design failure met on the way, and `doc/design_review.rst` keeps the
