@@ -17,9 +17,11 @@ meas tran idd avg iddv from=8u to=10u
 meas tran acm avg acmv from=8u to=10u
 meas tran bcm avg bcmv from=8u to=10u
 
-* a dead or stuck circuit prints nothing, so the row fails
+* a dead or stuck circuit prints nothing, so the row fails: the line is half of the 2.4 mA
+* that this revision draws at tt, as in the startup bench, because the common-mode holds,
+* fed from iref, still draw about 1.07 mA with the bias core dead
 let power = 1000*idd*supply
-if idd >= 0.8m & abs(acm) < 15m & abs(bcm) < 15m
+if idd >= 1.2m & abs(acm) < 15m & abs(bcm) < 15m
   echo "power_mw = $&power"
 else
   echo "no power figure: supply current $&idd A, common mode $&acm and $&bcm V"

@@ -26,3 +26,9 @@ first cut's 1.6 mA, 0.8 mA, below what the holds draw alone.
 
 **Fix:** the line is half of this revision's tt supply current, 2.4 mA, so 1.2 mA: above the
 1.09 mA of a dead core and below the 2.07 mA of the live circuit at ss_cold.
+
+The power bench had the same line (0.8 mA) as a twin, so with the bias core dead it would still
+have printed a power figure. Its line is now 1.2 mA too: at tt the live circuit gives 7.93 mW
+(`signoff sim signoff/biquad.toml power --corner tt`, rcnet, cmfb and cccs extracted), and
+with MSTART removed the bench prints no figure (the same command with --schematic on a copy
+with the patch).
