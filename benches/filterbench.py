@@ -21,6 +21,7 @@ from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_
 from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean  # noqa: E402
 from measure.table import read_table  # noqa: E402
 from measure.tuning import Bisection, headroom  # noqa: E402
+from measure.worst import least  # noqa: E402
 
 TUNE_STEPS = 14
 TUNE_TOP_BELOW_AGND = 0.3
@@ -447,10 +448,11 @@ def bench_cmfb(workdir):
         print(f"# {name} loop at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
     for (node, vtune), value in sorted(suppression.items()):
         print(f"# {node} suppression at vtune {vtune:.2f} V: {value:.1f} dB", file=sys.stderr)
-    report(pm_deg=min(margins.values()), pm_b_deg=min(m for (n, _), m in margins.items() if n == "b"),
-           pm_a_deg=min(m for (n, _), m in margins.items() if n == "a"),
-           suppression_a_db=min(v for (n, _), v in suppression.items() if n == "a"),
-           suppression_b_db=min(v for (n, _), v in suppression.items() if n == "b"))
+    report(pm_deg=least(margins.values(), "pm_deg"),
+           pm_b_deg=least((m for (n, _), m in margins.items() if n == "b"), "pm_b_deg"),
+           pm_a_deg=least((m for (n, _), m in margins.items() if n == "a"), "pm_a_deg"),
+           suppression_a_db=least((v for (n, _), v in suppression.items() if n == "a"), "suppression_a_db"),
+           suppression_b_db=least((v for (n, _), v in suppression.items() if n == "b"), "suppression_b_db"))
 
 
 def bench_rgc(workdir):
@@ -467,7 +469,7 @@ def bench_rgc(workdir):
     spice.close()
     for (name, vtune), margin in sorted(margins.items()):
         print(f"# input loop {name} at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
-    report(pm_deg=min(margins.values()))
+    report(pm_deg=least(margins.values(), "pm_deg"))
 
 
 BENCHES = {"tune": bench_tune, "main": bench_main, "thd": bench_thd, "noise": bench_noise,

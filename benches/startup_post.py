@@ -5,14 +5,13 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
 from measure.table import read_table  # noqa: E402
+from measure.worst import larger_magnitude  # noqa: E402
 
 # supply current at tt of this revision (startup bench, schematic: 2.40 mA; 2.07 to 2.81 mA
 # over the five corners); half of it marks a dead circuit. With the bias core dead, the
@@ -24,7 +23,7 @@ def main():
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     ramp = float(os.environ["SIGNOFF_TRAMP_US"]) * 1e-6
     table = read_table(workdir / "startup.txt", ["time", "supply", "acm", "bcm"], allow_repeats=True)
-    worst = np.where(np.abs(table["bcm"]) > np.abs(table["acm"]), table["bcm"], table["acm"])
+    worst = larger_magnitude(table["acm"], table["bcm"])
     try:
         settle = settle_time(table["time"], table["supply"], worst, ramp, DESIGN_SUPPLY_CURRENT)
     except MeasureError as error:
