@@ -143,3 +143,94 @@ def test_suppression_refuses_bad_input():
     broken[3] = np.nan
     with pytest.raises(MeasureError):
         suppression_db(FREQ, broken, opened, (1e5, 4e6))
+
+
+def test_band_pass_rising_crossing_against_analytic():
+    from measure.loop import band_phase_margin
+
+    # |10 x^2 / (1 + x^2)| = 1 at x = 1/3, where the two zeros and poles lead by 2 atan(3)
+    s_low = 1j * FREQ / 1e4
+    loop = 10.0 * s_low**2 / (1 + s_low) ** 2 / (1 + 1j * FREQ / 1e8)
+    f_rise = 1e4 / 3
+    lead = 2 * np.degrees(np.arctan(3.0)) - np.degrees(np.arctan(f_rise / 1e8))
+    result = band_phase_margin(FREQ, loop)
+    assert result["f_unity"] == pytest.approx(f_rise, rel=2e-3)
+    assert result["pm_deg"] == pytest.approx(180 - lead, abs=0.05)
+    assert result["pm_deg"] == pytest.approx(36.87, abs=0.05)
+
+
+def test_band_pass_garbled():
+    from measure.loop import band_phase_margin
+
+    loop = band_pass()
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ[1:], loop)
+    broken = loop.copy()
+    broken[400] = np.nan
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ, broken)
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ[::-1], loop)
+    with pytest.raises(MeasureError):
+        band_phase_margin([], [])
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ[:1], loop[:1])
+
+
+def test_band_pass_without_a_crossing():
+    from measure.loop import band_phase_margin
+
+    inside = (FREQ > 1e5) & (FREQ < 1e7)
+    with pytest.raises(MeasureError, match="unity"):
+        band_phase_margin(FREQ[inside], band_pass()[inside])
+
+
+@pytest.mark.xfail(strict=True, reason="band_phase_margin returns the falling crossing's margin alone "
+                   "when the loop gain is already above unity at the lowest frequency, so the rising "
+                   "crossing below the sweep goes unchecked")
+def test_band_pass_refuses_a_sweep_that_starts_above_unity():
+    from measure.loop import band_phase_margin
+
+    # the worse, rising crossing (36.9 deg at 3.3 kHz) lies below this sweep
+    s_low = 1j * FREQ / 1e4
+    loop = 10.0 * s_low**2 / (1 + s_low) ** 2 / (1 + 1j * FREQ / 1e8)
+    above = FREQ >= 1e4
+    with pytest.raises(MeasureError):
+        band_phase_margin(FREQ[above], loop[above])
+
+
+@pytest.mark.xfail(strict=True, reason="phase_margin returns the first crossing's margin when the loop "
+                   "gain rises above unity again and is still above it at the top of the sweep, so "
+                   "the falling crossing beyond the sweep goes unchecked")
+def test_phase_margin_refuses_a_sweep_that_ends_above_unity():
+    x = np.log10(FREQ)
+    magnitude = 10 ** np.interp(x, [0, 4, 6, 8, 9], [3, -0.5, -0.5, 0.5, 0.5])
+    phase = np.interp(x, [0, 3, 9], [-10, -120, -160])
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ, magnitude * np.exp(1j * np.radians(phase)))
+
+
+def test_phase_margin_too_few_points():
+    with pytest.raises(MeasureError):
+        phase_margin(FREQ[:1], one_pole()[:1])
+    with pytest.raises(MeasureError):
+        phase_margin([], [])
+
+
+@pytest.mark.parametrize("band", [None, (1e5,), (1e5, 4e6, 1e7), ("low", 4e6), (np.nan, 4e6)])
+def test_suppression_refuses_a_garbled_band(band):
+    opened = np.ones_like(FREQ, dtype=complex)
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ, opened, opened, band)
+
+
+def test_suppression_refuses_zero_and_too_few_points():
+    opened = np.ones_like(FREQ, dtype=complex)
+    closed = opened.copy()
+    closed[500] = 0
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ, opened, closed, (1e5, 4e6))
+    with pytest.raises(MeasureError):
+        suppression_db(FREQ[:1], opened[:1], opened[:1], (1e5, 4e6))
+    with pytest.raises(MeasureError):
+        suppression_db([], [], [], (1e5, 4e6))

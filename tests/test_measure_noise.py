@@ -59,3 +59,26 @@ def test_snr():
         snr_db(0.5, 0.0)
     with pytest.raises(MeasureError):
         snr_db(float("nan"), 1e-5)
+
+
+def test_noise_too_few_points_and_bad_band():
+    psd = np.full_like(FREQ, 1e-16)
+    with pytest.raises(MeasureError):
+        integrated_rms(FREQ[:1], psd[:1])
+    with pytest.raises(MeasureError):
+        integrated_rms([], [])
+    with pytest.raises(MeasureError):
+        integrated_rms(FREQ, psd, f_lo=float("nan"))
+    with pytest.raises(MeasureError):
+        integrated_rms(FREQ, psd, f_hi=None)
+    with pytest.raises(MeasureError):
+        integrated_rms(FREQ[::-1], psd)
+
+
+def test_snr_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        snr_db(None, 1e-5)
+    with pytest.raises(MeasureError):
+        snr_db(0.2, "abc")
+    with pytest.raises(MeasureError):
+        snr_db(-0.2, 1e-5)

@@ -120,3 +120,38 @@ def test_garbled_response(function):
         function(reversed_order, h)
     with pytest.raises(MeasureError):
         function([], [])
+
+
+@pytest.mark.parametrize("function", [lambda f, h: gain_db(f, h, 60e6), attenuation_db])
+def test_garbled_response_at_a_frequency(function):
+    h = lowpass()
+    with pytest.raises(MeasureError):
+        function(FREQ[:-1], h)
+    broken = h.copy()
+    broken[300] = np.nan
+    with pytest.raises(MeasureError):
+        function(FREQ, broken)
+    with pytest.raises(MeasureError):
+        function(FREQ[::-1], h)
+    with pytest.raises(MeasureError):
+        function(FREQ[:1], h[:1])
+    with pytest.raises(MeasureError):
+        function([], [])
+
+
+def test_attenuation_is_relative_to_the_passband():
+    # a gain of 2 moves both ends by 6 dB and leaves the attenuation alone
+    assert attenuation_db(FREQ, 2 * lowpass()) == pytest.approx(attenuation_db(FREQ, lowpass()), abs=1e-9)
+    assert attenuation_db(FREQ, lowpass(), at=F0) == pytest.approx(-20 * np.log10(3), abs=1e-4)
+
+
+def test_fit_refuses_too_few_points_and_bad_order():
+    with pytest.raises(MeasureError, match="too few"):
+        fit_poles(FREQ[::50], lowpass()[::50])
+    with pytest.raises(MeasureError):
+        pole_pair(FREQ[::50], lowpass()[::50])
+    for order in (0, 2.5, -1):
+        with pytest.raises(MeasureError):
+            fit_poles(FREQ, lowpass(), order=order)
+    with pytest.raises(MeasureError):
+        fit_poles(FREQ, np.zeros_like(S))

@@ -69,3 +69,33 @@ def test_garbled_record():
         settle_time(t, broken, cm_error, T_RAMP, I_DESIGN)
     with pytest.raises(MeasureError):
         settle_time(t, current, cm_error, 5e-6, I_DESIGN)
+
+
+def test_too_few_points_and_bad_settings():
+    t, current, cm_error = record()
+    with pytest.raises(MeasureError):
+        settle_time(t[:1], current[:1], cm_error[:1], T_RAMP, I_DESIGN)
+    with pytest.raises(MeasureError):
+        settle_time([], [], [], T_RAMP, I_DESIGN)
+    broken = cm_error.copy()
+    broken[-1] = np.nan
+    with pytest.raises(MeasureError):
+        settle_time(t, current, broken, T_RAMP, I_DESIGN)
+    with pytest.raises(MeasureError):
+        settle_time(t, current, cm_error, T_RAMP, 0.0)
+    with pytest.raises(MeasureError):
+        settle_time(t, current, cm_error, T_RAMP, float("nan"))
+    with pytest.raises(MeasureError):
+        settle_time(t, current, cm_error, float("nan"), I_DESIGN)
+    with pytest.raises(MeasureError):
+        settle_time(t, current, cm_error, T_RAMP, I_DESIGN, cm_tol=0.0)
+    with pytest.raises(MeasureError):
+        settle_time(t[::-1], current, cm_error, T_RAMP, I_DESIGN)
+
+
+def test_not_settled_at_the_end():
+    t, current, cm_error = record()
+    late = t > 2.99e-6
+    current[late] *= 1.2
+    with pytest.raises(MeasureError, match="not settled"):
+        settle_time(t, current, cm_error, T_RAMP, I_DESIGN)

@@ -120,3 +120,59 @@ def test_window_mean_refuses_bad_input():
     broken[10] = np.inf
     with pytest.raises(MeasureError):
         window_mean(t, broken, WINDOW)
+
+
+def test_rejection_refuses_garbled_input():
+    t = spice_time()
+    y = tones(t, [(F1, 0.8, 0.0), (20 * F1, 0.008, 0.4)])
+    broken = y.copy()
+    broken[200] = np.nan
+    with pytest.raises(MeasureError):
+        rejection_db(t, broken, F1, 20 * F1, WINDOW)
+    with pytest.raises(MeasureError):
+        rejection_db(t, y[:-1], F1, 20 * F1, WINDOW)
+    with pytest.raises(MeasureError):
+        rejection_db(t, y, F1, 20 * F1, (2e-6, 9e-6))
+    with pytest.raises(MeasureError):
+        rejection_db(t, np.zeros_like(t), F1, 20 * F1, WINDOW)
+    with pytest.raises(MeasureError):
+        rejection_db(t[:1], y[:1], F1, 20 * F1, WINDOW)
+
+
+def test_harmonics_refuse_garbled_record():
+    t = spice_time()
+    y = tones(t, [(F1, 0.5, 0.0), (3 * F1, 5e-3, 0.0)])
+    broken = y.copy()
+    broken[300] = np.nan
+    with pytest.raises(MeasureError):
+        harmonics_db(t, broken, F1, WINDOW)
+    with pytest.raises(MeasureError):
+        harmonics_db(t, y[:-1], F1, WINDOW)
+    with pytest.raises(MeasureError):
+        harmonics_db(t, y, F1, WINDOW, orders=[])
+    with pytest.raises(MeasureError):
+        harmonics_db(t, y, float("nan"), WINDOW)
+
+
+@pytest.mark.parametrize("freqs", [[], [-F1], [0.0], [np.nan], ["abc"]])
+def test_tone_amplitudes_refuse_bad_frequencies(freqs):
+    t = spice_time()
+    with pytest.raises(MeasureError):
+        tone_amplitudes(t, tones(t, [(F1, 1.0, 0.0)]), freqs, window=WINDOW)
+
+
+@pytest.mark.parametrize("window", ["abc", (2e-6,), (2e-6, np.nan), (2e-6, 4e-6, 6e-6)])
+def test_garbled_window(window):
+    t = spice_time()
+    y = tones(t, [(F1, 1.0, 0.0)])
+    with pytest.raises(MeasureError):
+        tone_amplitudes(t, y, [F1], window=window)
+    with pytest.raises(MeasureError):
+        window_mean(t, y, window)
+
+
+def test_ripple_at_twice_the_tone():
+    # the ripple figures read the common mode at twice the tone, in peak volts
+    t = spice_time()
+    common = tones(t, [(F1, 2e-3, 0.0), (2 * F1, 0.9e-3, 0.5)], offset=0.02)
+    assert tone_amplitudes(t, common, [2 * F1], window=WINDOW)[0] == pytest.approx(0.9e-3, rel=1e-3)

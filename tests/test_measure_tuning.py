@@ -97,3 +97,28 @@ def test_headroom():
     assert headroom(-0.1, 0.0, 1.2) == pytest.approx(-0.1)
     with pytest.raises(MeasureError):
         headroom(0.6, 1.2, 0.0)
+
+
+def test_headroom_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        headroom(float("nan"), 0.0, 1.2)
+    with pytest.raises(MeasureError):
+        headroom(0.6, None, 1.2)
+    with pytest.raises(MeasureError):
+        headroom(0.6, 0.0, float("inf"))
+
+
+def test_bisection_refuses_bad_settings():
+    for settings in [dict(steps=0), dict(steps=2.5), dict(target=-10e6), dict(tolerance=-0.01),
+                     dict(target=float("nan"))]:
+        with pytest.raises(MeasureError):
+            Bisection(LO, HI, **settings)
+    with pytest.raises(MeasureError):
+        Bisection(float("nan"), HI)
+    search = Bisection(LO, HI)
+    for f0 in (0.0, -10e6, float("inf"), "abc"):
+        with pytest.raises(MeasureError):
+            search.update(0.6, f0)
+    with pytest.raises(MeasureError):
+        search.update(None, 10e6)
+    assert search.probes == []
