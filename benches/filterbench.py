@@ -29,6 +29,9 @@ TUNE_TOP_BELOW_AGND = 0.3
 LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
+# the regulated inputs are AC-coupled, and their loop gain rises through unity below 100 kHz
+# at the slow corners
+RGC_SWEEP = "ac dec 20 1e3 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
 THD_TONE_ON = 10e-6
 THD_START = 12e-6
@@ -199,10 +202,10 @@ def check_operating_point(spice, vdd):
             f"output common mode {common * 1e3:.1f} mV from agnd (vdd {vdd} V)")
 
 
-def response(spice, workdir, vtune, vdd, probe="v(outp)-v(outn)", reference=None):
+def response(spice, workdir, vtune, vdd, probe="v(outp)-v(outn)", reference=None, sweep=AC_SWEEP):
     spice.run(f"alter vtune dc={vtune:.6f}", "op")
     check_operating_point(spice, vdd)
-    spice.run(AC_SWEEP)
+    spice.run(sweep)
     ratio = probe if reference is None else f"({probe})/({reference})"
     path = workdir / "ac.txt"
     if path.exists():
@@ -394,13 +397,13 @@ def bench_qsens(workdir):
     report(s_q_k=abs(sensitivity))
 
 
-def loop_margins(spice, workdir, vdd, loops, margin=phase_margin):
+def loop_margins(spice, workdir, vdd, loops, margin=phase_margin, sweep=AC_SWEEP):
     margins = {}
     for vtune in (0.0, vdd / 2 - LOOP_TOP_BELOW_AGND):
         for name, (param, back, forward) in loops.items():
             settings = [f"alterparam {p}={1 if p == param else 0}" for p, _, _ in loops.values()]
             spice.run(*settings, "reset")
-            f, t = response(spice, workdir, vtune, vdd, probe=f"-{back}", reference=forward)
+            f, t = response(spice, workdir, vtune, vdd, probe=f"-{back}", reference=forward, sweep=sweep)
             try:
                 margins[(name, vtune)] = margin(f, t)["pm_deg"]
             except MeasureError as error:
@@ -465,7 +468,7 @@ def bench_rgc(workdir):
     loops = {"x1": ("break1", "v(xdut.xcccs.ga1)", "v(xdut.xcccs.gabreak1)"),
              "x2": ("break2", "v(xdut.xcccs.ga2)", "v(xdut.xcccs.gabreak2)")}
     # the regulation is AC-coupled through Cc, so the loop has a rising crossing as well
-    margins = loop_margins(spice, workdir, vdd, loops, margin=band_phase_margin)
+    margins = loop_margins(spice, workdir, vdd, loops, margin=band_phase_margin, sweep=RGC_SWEEP)
     spice.close()
     for (name, vtune), margin in sorted(margins.items()):
         print(f"# input loop {name} at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)

@@ -16,6 +16,8 @@ def phase_margin(f, t):
     same_length(("frequency", f), ("loop gain", t))
     if not (abs(t[0]) > 1 and t[0].real > 0):
         raise MeasureError("no negative-feedback loop gain")
+    if abs(t[-1]) > 1:
+        raise MeasureError("loop gain is above unity at the top of the sweep")
 
     # unwrap from the lowest frequency, where the phase is within 90 degrees of zero
     phase = np.degrees(np.unwrap(np.angle(t)))
@@ -42,6 +44,8 @@ def band_phase_margin(f, t):
     peak = int(np.argmax(np.abs(t)))
     if not (abs(t[peak]) > 1 and t[peak].real > 0):
         raise MeasureError("no negative-feedback loop gain in the band")
+    if abs(t[0]) > 1 or abs(t[-1]) > 1:
+        raise MeasureError("loop gain is above unity at an end of the sweep, so a crossing lies outside it")
 
     phase = np.degrees(np.unwrap(np.angle(t)))
     phase -= 360.0 * np.round(phase[peak] / 360.0)

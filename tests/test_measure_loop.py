@@ -185,9 +185,6 @@ def test_band_pass_without_a_crossing():
         band_phase_margin(FREQ[inside], band_pass()[inside])
 
 
-@pytest.mark.xfail(strict=True, reason="band_phase_margin returns the falling crossing's margin alone "
-                   "when the loop gain is already above unity at the lowest frequency, so the rising "
-                   "crossing below the sweep goes unchecked")
 def test_band_pass_refuses_a_sweep_that_starts_above_unity():
     from measure.loop import band_phase_margin
 
@@ -199,9 +196,6 @@ def test_band_pass_refuses_a_sweep_that_starts_above_unity():
         band_phase_margin(FREQ[above], loop[above])
 
 
-@pytest.mark.xfail(strict=True, reason="phase_margin returns the first crossing's margin when the loop "
-                   "gain rises above unity again and is still above it at the top of the sweep, so "
-                   "the falling crossing beyond the sweep goes unchecked")
 def test_phase_margin_refuses_a_sweep_that_ends_above_unity():
     x = np.log10(FREQ)
     magnitude = 10 ** np.interp(x, [0, 4, 6, 8, 9], [3, -0.5, -0.5, 0.5, 0.5])
