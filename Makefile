@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones crossings hd3-budget offset-breakdown clean
+.PHONY: all venv netlists layout model pictures main test pytest signoff thd-tones crossings hd3-budget offset-breakdown clean
 
 all: main
 
@@ -32,6 +32,13 @@ $(NETLISTS): build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@
+
+# the behavioural model, compiled for ngspice's OSDI
+model: build/model/skbiquad.osdi
+
+build/model/skbiquad.osdi: model/skbiquad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Magic draws each block from its script; its GDS lacks EXTBlock over poly resistors, which
 # extblock.py adds, and kitrules.py then prints the worst LU.b reach and wide-metal space
@@ -65,7 +72,7 @@ test: pytest signoff
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv netlists layout
+signoff: venv netlists layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 # records outside CI: each run's figure lines are collected in build/records, failures too
