@@ -36,6 +36,7 @@ LAW_POINTS = 14
 # frequency at which the network's elements are read
 ELEMENT_FREQUENCY = 10e6
 LOW_FREQUENCY = 1e4
+STOPBAND = 60e6
 WORST_LAW_ERROR = 0.05
 
 
@@ -178,6 +179,9 @@ def characterise_cccs(workdir, point, ixq):
     single_ac(spice, ELEMENT_FREQUENCY)
     lag = kgain / complex_value(spice, "i(vb1)-i(vb2)")
     impedance = complex_value(spice, "v(x1)-v(x2)")
+    # above the regulation's band the input turns inductive, which sets the stopband floor
+    single_ac(spice, STOPBAND)
+    inductance = complex_value(spice, "v(x1)-v(x2)").imag / (2 * np.pi * STOPBAND)
     spice.close()
 
     # output drive: B swings, the inputs carry their quiescent current only
@@ -189,7 +193,7 @@ def characterise_cccs(workdir, point, ixq):
 
     omega = 2 * np.pi * ELEMENT_FREQUENCY
     return dict(kgain=kgain, tau_k=max(lag.imag / omega, 0.0), ios=offset, rin=impedance.real,
-                xin=impedance.imag, gout=max(admittance.real, 0.0), cout=max(admittance.imag / omega, 0.0))
+                lin=max(inductance, 0.0), gout=max(admittance.real, 0.0), cout=max(admittance.imag / omega, 0.0))
 
 
 def cccs_distortion(workdir, point, ixq, kgain, half):
@@ -335,7 +339,7 @@ def characterise(workdir, point):
 
 # the model in the filter's fixture
 
-MODEL_PARAMETERS = ("gm", "tau_gm", "vos", "k2", "k3", "itail", "rin", "kgain", "tau_k", "m2", "m3", "icut", "ios",
+MODEL_PARAMETERS = ("gm", "tau_gm", "vos", "k2", "k3", "itail", "rin", "lin", "kgain", "tau_k", "m2", "m3", "icut", "ios",
                     "gout", "cout", "ga", "ca", "gb", "cb", "c1", "c2", "c3", "cab", "cx", "g1on", "v1on", "s1", "g2on",
                     "v2on", "s2", "g1off", "g2off", "a12", "a13", "a22", "a23", "idd")
 

@@ -18,16 +18,17 @@ def half_phasors(parameters, vtune, frequency, vd, cload=0.0):
     g1, g2 = conductances(p, vtune)
     y12 = g2 + s * p["cab"]
     source = p["gm"] * vd / (1 + s * p["tau_gm"]) / 2
-    mirror = p["kgain"] / (p["rin"] * (1 + s * p["tau_k"]))
+    impedance = p["rin"] + s * p["lin"]
+    mirror = p["kgain"] / (impedance * (1 + s * p["tau_k"]))
 
     # unknowns A, B, X; each row is a node's currents out
     matrix = np.array([
         [g1 + p["ga"] + s * (p["c3"] + p["c1"] + p["ca"] + cload) + y12, -y12, -s * p["c1"]],
         [-y12, y12 + p["gout"] + p["gb"] + s * (p["cout"] + p["cb"] + p["c2"]), -mirror],
-        [-s * p["c1"], 0, s * (p["c1"] + p["cx"]) + 1 / p["rin"]],
+        [-s * p["c1"], 0, s * (p["c1"] + p["cx"]) + 1 / impedance],
     ])
     a, b, x = np.linalg.solve(matrix, np.array([0, 0, source]))
-    return a, b, x, x / p["rin"]
+    return a, b, x, x / impedance
 
 
 def response(parameters, vtune, frequencies, cload=0.0):

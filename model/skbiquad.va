@@ -9,7 +9,9 @@ module skbiquad(vdd, vss, inp, inn, outp, outn, agnd, vtune, iref);
     electrical vdd, vss, inp, inn, outp, outn, agnd, vtune, iref;
 
     // node X (CCCS input), node B (CCCS output) and the two lag states
-    electrical x1, x2, b1, b2, gmlag, klag;
+    electrical x1, x2, xi1, xi2, b1, b2, gmlag, klag;
+    branch (xi1, agnd) inductor1;
+    branch (xi2, agnd) inductor2;
 
     // vtoi: i(x1) - i(x2) = gm (u + k2 u^2 + k3 u^3), u = v(inp, inn) + vos, lagged by tau_gm and
     // held inside its tail current itail
@@ -20,10 +22,11 @@ module skbiquad(vdd, vss, inp, inn, outp, outn, agnd, vtune, iref);
     parameter real k3 = 0;
     parameter real itail = 1 from (0:inf);
 
-    // CCCS: per half rin from X to agnd, i(b1) - i(b2) = kgain (w + m2 w^2 + m3 w^3) + ios,
+    // CCCS: per half rin and lin from X to agnd, i(b1) - i(b2) = kgain (w + m2 w^2 + m3 w^3) + ios,
     // w = i_in1 - i_in2 lagged by tau_k, and gout, cout at each B; a half's input cuts off once
     // its signal current reaches its bias icut
     parameter real rin = 50 from (0:inf);
+    parameter real lin = 0 from [0:inf);
     parameter real kgain = 3.5;
     parameter real tau_k = 0 from [0:inf);
     parameter real m2 = 0;
@@ -111,9 +114,11 @@ module skbiquad(vdd, vss, inp, inn, outp, outn, agnd, vtune, iref);
         I(agnd, x2) <+ -id / 2;
 
         // CCCS input, lag and output
-        I(x1, agnd) <+ V(x1, agnd) / rin;
-        I(x2, agnd) <+ V(x2, agnd) / rin;
-        I(klag) <+ -(cutoff(V(x1, agnd) / rin, icut) - cutoff(V(x2, agnd) / rin, icut));
+        I(x1, xi1) <+ V(x1, xi1) / rin;
+        I(x2, xi2) <+ V(x2, xi2) / rin;
+        V(inductor1) <+ lin * ddt(I(inductor1));
+        V(inductor2) <+ lin * ddt(I(inductor2));
+        I(klag) <+ -(cutoff(V(x1, xi1) / rin, icut) - cutoff(V(x2, xi2) / rin, icut));
         I(klag) <+ (V(klag) + ddt(tau_k * V(klag))) / lscale;
         w = V(klag) / lscale;
         I(agnd, b1) <+ (kgain * (w + m2 * w * w + m3 * w * w * w) + ios) / 2;

@@ -5,7 +5,7 @@ from measure.response import pole_pair
 from model import network
 
 # an ideal CCCS and a network of the plan's ratios: rho = 0.5, r = 3, C3 = C1, K = 3.5
-IDEAL = dict(gm=265e-6, tau_gm=0.0, kgain=3.5, tau_k=0.0, rin=1e-3, gout=0.0, cout=0.0, ga=0.0, ca=0.0,
+IDEAL = dict(gm=265e-6, tau_gm=0.0, kgain=3.5, tau_k=0.0, rin=1e-3, lin=0.0, gout=0.0, cout=0.0, ga=0.0, ca=0.0,
              gb=0.0, cb=0.0, cab=0.0, cx=0.0, c1=24e-12, c3=24e-12, c2=16e-12,
              g1on=5.4e-3, v1on=1.0, s1=0.05, g1off=0.0, g2on=2.7e-3, v2on=1.0, s2=0.05, g2off=0.0)
 

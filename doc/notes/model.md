@@ -1,0 +1,79 @@
+# Behavioural model from block simulations
+
+skbiquad.va is the network of the plan with each element measured on its own block at the
+corner. The model bench (`benches/modelbench.py`, bench "model" of `signoff/biquad.toml`)
+first tunes the transistor filter with the tune bench's search and reads its operating point.
+It then simulates the blocks alone at that point, with the corner's models and the netlists
+that the sign-off uses (rcnet, cmfb and cccs extracted, vtoi and bias schematic):
+
+| block | run | model parameters |
+|---|---|---|
+| vtoi, with bias | op, AC at 10 kHz and 10 MHz, 2 MHz tone at 0.3 V differential peak | gm, tau_gm, vos, k2, k3, itail |
+| cccs, with bias, X driven by current sources, B and vcm held | op, AC at 10 kHz, 10 MHz and 60 MHz into X and at 10 MHz into B, 2 MHz tone at the filter's full-scale X current and B swing | kgain, tau_k, ios, rin, lin, gout, cout, m2, m3, icut |
+| cmfb, with bias, A and B held, vcm and ar held | AC at 10 MHz, differential | ga, ca, gb, cb |
+| rcnet, every node held | AC at 10 MHz at 14 vtune points and at the tuned vtune, 2 MHz tone with A, B and X at the filter's full-scale phasors | the R1 and R2 laws, c1, c2, c3, cab, cx, a12, a13, a22, a23 |
+
+The full-scale phasors that drive the tone runs of the CCCS and of rcnet come from the
+model's own linear half circuit (`model/network.py`). Each distortion term is read from the
+second and third harmonic against the phase of the output's fundamental
+(`measure/harmonics.py`). The supply current is the transistor filter's.
+
+The bench then puts the model into the filter's own fixture (source impedances, the next
+section's vtoi as load), reads the model's f0 at the transistors' tuned vtune, tunes the
+model with the same 14-step search, and takes its Q, gain, offset and a 2 MHz full-scale THD
+run as the thd bench does. f0_error_pct is the model's f0 at the transistors' tuned vtune
+against the transistors' f0 there, as a magnitude.
+
+## Failures on the way
+
+**Resistor law.** A smooth turn-off law g = gon s ln(1 + exp((von - vtune)/s)) fitted in
+log terms missed R2 by 6.9 % at tt. The floor of about 3.4 uS once the resistors are off
+(their gate lines and wells) dominated the fit. A fourth parameter now holds the floor, the
+residual is weighted against 2 % of the largest conductance, and points below 5 % of it are
+left out of the worst error (1.8 % and 2.0 % at tt). The law is then scaled so that it
+passes through the conductance measured at the tuned vtune, because R1 and R2 at the tuned
+vtune are the plan's model parameters. The law only steers the model's own search.
+
+**Q too high.** The first full model gave f0 within 0.5 % at tt, ss_hot and ff_cold, but Q
+8 %, 5 % and 12 % above the transistors. The linear half circuit showed the size of each
+candidate (tt, same parameters, Q 3.07 before):
+
+| added to the half circuit | f0 | Q |
+|---|---|---|
+| 0.5 pF more at B (cout or C2) | -1.1 % | -7.1 % |
+| 0.25 pF more at A (C3) | -0.2 % | -1.2 % |
+| K lower by 1 % | +0.1 % | -4.9 % |
+| 0.5 ns more CCCS lag | -2.6 % | -2.2 % |
+| 10 ohm more Rin | -1.0 % | -2.4 % |
+
+The sense networks of cmfb hang two 0.25 pF units on each B and one on each A, and the
+differential signal sees them against a quiet common node. That fits the first row, so cmfb
+is now characterised as a load (0.53 pF and 17 uS at each B, 0.27 pF at each A at tt). The Q
+error fell to -1.5 to -5.3 % over the five corners.
+
+**Limits that doubled HD3.** Soft limiters x/(1 + (x/L)^4)^(1/4) on the vtoi's output and on
+the CCCS input current, each L from the 10 % compression point of a DC sweep of its block,
+took the model's THD at tt from -56.0 to -49.0 dBc (-51.4 dBc with the vtoi's alone, -52.1 dBc
+with the CCCS's alone). Their fifth-order terms at full scale add to the third harmonic in
+phase with the measured one. The DC sweep also showed that a CCCS half does not compress softly:
+it is linear until its signal current reaches its bias current (the vtoi's 100 uA) and then
+cuts off on that side only. The model now cuts each half's input current off at that bias
+with a knee of 5 % of it, and limits the vtoi's output to its tail current with a
+sixteenth-order limiter. Neither moves the THD at full scale and 2 MHz (-56.0 dBc at tt with
+and without them).
+
+**Stopband too deep.** With a resistive CCCS input the model put 38.5 dB between DC and
+60 MHz at tt, against 29.9 dB on the transistors. Above the band of its regulation the input
+turns inductive (92 + j3.6 ohm at 10 MHz, 100 + j47 ohm at 60 MHz, about 125 nH from 30 MHz
+up), and the feedthrough of C1 from X to A sets the floor. The input is now rin in series
+with lin, read from the imaginary part at 60 MHz. In the linear half circuit that took the
+60 MHz attenuation to 31.0 dB, and it raised Q by 4.7 % and lowered f0 by 0.2 %. The full
+model at tt then gave f0 0.25 % below the transistors at their vtune, Q 2.74 against 2.73,
+31.0 dB against 29.9 dB at 60 MHz, and the same DC gain within 0.01 dB.
+
+## Left out
+
+At 10 MHz the model's input reactance is about twice the block's (7.9 against 3.6 ohm),
+because lin is read at 60 MHz. The model has no mismatch, so its offset is the systematic one
+of the blocks (below 1 uV), and the 3-sigma offset is the transistors'. Node B has no swing
+limit of its own.
