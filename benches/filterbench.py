@@ -154,17 +154,21 @@ class GateNet:
 
 # decks
 
+def spice_init(workdir, *lines):
+    """The kit's .spiceinit in the run folder, one thread, tables with their names, and `lines`."""
+    kit_init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit_init, workdir / ".spiceinit")
+    with open(workdir / ".spiceinit", "a") as init:
+        init.write("\n".join(["", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ""]))
+
+
 def write_deck(workdir, name, body, netlist=None, top=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = netlist if netlist is not None else pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     top = top if top is not None else (ROOT / "spice" / "skbiquad.sp").read_text()
     (workdir / "cells.sp").write_text(netlist)
     (workdir / "top.sp").write_text(top)
-
-    kit_init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit_init, workdir / ".spiceinit")
-    with open(workdir / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
+    spice_init(workdir)
 
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join([

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import pathlib
-import shutil
 import sys
 
 import numpy as np
@@ -46,10 +45,7 @@ def block_deck(workdir, name, body):
     """A deck of blocks alone, with the corner's models and the cells under test."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "cells.sp").write_text(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    kit_init = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit_init, workdir / ".spiceinit")
-    with open(workdir / ".spiceinit", "a") as init:
-        init.write("\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n")
+    fb.spice_init(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join([
         f"* skbiquad model bench, {name} block at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
@@ -357,8 +353,7 @@ def model_spice(workdir, name, body, parameters):
         raise fb.SimulationError(f"no compiled model at {OSDI.relative_to(ROOT)}; run make model")
     workdir.mkdir(parents=True, exist_ok=True)
     deck = fb.write_deck(workdir, name, body, top=model_card(parameters))
-    with open(workdir / ".spiceinit", "a") as init:
-        init.write(f"osdi {OSDI}\n")
+    fb.spice_init(workdir, f"osdi {OSDI}")
     return fb.Spice(deck, workdir)
 
 
@@ -405,8 +400,10 @@ def bench_model(workdir):
               f0_mhz=model["f0"] / 1e6, q=model["q"], gain_dc_db=model["gain_dc_db"],
               atten60_db=model["atten60_db"], vtune_v=model["vtune"], offset_mv=model["offset_mv"],
               hd2_db=model["hd2_db"], hd3_db=model["hd3_db"], thd_db=model["thd_db"],
+              f0_at_transistor_vtune_mhz=model["f0_at_vtune"] / 1e6,
               transistor_f0_mhz=point["f0"] / 1e6, transistor_q=point["q"],
-              transistor_gain_dc_db=point["gain_dc_db"], transistor_vtune_v=point["vtune"],
+              transistor_gain_dc_db=point["gain_dc_db"], transistor_atten60_db=point["atten60_db"],
+              transistor_vtune_v=point["vtune"],
               q_error_pct=100 * (model["q"] / point["q"] - 1),
               gain_error_db=model["gain_dc_db"] - point["gain_dc_db"])
 

@@ -64,8 +64,11 @@ test or run that now covers it. Figures quoted in the last column come from the 
      - serious
      - Q is taken from the transistor filter by a pole fit, at every corner with mismatch;
        C1 was re-centred on the real CCCS (32 units against 28 for C3 on the first cut; 95
-       against 85 units of 0.25 pF since the gate bootstrap). The model is not built yet.
-     - q row (3 sigma, 5 corners); model_f0 row (pending, model not built)
+       against 85 units of 0.25 pF since the gate bootstrap). The model is built on the exact
+       network with the measured Rin (with its inductance at 60 MHz), CCCS lag, output and
+       sense-network capacitance: its f0 is within 0.41 % of the transistors' at the five
+       corners and its Q within 2 % (design note on the behavioural model).
+     - q row (3 sigma, 5 corners); model_f0 row, met
    * - R6
      - Start-up, power and loop benches can pass a dead or inverted circuit.
      - serious

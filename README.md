@@ -26,8 +26,14 @@ The five leaf blocks are xschem schematics in `xschem/`, and `spice/skbiquad.sp`
 hand-written top level. rcnet, cmfb and cccs are drawn in Magic (`layout/*.tcl`, see
 `doc/layout.md`), each signed off on its own by its configuration in `signoff/`, and the
 filter's sign-off simulates them from their extracted layouts. vtoi and bias stay
-schematics: the specification asks for the layout of the CCCS, the CMFB and the network. The datasheet in
-`doc/datasheet.md` describes the design, its ports and its figures.
+schematics: the specification asks for the layout of the CCCS, the CMFB and the network. A
+Verilog-A model, `model/skbiquad.va`, takes its parameters from simulations of the blocks at
+each corner and carries the records that are too long for the transistors. The datasheet in
+`doc/datasheet.md` describes the design, its ports, its figures and how to use the model.
+
+skbiquad has no logic. The specification's checks of logic (a self-checking bench around the
+model, a reset test in Icarus and the OpenROAD flow) therefore do not apply, and no
+configuration in `signoff/` is of a kind that runs them.
 
 ## Results
 
@@ -60,8 +66,8 @@ the status is that of the extracted run. Rows marked project are the project's o
 | snr (stretch) | at least 60 dB | 58.1 dB (ss_hot) | 58.2 dB (ss_hot) | stretch, not met |
 | cmfb_phase_margin | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | met |
 | startup, 1 us and 100 us ramps | at most 10 us | 4.4 us (ss_cold) | 4.7 us (ss_cold) | met |
-| model_f0 | at most 3 % | | | model not built, pending |
-| input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | met |
+| model_f0: the model's f0 against the transistors' (project's model bench) | at most 3 % | | 0.41 % (ff_hot), from the model | met |
+| input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold), rerun with the sweep from 1 kHz | met |
 | suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.7 dB (ss_hot) | 22.2 dB (ss_hot) | met |
 | suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 21.1 dB (ss_hot) | 20.7 dB (ss_hot) | met |
 | hold_phase_margin_a (project) | at least 55 deg | 92.6 deg (ff_hot) | 88.1 deg (ff_hot) | met |
@@ -74,7 +80,12 @@ the status is that of the extracted run. Rows marked project are the project's o
 In the extracted run signoff applied each planted fault to a copy and each was caught: the cmfb error amplifier
 inputs swapped (`tests/faults/cmfb_swapped_inputs.patch`, schematic and layout) fails
 cmfb_phase_margin, the bias start-up device removed (`bias_no_startup.patch`) fails startup,
-and the B hold sensing one side only (`hold_senses_one_side.patch`) fails thd. The layout
+and the B hold sensing one side only (`hold_senses_one_side.patch`) fails thd. The fourth
+circuit fault, the vtoi's degeneration resistors at half length
+(`vtoi_short_degeneration.patch`), was added with the model: it moves the model's gain from
+-11.1 to -6.1 dB and its HD3 from -56 to -40 dBc at tt (`signoff sim signoff/biquad.toml model
+--corner tt` on a patched copy), and fails thd at ss_cold with -36.9 dBc (`signoff sim
+signoff/biquad.toml thd --corner ss_cold` on the same copy). The layout
 faults of rcnet, cmfb and cccs are in their own configurations, `signoff/rcnet.toml`,
 `signoff/cmfb.toml` and `signoff/cccs.toml`, which gave SIGNOFF PASS in the same run of
 `.ci/run`.
@@ -85,7 +96,7 @@ findings of the design review.
 
 ## Setting up and running
 
-The project needs ngspice, xschem and the IHP SG13G2 PDK (with `PDK_ROOT` set), Python 3
+The project needs ngspice, xschem, Magic, OpenVAF and the IHP SG13G2 PDK (with `PDK_ROOT` set), Python 3
 with its `venv` module, and `signoff`, the sign-off command that judges the design. The Python
 packages are pinned in `requirements.txt`, and make installs them into a virtual environment
 of the project's own (`build/venv`), which it puts first on PATH. On a fresh machine with
@@ -102,7 +113,13 @@ and writes `doc/response_tt.png`. `make test` is the test command that CI runs t
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 While designing, one bench at one corner runs with
-`signoff sim signoff/biquad.toml BENCH --corner tt`.
+`signoff sim signoff/biquad.toml BENCH --corner tt`. `make model` compiles the Verilog-A
+model, and the bench `model` characterises the blocks at a corner and writes the model's
+parameter card into its run folder. Records too long for CI are make targets whose results
+go into `doc/records.md`, failures too: `make model-records` (THD against amplitude and
+frequency, the largest input and compression at 8 MHz, on the model), `make
+compression-transistors` (8 MHz compression on the transistors), `make thd-tones`, `make
+crossings`, `make hd3-budget`, `make offset-breakdown` and `make plots`.
 
 ## Layout of the repository
 
@@ -110,7 +127,8 @@ While designing, one bench at one corner runs with
 |---|---|
 | xschem | leaf schematics and symbols |
 | spice | skbiquad.sp, the top level |
-| benches | testbench decks, the fixture they share, and the command benches in filterbench.py |
+| benches | testbench decks, the fixture they share, the command benches in filterbench.py and the model bench in modelbench.py |
+| model | skbiquad.va and the model's linear half circuit in Python |
 | measure | Python measurement code (numpy, scipy) |
 | signoff | the configuration, the copy of the locked limits, the pending list |
 | layout | Magic Tcl scripts of the drawn blocks, their shared procedures, and the GDS checks (see doc/layout.md) |

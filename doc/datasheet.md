@@ -4,15 +4,17 @@ skbiquad is a balanced current-mode Sallen-Key lowpass biquad with f0 = 10.0 MHz
 the highest-Q section of a receiver's channel filter, on IHP SG13G2 with the 3.3 V sg13_hv
 MOS devices. Its pole frequency is tuned by the gate voltage vtune of its pMOS triode
 resistors. rcnet, cmfb and cccs are drawn in Magic and enter the filter's sign-off as
-extracted netlists; vtoi and bias are schematics. Each figure below names the run that made
-it and whether it comes from the schematic or from the extracted layouts. There is no
-Verilog-A model yet, so no figure comes from a model.
+extracted netlists, and vtoi and bias are schematics. A Verilog-A model, skbiquad.va, takes
+its parameters from block simulations at each corner and runs the records that are too long
+for the transistors. Each figure below names the run that made it and whether it comes from
+the schematic, from the extracted layouts or from the model.
 
-![Magnitude response at tt, tuned](response_tt.png)
+![Tuned response at the five corners](response_corners.png)
 
-The plot is from `make` (the main job, schematic, tt): f0 10.00 MHz, Q 2.88, DC gain
--10.9 dB, 30.8 dB from DC to 60 MHz, vtune 0.42 V. The rise above 60 MHz is the feedthrough of
-C1 from X to A.
+The plot is from `make plots` (tune bench, samples 0, rcnet, cmfb and cccs extracted). At
+every corner the search puts f0 within 0.01 % of 10.00 MHz, and Q lies between 2.64 and 2.77
+without mismatch. The rise above 60 MHz is the feedthrough of C1 from X to A, through the
+input impedance of the CCCS, which turns inductive above the band of its regulation.
 
 ## How it works
 
@@ -66,38 +68,102 @@ cascode gate voltages, a mirror of iref for cmfb, and vwell.
 
 The subcircuit is `skbiquad vdd vss inp inn outp outn agnd vtune iref`.
 
-## Figures
+## Operating conditions
 
-From the sign-off inside `.ci/run` (`signoff run signoff/biquad.toml`) on commit "startup
-bench: dead-circuit line at half of this revision's 2.4 mA", in a fresh clone: rcnet, cmfb
-and cccs extracted, vtoi and bias schematic, 30 fixed-seed mismatch samples for the rows
-marked 3 sigma. The tune, thd and cmfb lines are copied from the logs of the same run.
+| condition | range |
+|---|---|
+| supply vdd | 3.0 to 3.6 V, 2.4 mA at tt (7.93 mW) |
+| temperature | -40 to 85 C |
+| process | tt, and ss and ff with the passive devices at their worst and best case |
+| agnd | vdd/2 from a 200 ohm source |
+| iref | 20 uA into the pin |
+| input | full scale 0.3 V differential peak, common mode at agnd, 100 ohm per side |
+| load | the next section's vtoi and 50 fF per side |
 
-| figure | tt | worst over the corners | limit |
-|---|---|---|---|
-| f0 after tuning | 9.9998 MHz | 9.9996 (ff_cold) to 10.0007 MHz (ff_hot) | 9.9 to 10.1 MHz |
-| tuned vtune | 0.41 V | 0.05 V (ss_hot) to 0.71 V (ff_cold) | inside the rails |
-| reach, f0 with vtune at vss | 15.6 MHz | 10.5 MHz (ss_hot) | 10.5 MHz budget |
-| Q, 3-sigma band | 2.61 to 2.86 | 2.53 (ff_hot) to 2.94 (ff_cold) | 2.4 to 3.6 |
-| Q sensitivity to K | 4.4 | 4.6 (ff_cold) | at most 8 |
-| DC gain | -11.1 dB | -8.7 (ff_cold) to -13.4 dB (ss_hot) | none |
-| 60 MHz attenuation below DC | 29.9 dB | 27.4 dB (ss_hot) | at least 26 dB |
-| 1 MHz over 60 MHz in transient | 29.9 dB | 27.3 dB (ss_hot) | at least 26 dB |
-| network common mode, 3 sigma | -7.6 mV | -7.9 mV (ff_cold) | +/-15 mV |
-| input offset, 3 sigma | 8.3 mV | 8.5 mV (ss_hot) | 6 mV (not met) |
-| THD, 2 MHz, full scale | -57.3 dBc | -52.2 dBc (ss_cold) | -50 dBc |
-| SNR, 0.1 to 10 MHz | 60.1 dB | 58.2 dB (ss_hot) | 60 dB (stretch) |
-| supply power | 7.93 mW | | at most 12 mW |
-| B hold phase margin, both ends of vtune | 60.1 deg | 56.6 deg (ss_cold) | at least 55 deg |
-| A hold phase margin | 98.0 deg | 88.1 deg (ff_hot) | at least 55 deg |
-| B suppression, 0.1 to 4 MHz | 23.9 dB | 20.7 dB (ss_hot) | at least 20 dB |
-| A suppression, 0.1 to 4 MHz | 25.5 dB | 22.2 dB (ss_hot) | at least 20 dB |
-| regulated input loop margin | 97.4 deg | 96.9 deg (ff_cold) | at least 55 deg |
-| start-up, 1 us ramp | 3.9 us | 4.7 us (ss_cold) | at most 10 us |
+## Specification rows
+
+The extracted column is the sign-off inside `.ci/run` (`signoff run signoff/biquad.toml`) on
+commit "startup bench: dead-circuit line at half of this revision's 2.4 mA", in a fresh
+clone, with rcnet, cmfb and cccs extracted and vtoi and bias schematic. The schematic column
+is `signoff sim signoff/biquad.toml tune main thd noise qsens cmfb rgc dc power startup
+--schematic` on the same commit. No circuit, layout or bench deck has changed since, except
+the rgc bench's sweep, whose figures are from `signoff sim signoff/biquad.toml rgc --corner C`
+on commit "Loop margins refuse a sweep that ends above unity". The model column is `signoff
+sim signoff/biquad.toml model --corner C` at the five corners on commit "Model: the CCCS input
+is rin in series with lin", with its blocks extracted as in the sign-off. Rows with 3 sigma
+use 30 fixed-seed mismatch samples on the transistors, while the model has no mismatch. The
+margin is that of the extracted column.
+
+| row | limit | schematic, worst | extracted, worst | margin | model, worst |
+|---|---|---|---|---|---|
+| main_tt, 1 MHz over 60 MHz output in transient | at least 26 dB | 30.8 dB (tt) | 29.9 dB (tt) | 3.9 dB | not run |
+| main, the same at every corner | at least 26 dB | 28.4 dB (ss_hot) | 27.3 dB (ss_hot) | 1.3 dB | not run |
+| f0 after tuning | 9.9 to 10.1 MHz | 9.9996 to 10.0005 MHz | 9.9996 to 10.0007 MHz | 0.099 MHz | 9.9998 to 10.001 MHz |
+| vtune_headroom | at least 0 V | 0.07 V (ss_hot) | 0.05 V (ss_hot) | 0.05 V | 0.05 V (ss_hot) |
+| q, 3 sigma | 2.4 to 3.6 | 2.61 (ff_hot) to 3.17 (ff_cold) | 2.53 (ff_hot) to 2.94 (ff_cold) | 0.13 | 2.65 (ss_hot) to 2.79 (ff_cold), nominal |
+| q_sensitivity to K | at most 8 | 5.0 (ff_cold) | 4.6 (ff_cold) | 3.4 | not run |
+| network_cm, 3 sigma | +/-15 mV | -12.5 mV (ff_hot) | -7.9 mV (ff_cold) | 7.1 mV | not modelled |
+| offset, 3 sigma | +/-6 mV | 8.2 mV (ss_cold) | -8.5 mV (ss_hot) | -2.5 mV, not met | below 1 uV, systematic only |
+| thd, 2 MHz full scale | at most -50 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | 2.2 dB | -52.3 dBc (ss_cold) |
+| thd_stretch | at most -60 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | stretch, not met | -52.3 dBc (ss_cold) |
+| stopband, DC gain over 60 MHz gain | at least 26 dB | 28.4 dB (ss_hot) | 27.4 dB (ss_hot) | 1.4 dB | 28.5 dB (ss_hot) |
+| power at tt | at most 12 mW | 7.93 mW | 7.93 mW | 4.07 mW | the transistors' current |
+| snr, 0.1 to 10 MHz (stretch) | at least 60 dB | 58.1 dB (ss_hot) | 58.2 dB (ss_hot) | stretch, not met | noiseless |
+| cmfb_phase_margin | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | 1.6 deg | not modelled |
+| startup, 1 us and 100 us ramps | at most 10 us | 4.4 us (ss_cold) | 4.7 us (ss_cold) | 5.3 us | not modelled |
+| model_f0, model against transistors | at most 3 % | | | 2.59 % | 0.41 % (ff_hot) |
+| input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | 41.9 deg | not modelled |
+| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.7 dB (ss_hot) | 22.2 dB (ss_hot) | 2.2 dB | not modelled |
+| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 21.1 dB (ss_hot) | 20.7 dB (ss_hot) | 0.7 dB | not modelled |
+| hold_phase_margin_a (project) | at least 55 deg | 92.6 deg (ff_hot) | 88.1 deg (ff_hot) | 33.1 deg | not modelled |
+| hold_phase_margin_b (project) | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | 1.6 deg | not modelled |
+| ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.55 mV (ff_cold) | 0.57 mV (ff_cold) | 0.38 mV | not modelled |
+| ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.96 mV (ff_cold) | 1.03 mV (ff_cold) | 0.07 mV | not modelled |
+| shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.21 mV (ff_cold) | 14.8 mV | not modelled |
+| shift_b, mean at full scale (project) | +/-15 mV | -0.46 mV (ff_cold) | -0.48 mV (ff_cold) | 14.5 mV | not modelled |
 
 The CMFB phase margin of the specification is the smaller of the two hold margins, the B
 hold's. The noise figure is from ngspice .noise, so it holds the devices' thermal and flicker
-noise at the operating point.
+noise at the operating point. The rgc bench of this revision sweeps from 1 kHz, because at
+ss_cold and ss_hot the AC-coupled input loop rises through unity below the old start of
+100 kHz. Its margins are 97.4 (tt), 97.2 (ss_cold), 97.8 (ss_hot), 96.9 (ff_cold) and
+97.6 deg (ff_hot), extracted.
+
+Further figures of the same sign-off run at tt:
+
+| figure | tt | worst over the corners |
+|---|---|---|
+| tuned vtune | 0.41 V | 0.05 V (ss_hot) to 0.71 V (ff_cold) |
+| reach, f0 with vtune at vss | 15.6 MHz | 10.5 MHz (ss_hot) |
+| Q, 3-sigma band | 2.61 to 2.86 | |
+| DC gain | -11.1 dB | -8.7 (ff_cold) to -13.4 dB (ss_hot) |
+| 60 MHz attenuation below DC | 29.9 dB | 27.4 dB (ss_hot) |
+| input offset, 3 sigma | 8.3 mV | 8.5 mV (ss_hot) |
+| THD, 2 MHz, full scale | -57.3 dBc | -52.2 dBc (ss_cold) |
+| SNR, 0.1 to 10 MHz | 60.1 dB | 58.2 dB (ss_hot) |
+| B suppression, 0.1 to 4 MHz | 23.9 dB | 20.7 dB (ss_hot) |
+
+## Model against the transistors
+
+The model bench tunes the transistor filter and then the model, each with the 14-step search
+of the tune bench, in the same fixture. Its figures at each corner, from the runs of the
+model column above:
+
+| corner | f0 error at the transistors' vtune (magnitude) | Q, model / transistors | DC gain, model / transistors | 60 MHz attenuation, model / transistors | THD at 2 MHz, model / transistors |
+|---|---|---|---|---|---|
+| tt | 0.25 % | 2.744 / 2.726 | -11.12 / -11.12 dB | 31.0 / 29.9 dB | -55.9 / -57.3 dBc |
+| ss_cold | 0.14 % | 2.764 / 2.768 | -12.83 / -12.84 dB | 29.7 / 28.6 dB | -52.3 / -52.2 dBc |
+| ss_hot | 0.24 % | 2.645 / 2.640 | -13.43 / -13.44 dB | 28.5 / 27.4 dB | -57.0 / -57.1 dBc |
+| ff_cold | 0.25 % | 2.786 / 2.751 | -8.72 / -8.71 dB | 33.5 / 32.4 dB | -59.0 / -55.5 dBc |
+| ff_hot | 0.41 % | 2.687 / 2.635 | -9.27 / -9.25 dB | 32.4 / 31.3 dB | -60.0 / -64.0 dBc |
+
+The transistors' THD is from the thd bench of the sign-off run, and the model's from its own
+2 MHz full-scale run. The model has no common-mode loops, so the HD3 that the 4 MHz ripple of
+B, A, ar and vwell adds through the resistors is missing from it. By the HD3 budget those
+terms lie between -61 and -69 dBc each at ff_cold, which is where the model and the
+transistors differ most, together with ff_hot. The model's stopband is 1.1 dB optimistic at
+every corner. How it was built, and what it leaves
+out, is in the design note "Behavioural model from block simulations".
 
 ## Linearity
 
@@ -156,6 +222,23 @@ the specification:
 Below about 0.25 MHz the second harmonic falls under the corner of the gate bootstrap, the
 gates follow their channels only in part, and THD rises again.
 
+## Noise
+
+![Output noise density at tt and ss_hot](noise_density.png)
+
+From `make plots` (noise bench, ngspice .noise, tuned, samples 0, rcnet, cmfb and cccs
+extracted). The differential output noise density is flat at about 10 nV/sqrt(Hz) in the
+passband and peaks with the response at f0:
+
+| corner | 0.1 MHz | 1 MHz | 5 MHz | 10 MHz | 0.1 to 10 MHz, integrated | input-referred at 1 MHz |
+|---|---|---|---|---|---|---|
+| tt | 11.7 | 9.8 | 13.3 | 34.0 nV/sqrt(Hz) | 58 uV rms | 35 nV/sqrt(Hz) |
+| ss_hot | 10.7 | 9.0 | 12.6 | 32.7 nV/sqrt(Hz) | 56 uV rms | 42 nV/sqrt(Hz) |
+
+The input-referred density divides by the DC gain of the corner (-11.1 dB at tt, -13.4 dB at
+ss_hot). Full scale at the output is 0.3 V times the DC gain, which sets the SNR of 60.1 dB
+at tt and 58.2 dB at ss_hot. No breakdown of the noise by device has been run.
+
 ## Offset
 
 The offset misses 6 mV: 8.5 mV at 3 sigma at ss_hot in the sign-off run above, 8.2 mV at
@@ -179,6 +262,54 @@ same commit, schematic, ss_cold, 16 samples per part, with the draws of the whol
 
 The pMOS side of the CCCS mirrors gives about 60 % of the variance. The input diodes count
 twice, because an error in a diode moves both copies of its half.
+
+## Using the model
+
+`make model` compiles `model/skbiquad.va` with OpenVAF into `build/model/skbiquad.osdi`. The
+model bench writes the parameter card of its corner into its run folder as
+`skbiquad_model.sp`, with `parameters.json` beside it. The card defines a subcircuit
+skbiquad with the ports of the transistor level, in the same order, around one instance of
+the model, so a deck that uses the transistors takes the model unchanged:
+
+```
+* .spiceinit, or a control section before the circuit is read
+osdi build/model/skbiquad.osdi
+
+* deck
+.include skbiquad_model.sp
+xfilter vdd 0 inp inn outp outn agnd vtune iref skbiquad
+```
+
+Drive it as the transistors. The pole frequency follows vtune through the resistor law of
+its corner, so a tuning loop can be closed around the model, and the search of the tune bench
+lands within 0.01 V of the transistors' vtune. vdd draws the transistors' supply current, iref
+is a 10 kohm load, inp and inn draw nothing, and the network's common mode is agnd. The
+output is node A of the modelled network, so its impedance is the network's. The model is
+noiseless, has no mismatch and no common-mode loops, and its limits are the vtoi's tail
+current and the cut-off of each CCCS half at its bias current. Its parameters at tt:
+
+| parameter | meaning | tt |
+|---|---|---|
+| gm, tau_gm | vtoi transconductance and its lag | 260.3 uS, 0.82 ns |
+| k2, k3 | vtoi second and third order, per V and per V^2 of differential input | 0, -0.057 |
+| itail | vtoi tail current, the limit of its differential output | 200.9 uA |
+| vos | vtoi offset (systematic) | below 1 nV |
+| kgain, tau_k | CCCS current gain and its lag | 3.502, 2.14 ns |
+| rin, lin | CCCS input per half: 10 MHz resistance, 60 MHz inductance | 92.0 ohm, 125 nH |
+| m2, m3 | CCCS second and third order, per A and per A^2 of differential input current | -0.020, -2.99e4 |
+| icut | bias of each CCCS input, where a half cuts off | 100.4 uA |
+| ios | CCCS output offset current (systematic) | below 1 pA |
+| gout, cout | CCCS output at each B | 1.17 uS, 0.18 pF |
+| ga, ca, gb, cb | cmfb sense load at each A and each B | 16.8 uS, 0.27 pF, 16.8 uS, 0.53 pF |
+| c1, c2, c3, cab, cx | rcnet capacitors per half, with their wiring | 24.09, 15.67, 22.27, 0, 0.80 pF |
+| g1on, v1on, s1, g1off | R1 law (3.20 mS, 313 ohm, at the tuned vtune of 0.41 V) | 6.82 mS/V, 0.880 V, 0.045 V, 3.0 uS |
+| g2on, v2on, s2, g2off | R2 law (626 ohm at 0.41 V) | 3.40 mS/V, 0.880 V, 0.044 V, 2.9 uS |
+| a12, a13, a22, a23 | R1 and R2 second and third order, per V and per V^2 across a half | -8e-5, -0.475, 1.0e-3, 0.175 |
+| idd | supply current | 2.40 mA |
+
+A resistor conducts g = gon s ln(1 + exp((von - vtune)/s)) + goff. The record of the
+model's THD against amplitude and frequency, and of its largest input, is in the section on
+linearity above.
 
 ## Layout
 
