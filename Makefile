@@ -13,7 +13,8 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones crossings hd3-budget offset-breakdown clean
+.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones compression-transistors crossings \
+	hd3-budget offset-breakdown clean
 
 all: main
 
@@ -71,6 +72,7 @@ signoff: venv netlists layout
 # records outside CI: each run's figure lines are collected in build/records, failures too
 RECORDS = records/offcorner.toml
 TONE_BENCHES = thd_100k thd_250k thd_500k thd_1m
+COMPRESSION_BENCHES = compression_30mv compression_150mv compression_300mv compression_450mv compression_600mv
 CROSSING_CORNERS = ff_hot_3v0 ss_cold_3v6 ff_cold_wcs ss_hot_bcs
 CROSSING_BENCHES = block_vtoi block_bias block_cccs block_rcnet rgc cmfb tune dc
 
@@ -82,6 +84,16 @@ thd-tones: venv netlists layout
 	    grep "^$$bench ff_cold" build/records/$$bench.log >> build/records/thd_tones.txt || \
 	        echo "$$bench ff_cold: no figures" >> build/records/thd_tones.txt; \
 	done; cat build/records/thd_tones.txt
+
+# an 8 MHz tone at five levels, tt, about 30 minutes on one core
+compression-transistors: venv netlists layout
+	@mkdir -p build/records; rm -f build/records/compression_transistors.txt
+	@for bench in $(COMPRESSION_BENCHES); do \
+	    signoff sim $(RECORDS) $$bench --corner tt --samples 0 --out build/records/$$bench \
+	        > build/records/$$bench.log 2>&1 || echo "$$bench tt: run failed" >> build/records/compression_transistors.txt; \
+	    grep "^$$bench tt: [a-z0-9_]*=" build/records/$$bench.log >> build/records/compression_transistors.txt || \
+	        echo "$$bench tt: no figures" >> build/records/compression_transistors.txt; \
+	done; cat build/records/compression_transistors.txt
 
 crossings: venv netlists layout
 	@mkdir -p build/records; rm -f build/records/crossings.txt

@@ -328,19 +328,21 @@ def bench_main(workdir):
         report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
 
 
-def bench_thd(workdir, tone=2e6):
+def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
     # the tone starts at the start-up limit; the harmonics are read over 8 periods once the
     # slow loops have taken up the tone, and the no-signal levels just before it starts
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
     window = (THD_START, THD_START + THD_PERIODS / tone)
-    data = tuned_transient(workdir, "thd", [(FULL_SCALE_DIFF / 2, f"{tone:g}")], f"{window[1]:g}",
+    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], f"{window[1]:g}",
                            nodes=nodes, delay=THD_TONE_ON)
     if data is None:
         return
     time = data["time"]
     output = data["v(outp)"] - data["v(outn)"]
     hd2, hd3 = harmonics_db(time, output, tone, window)
-    figures = dict(thd_db=thd_db(time, output, tone, window), hd2_db=hd2, hd3_db=hd3)
+    fundamental = tone_amplitudes(time, output, [tone], window=window)[0]
+    figures = dict(thd_db=thd_db(time, output, tone, window), hd2_db=hd2, hd3_db=hd3,
+                   fund_gain_db=20 * np.log10(fundamental / amplitude))
     quiet = (THD_TONE_ON - 1e-6, THD_TONE_ON)
     for node in ("a", "b"):
         pair = ("v(outp)", "v(outn)") if node == "a" else ("v(xdut.b1)", "v(xdut.b2)")
@@ -478,13 +480,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--tone", type=float, help="tone frequency of the thd bench in Hz (2e6)")
+    parser.add_argument("--amplitude", type=float,
+                        help=f"differential peak input of the thd bench in V ({FULL_SCALE_DIFF}, full scale)")
     args = parser.parse_args()
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    if args.tone is not None and args.bench != "thd":
-        parser.error("--tone applies to the thd bench only")
+    if (args.tone is not None or args.amplitude is not None) and args.bench != "thd":
+        parser.error("--tone and --amplitude apply to the thd bench only")
+    if args.amplitude is not None and args.amplitude <= 0:
+        parser.error("--amplitude must be positive")
     try:
-        if args.tone is not None:
-            bench_thd(workdir, args.tone)
+        if args.bench == "thd":
+            options = dict(tone=args.tone, amplitude=args.amplitude)
+            bench_thd(workdir, **{name: value for name, value in options.items() if value is not None})
         else:
             BENCHES[args.bench](workdir)
     except NotWorking as error:
