@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout pictures main test pytest signoff thd-tones compression-transistors crossings \
+.PHONY: all venv netlists layout pictures plots main test pytest signoff thd-tones compression-transistors crossings \
 	hd3-budget offset-breakdown clean
 
 all: main
@@ -57,6 +57,22 @@ PICTURE_cccs = --width 300 --height 720
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py | $(VENV)/installed
 	python3 layout/picture.py $< $@ $(PICTURE_$*)
+
+# response at the five corners and noise density, outside CI, one run at a time; the PNGs are
+# committed and benches/plots.py stops on a run that is missing or did not tune
+PLOT_RESPONSE_CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+PLOT_NOISE_CORNERS = tt ss_hot
+
+plots: venv netlists layout
+	@mkdir -p build/plots
+	@failed=""; \
+	for run in $(PLOT_RESPONSE_CORNERS:%=tune/%) $(PLOT_NOISE_CORNERS:%=noise/%); do \
+	    bench=$${run%/*}; corner=$${run#*/}; \
+	    signoff sim signoff/biquad.toml $$bench --corner $$corner --samples 0 --out build/plots/$${bench}_$$corner \
+	        > build/plots/$${bench}_$$corner.log 2>&1 || failed="$$failed $${bench}_$$corner"; \
+	done; \
+	test -z "$$failed" || echo "runs that failed:$$failed, logs in build/plots" >&2; \
+	python3 benches/plots.py && test -z "$$failed"
 
 main: venv netlists
 	python3 benches/mainjob.py
