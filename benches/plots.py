@@ -95,10 +95,11 @@ def plot_noise(runs, path):
         figures = run_figures(folder, ["noise_uv"])
         table = read_table(folder / "noise.txt", ["frequency", "onoise_spectrum"])
         label = f"{corner}: {figures['noise_uv']:.0f} uV rms from 0.1 to 10 MHz"
-        axis.loglog(table["frequency"] / 1e6, table["onoise_spectrum"] * 1e9, linewidth=1, label=label)
+        axis.semilogx(table["frequency"] / 1e6, table["onoise_spectrum"] * 1e9, linewidth=1, label=label)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("differential output noise (nV/sqrt(Hz))")
-    axis.legend(fontsize=8, loc="lower left")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=8, loc="upper left")
     drawing.tight_layout()
     drawing.savefig(path)
 

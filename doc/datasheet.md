@@ -99,6 +99,30 @@ The CMFB phase margin of the specification is the smaller of the two hold margin
 hold's. The noise figure is from ngspice .noise, so it holds the devices' thermal and flicker
 noise at the operating point.
 
+### Response and noise at the corners
+
+`make plots` runs the tune bench at the five corners and the noise bench at tt and ss_hot, each
+as `signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0` with rcnet, cmfb and cccs
+extracted and vtoi and bias schematic, and draws the two plots below with benches/plots.py. The
+runs were made on commit "make plots: tuned response at the five corners and noise density at
+tt and ss_hot from the tune and noise benches, drawn by benches/plots.py", whose circuit is the
+one of the sign-off run above. The response is the last one that the tune bench writes, taken at
+the tuned vtune.
+
+![Tuned magnitude response at the five corners, extracted](response_corners.png)
+
+f0 lands at 10.00 MHz at every corner, and Q spreads from 2.64 (ff_hot, ss_hot) to 2.77
+(ss_cold). The DC gain follows the corner from -8.7 dB (ff_cold) to -13.4 dB (ss_hot), and the
+peak sits about 8 dB above it. Every corner has its notch between 45 and 60 MHz, and the
+feedthrough of C1 peaks again at -35 to -37 dB between 100 and 150 MHz.
+
+![Output noise density at tt and ss_hot, extracted](noise_density.png)
+
+The differential output noise is about 10 nV/sqrt(Hz) in band and peaks with the response at
+f0 (34 nV/sqrt(Hz) at tt). ss_hot is slightly quieter than tt at the output (56 against 58 uV
+rms from 0.1 to 10 MHz), but its DC gain is 2.3 dB lower, so its SNR is the lower one (58.2
+against 60.1 dB).
+
 ## Linearity
 
 THD of the thd bench (2 MHz, 0.3 V differential peak, tuned, 8 periods after the start-up
