@@ -81,7 +81,9 @@ test or run that now covers it. Figures quoted in the last column come from the 
      - moderate
      - The datasheet is to state the largest input against frequency, from a make target
        that records compression at 8 MHz.
-     - not built yet; on the pending list
+     - make compression-transistors, run once at tt with the drawn blocks extracted, gives
+       1.1 dB of compression and -25 dBc of HD3 at full scale and 8 MHz. The largest input
+       against frequency is not built yet and is on the pending list.
    * - R8
      - Matched common-mode injectors at A1 and A2 add their mismatch to the offset, at
        1/(K G_m), with no budget line, and their size fights the loop's speed.

@@ -104,6 +104,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 While designing, one bench at one corner runs with
 `signoff sim signoff/biquad.toml BENCH --corner tt`.
 
+Longer runs outside CI are make targets too. `make plots` redraws `doc/response_corners.png`
+and `doc/noise_density.png` from tune and noise runs in `build/plots`, and `make
+compression-transistors` runs the 8 MHz compression record into `build/records`. Both are
+described with their results in the datasheet and in `doc/records.md`.
+
 ## Layout of the repository
 
 | folder | contents |

@@ -225,6 +225,7 @@ arrays; the Layout notes give the floorplans, the patterns and each block's figu
 
 The offset misses 6 mV (above). SNR meets its 60 dB stretch row at tt, ss_cold and ff_cold
 but not at ss_hot (58.2 dB) or ff_hot (59.8 dB). THD meets the -60 dBc stretch row only at
-ff_hot. A full-scale tone near f0 loads the CCCS input with more than its bias current; the
-largest input against frequency and the compression at 8 MHz are not recorded yet, and the
-Verilog-A model is not built. Each of these is on the pending list.
+ff_hot. A full-scale tone near f0 overloads the section. At 8 MHz and tt it is compressed by
+1.1 dB with -25 dBc of HD3 (Records, section "Compression at 8 MHz, tt", from `make
+compression-transistors`). The largest input against frequency is not recorded yet, and the
+Verilog-A model is not built. Both are on the pending list.

@@ -1,7 +1,7 @@
 # Records
 
-Runs made once, outside CI, whose figures decide a design question. Each names its command;
-all are on the schematic netlists.
+Runs made once, outside CI, whose figures decide a design question. Each names its command
+and says which blocks were schematics and which were extracted.
 
 ## First cut at the corners that bound the tuning
 
@@ -82,3 +82,39 @@ Every block works at every crossing and every row that these benches feed is met
 was added as a row. The block_cccs bench holds vcm at its ff_cold level, so its common-mode
 current (icm_ua) is not meaningful at other corners and is left out. The crossings were run
 before the CCCS offset work and before cmfb and cccs were drawn.
+
+## Compression at 8 MHz, tt
+
+`make compression-transistors` runs the thd bench at tt with an 8 MHz tone at 0.03, 0.15, 0.3,
+0.45 and 0.6 V differential peak (samples 0, 8 periods from 12 us), through the benches
+compression_30mv to compression_600mv of `records/offcorner.toml`. Each run is one call of
+`signoff sim records/offcorner.toml BENCH --corner tt --samples 0`, so rcnet, cmfb and cccs
+are extracted and vtoi and bias are schematics, as in the sign-off. It was run once on commit
+"make plots: tuned response at the five corners and noise density at tt and ss_hot from the
+tune and noise benches, drawn by benches/plots.py". The figures are copied from
+build/records/compression_transistors.txt. The fundamental's gain is the output fundamental
+over the input differential peak, and compression is that gain against the 0.03 V line.
+
+| input, differential peak | fundamental's gain | compression | THD | HD3 |
+|---|---|---|---|---|
+| 0.03 V | -4.66 dB | reference | -72.5 dBc | -72.7 dBc |
+| 0.15 V | -4.54 dB | +0.12 dB | -42.6 dBc | -42.6 dBc |
+| 0.3 V (full scale) | -5.76 dB | -1.09 dB | -24.9 dBc | -25.0 dBc |
+| 0.45 V | -8.04 dB | -3.38 dB | -22.5 dBc | -22.7 dBc |
+| 0.6 V | -9.87 dB | -5.20 dB | -22.5 dBc | -22.9 dBc |
+
+Every run finished and printed its figures. A full-scale tone at 8 MHz is already past the 1 dB
+compression point, and its HD3 of -25 dBc is 25 dB above the -50 dBc of the thd row (a 2 MHz
+row, so this is no miss). Between 0.03 and 0.15 V HD3 grows by 30 dB, about twice the step of
+the input, as a third-order term does, and the gain rises by 0.12 dB before it compresses.
+Above full scale the output hardly grows (the fundamental at A rises from 155 to 193 mV
+differential while the input doubles) and THD stays near -22.5 dBc.
+
+This is the overload of finding R7 of the design review. The thd bench also saves B1 and B2,
+and their table in each run folder (tran.txt, read over the same 8 periods) shows B swinging
+0.27 V per side at full scale, 3.5 times the output, against 0.03 V per side at 0.03 V. At
+0.6 V input B reaches -0.36 and +0.31 V from agnd. From 0.3 V up, HD3 at B is within about
+1 dB of HD3 at the output. The 16 MHz common-mode ripple of B (ripple_b_mv) grows from 1.4 mV
+at 0.15 V to 7.9 mV at full scale and 24.5 mV at 0.6 V. The bench saves no CCCS current, so
+this record does not tell whether the CCCS input or the swing at B limits first. The largest
+input against frequency, which the datasheet is to state, has not been run.
