@@ -121,6 +121,9 @@ frequency, the largest input and compression at 8 MHz, on the model), `make
 compression-transistors` (8 MHz compression on the transistors), `make thd-tones`, `make
 crossings`, `make hd3-budget`, `make offset-breakdown` and `make plots`.
 
+`make plots` redraws `doc/response_corners.png` and `doc/noise_density.png` from tune and
+noise runs in `build/plots`.
+
 ## Layout of the repository
 
 | folder | contents |

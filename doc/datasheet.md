@@ -11,8 +11,9 @@ the schematic, from the extracted layouts or from the model.
 
 ![Tuned response at the five corners](response_corners.png)
 
-The plot is from `make plots` (tune bench, samples 0, rcnet, cmfb and cccs extracted). At
-every corner the search puts f0 within 0.01 % of 10.00 MHz, and Q lies between 2.64 and 2.77
+The plot is from `make plots` on commit "make plots: tuned response at the five corners and
+noise density at tt and ss_hot" (tune bench, samples 0, rcnet, cmfb and cccs extracted, the
+circuit of the sign-off run below), taken at the tuned vtune. At every corner the search puts f0 within 0.01 % of 10.00 MHz, and Q lies between 2.64 and 2.77
 without mismatch. The rise above 60 MHz is the feedthrough of C1 from X to A, through the
 input impedance of the CCCS, which turns inductive above the band of its regulation.
 
@@ -226,8 +227,8 @@ gates follow their channels only in part, and THD rises again.
 
 ![Output noise density at tt and ss_hot](noise_density.png)
 
-From `make plots` (noise bench, ngspice .noise, tuned, samples 0, rcnet, cmfb and cccs
-extracted). The differential output noise density is flat at about 10 nV/sqrt(Hz) in the
+From `make plots` on the same commit as the response above (noise bench, ngspice .noise,
+tuned, samples 0, rcnet, cmfb and cccs extracted). The differential output noise density is flat at about 10 nV/sqrt(Hz) in the
 passband and peaks with the response at f0:
 
 | corner | 0.1 MHz | 1 MHz | 5 MHz | 10 MHz | 0.1 to 10 MHz, integrated | input-referred at 1 MHz |
@@ -332,6 +333,7 @@ arrays; the Layout notes give the floorplans, the patterns and each block's figu
 
 The offset misses 6 mV (above). SNR meets its 60 dB stretch row at tt, ss_cold and ff_cold
 but not at ss_hot (58.2 dB) or ff_hot (59.8 dB). THD meets the -60 dBc stretch row only at
-ff_hot. A full-scale tone near f0 loads the CCCS input with more than its bias current; the
-largest input against frequency and the compression at 8 MHz are not recorded yet, and the
-Verilog-A model is not built. Each of these is on the pending list.
+ff_hot. A full-scale tone near f0 overloads the section. At 8 MHz and tt it is compressed by
+1.1 dB with -25 dBc of HD3 (Records, section "Compression at 8 MHz, tt", from `make
+compression-transistors`). The largest input against frequency is not recorded yet, and the
+Verilog-A model is not built. Both are on the pending list.
