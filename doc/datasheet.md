@@ -287,7 +287,8 @@ lands within 0.01 V of the transistors' vtune. vdd draws the transistors' supply
 is a 10 kohm load, inp and inn draw nothing, and the network's common mode is agnd. The
 output is node A of the modelled network, so its impedance is the network's. The model is
 noiseless, has no mismatch and no common-mode loops, and its limits are the vtoi's tail
-current and the cut-off of each CCCS half at its bias current. Its parameters at tt:
+current and the cut-off of each CCCS half at its bias current. Its parameters at tt, from the
+tt run of the model column above:
 
 | parameter | meaning | tt |
 |---|---|---|
