@@ -13,7 +13,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists layout model pictures main test pytest signoff thd-tones crossings hd3-budget offset-breakdown clean
+.PHONY: all venv netlists layout model pictures main test pytest signoff thd-tones crossings model-records model-plot hd3-budget offset-breakdown clean
 
 all: main
 
@@ -98,6 +98,30 @@ crossings: venv netlists layout
 	    grep -E "^$$bench $$corner|^row " build/records/$$bench-$$corner.log >> build/records/crossings.txt || \
 	        echo "$$bench $$corner: no figures" >> build/records/crossings.txt; \
 	done; done; cat build/records/crossings.txt
+
+# the model alone at tt and at the worst THD corner, about 15 minutes each; figure lines and notes
+# come from each run's command log, and its table of points is copied beside them
+MODEL_RECORD_CORNERS = tt ss_cold
+
+model-records: venv netlists layout model
+	@mkdir -p build/records; rm -f build/records/model_records.txt
+	@for corner in $(MODEL_RECORD_CORNERS); do \
+	    out=build/records/model_records-$$corner; run=$$out/spec/model_records/$$corner; \
+	    rm -rf $$out build/records/model_records_$$corner.csv; \
+	    signoff sim $(RECORDS) model_records --corner $$corner --samples 0 --out $$out \
+	        > $$out.log 2>&1 || echo "model_records $$corner: run failed" >> build/records/model_records.txt; \
+	    grep -E "^[a-z0-9_]+ = |^note: |^model_records: " $$run/command.log 2>/dev/null \
+	        | sed "s/^/$$corner /" >> build/records/model_records.txt; \
+	    grep -q "^$$corner [a-z0-9_]* = " build/records/model_records.txt || \
+	        echo "model_records $$corner: no figures" >> build/records/model_records.txt; \
+	    cp $$run/points.csv build/records/model_records_$$corner.csv 2>/dev/null || \
+	        echo "model_records $$corner: no table of points" >> build/records/model_records.txt; \
+	done; cat build/records/model_records.txt
+
+# THD against amplitude at tt, drawn by hand from the model records and committed
+model-plot: venv
+	@test -f build/records/model_records_tt.csv || { echo "no model records at tt; run make model-records" >&2; exit 1; }
+	python3 benches/plots_model.py build/records/model_records_tt.csv doc/thd_amplitude.png
 
 # HD3 by part at ff_cold, outside CI: 14 probed thd runs and three block benches, about 20 minutes on two cores
 hd3-budget: venv netlists layout
