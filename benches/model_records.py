@@ -30,6 +30,7 @@ SEARCH_STEPS = 10
 COMPRESSION_TONE = 8e6
 COMPRESSION_REFERENCE = 0.03
 COMPRESSION_AMPLITUDES = (0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
+STEP = 0.5e-9
 TARGET = 10e6
 TOLERANCE = 0.01
 
@@ -49,6 +50,16 @@ def tone_name(tone):
 
 def millivolts(amplitude):
     return f"{1e3 * amplitude:.0f}mv"
+
+
+def tone_window(tone):
+    """Whole periods after the start-up limit, and the transient's stop time as text.
+
+    The record runs one step past the window, because wrdata writes time with nine digits,
+    and at 6 MHz the rounded end of an exact record falls short of the window.
+    """
+    window = (fb.THD_START, fb.THD_START + fb.THD_PERIODS / tone)
+    return window, f"{window[1] + STEP:.12g}"
 
 
 def note(text):
@@ -91,8 +102,8 @@ class ModelTones:
         try:
             self.spice.run(f"alterparam half={amplitude / 2:.9g}", f"alterparam tone={tone:.9g}", "reset",
                            f"alter vtune dc={self.vtune:.6f}")
-            window = (fb.THD_START, fb.THD_START + fb.THD_PERIODS / tone)
-            data = fb.transient(self.spice, self.workdir, f"{window[1]:g}", "0.5n", ["v(outp)", "v(outn)"])
+            window, stop = tone_window(tone)
+            data = fb.transient(self.spice, self.workdir, stop, f"{STEP:g}", ["v(outp)", "v(outn)"])
             time, output = data["time"], data["v(outp)"] - data["v(outn)"]
             fundamental = tone_amplitudes(time, output, [tone], window=window)[0]
             hd2, hd3 = harmonics_db(time, output, tone, window)
