@@ -82,3 +82,73 @@ Every block works at every crossing and every row that these benches feed is met
 was added as a row. The block_cccs bench holds vcm at its ff_cold level, so its common-mode
 current (icm_ua) is not meaningful at other corners and is left out. The crossings were run
 before the CCCS offset work and before cmfb and cccs were drawn.
+
+## Model records: largest input and compression
+
+These are model figures. `make model-records` runs the bench `model_records`
+(`benches/model_records.py`) at tt and at ss_cold, the corner with the worst THD in the
+sign-off, through `records/offcorner.toml` with `--samples 0`. At each corner the bench tunes
+the transistor filter and characterises its blocks as the model bench does (rcnet, cmfb and
+cccs extracted, vtoi and bias as schematics). It then runs skbiquad.va alone in the filter's
+fixture, tuned once with the same search (vtune 0.411 V at tt, 0.178 V at ss_cold). Every
+point is a transient from power-up in that one ngspice process, with the tone switched on at
+10 us and THD read from harmonics 2 to 9 over 8 whole periods from 12 us. The runs were made
+on commit "Model records: the transient runs one step past the THD window", and the figure
+lines below are copied from build/records/model_records.txt.
+
+The largest input is the differential peak amplitude at which THD first rises through
+-50 dBc. The bench first runs a ladder of 50 mV to 0.3 V in 50 mV steps plus 1.5 V, then
+bisects 10 times inside the first step of the ladder that fails, and interpolates between the
+two nearest points.
+
+| tone | largest input, tt | largest input, ss_cold | THD at full scale, tt | THD at full scale, ss_cold |
+|---|---|---|---|---|
+| 0.5 MHz | 495 mV | 399 mV | -58.8 dBc | -55.0 dBc |
+| 1 MHz | 482 mV | 388 mV | -58.3 dBc | -54.5 dBc |
+| 2 MHz | 422 mV | 342 mV | -56.0 dBc | -52.3 dBc |
+| 4 MHz | 433 mV | 365 mV | -56.2 dBc | -53.4 dBc |
+| 6 MHz | 390 mV | 326 mV | -68.3 dBc | -61.2 dBc |
+| 8 MHz | 240 mV | 201 mV | -38.5 dBc | -34.7 dBc |
+
+Full scale is 0.3 V differential peak. At 2 MHz the model is close to the transistors, which
+give -57.3 dBc at tt and -52.2 dBc at ss_cold in the thd bench (datasheet, section
+Linearity). Up to 6 MHz the input can rise 30 to 65 % above full scale at tt before THD
+reaches -50 dBc, and 9 to 33 % at ss_cold. At 6 MHz THD is lower than at 2 MHz, most likely
+because the harmonics fall above f0 while the fundamental rides on the Q peak.
+
+At 8 MHz the filter does not hold -50 dBc at full scale in the model. There the input current
+of each CCCS half reaches its bias (icut, 100 uA at tt and 76 uA at ss_cold) and the half cuts
+off. The linear half circuit of the model (`model/network.py`) with each run's parameters puts
+that point at 225 mV at tt and 190 mV at ss_cold, just below the largest inputs above. The
+thd row of the specification is at 2 MHz, so this is no row. Finding 18 of the design review
+expects a lower input near f0 for another reason (B clipping at ss_cold) and names the
+datasheet as the place to state it.
+
+The gain at 8 MHz is referred to its value at 30 mV (-4.78 dB at tt, -6.51 dB at ss_cold),
+and the 1 dB compression point is the amplitude at which it first falls 1 dB below that.
+
+| corner | 1 dB compression at 8 MHz |
+|---|---|
+| tt | 285 mV |
+| ss_cold | 240 mV |
+
+At both corners an 8 MHz tone at full scale is compressed by more than 1 dB (1.23 dB at tt).
+
+![THD against input amplitude at tt, model](thd_amplitude.png)
+
+The picture is drawn by `make model-plot` from the tt table of points of the same run. Each
+curve holds every point run at that tone, the ladder and the bisection probes alike.
+
+Note that the model's distortion terms are fitted at full scale with a 2 MHz tone. Above full
+scale and at other tones they are extrapolated, and the model has no limit on the swing at B,
+so a B node clipping against its output cascodes (finding 18 at ss_cold) would not show. The
+large-signal limits that the model does hold are the vtoi tail current and the CCCS input
+cut-off. These figures were not checked against transistor runs above full scale or away from
+2 MHz.
+
+The first run, on commit "Model records bench", failed at tt. At 6 MHz the transient's stop
+time was written with six digits and wrdata writes time with nine, so every 6 MHz record
+ended just short of its window and the spectrum refused it. The make target recorded the
+failed run and each refused point, and its other figures agree with those above to the digits
+shown. The ss_cold half of that run was stopped once the cause was known. The bench now runs
+one step past the window, and a test checks the window at every tone.
