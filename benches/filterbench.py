@@ -341,7 +341,10 @@ def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
     # slow loops have taken up the tone, and the no-signal levels just before it starts
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
     window = (THD_START, THD_START + THD_PERIODS / tone)
-    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], f"{window[1]:g}",
+    # a stop time that six digits cannot hold ended the record just short of the window (6 MHz),
+    # so such a window gets one more step
+    stop = window[1] if abs(float(f"{window[1]:g}") / window[1] - 1) < 1e-12 else window[1] + 0.5e-9
+    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], f"{stop:.12g}",
                            nodes=nodes, delay=THD_TONE_ON)
     if data is None:
         return

@@ -75,8 +75,9 @@ def diode(net):
     return f"xml{net} {net} {net} 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1\n"
 
 
-def sine(level, phasor, frequency=TONE):
-    """A source at `level` plus Re(phasor exp(j w t)) from t = 0."""
+def sine(level, phasor, frequency=None):
+    """A source at `level` plus Re(phasor exp(j w t)) from t = 0, at the tone unless given."""
+    frequency = TONE if frequency is None else frequency
     phase = math.degrees(np.angle(phasor)) + 90
     return f"sin({level:.9g} {abs(phasor):.9g} {frequency:g} 0 0 {phase:.6f})"
 

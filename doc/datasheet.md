@@ -223,6 +223,36 @@ the specification:
 Below about 0.25 MHz the second harmonic falls under the corner of the gate bootstrap, the
 gates follow their channels only in part, and THD rises again.
 
+### Largest input against frequency
+
+The largest input is the differential peak amplitude at which THD reaches -50 dBc, the limit
+of the thd row. Up to 2 MHz it comes from the model records (Records, section "Model records:
+largest input and compression", `make model-records`, model at tt and ss_cold), which agree
+with the transistors at 2 MHz. Above 2 MHz the model's THD is far too low, so the table gives
+the transistors' figure, estimated from one thd run at tt at each tone with HD3 rising 2 dB
+for each dB of input (same section).
+
+| tone | tt | ss_cold | from |
+|---|---|---|---|
+| 0.5 MHz | 495 mV | 399 mV | model |
+| 1 MHz | 481 mV | 388 mV | model |
+| 2 MHz | 421 mV (transistors, estimated: 0.46 V) | 341 mV | model |
+| 4 MHz | 0.19 V | not run | transistors, estimated |
+| 6 MHz | 0.15 V | not run | transistors, estimated |
+| 8 MHz | 0.10 V | not run | transistors, estimated |
+
+Near f0 the section therefore takes only about a third of full scale within -50 dBc, and at
+8 MHz a full-scale tone is compressed by 1.1 dB with -25 dBc of HD3 (Records, section
+"Compression at 8 MHz, tt", `make compression-transistors`). A channel filter that places this
+section must keep the signal near f0 below about 0.1 V differential peak, or accept the
+distortion there. The model's 1 dB compression point at 8 MHz is 279 mV at tt and 234 mV at
+ss_cold.
+
+![THD against input amplitude at tt, model](thd_amplitude.png)
+
+The plot is from `make model-plot`, the model at tt from the same run. Its curves above 2 MHz
+are the model's and lie well below the transistors' (see above).
+
 ## Noise
 
 ![Output noise density at tt and ss_hot](noise_density.png)
@@ -334,7 +364,7 @@ arrays; the Layout notes give the floorplans, the patterns and each block's figu
 
 The offset misses 6 mV (above). SNR meets its 60 dB stretch row at tt, ss_cold and ff_cold
 but not at ss_hot (58.2 dB) or ff_hot (59.8 dB). THD meets the -60 dBc stretch row only at
-ff_hot. A full-scale tone near f0 overloads the section. At 8 MHz and tt it is compressed by
-1.1 dB with -25 dBc of HD3 (Records, section "Compression at 8 MHz, tt", from `make
-compression-transistors`). The largest input against frequency is not recorded yet, and the
-Verilog-A model is not built. Both are on the pending list.
+ff_hot. Near f0 the largest input for -50 dBc falls to about 0.1 V differential peak at 8 MHz,
+and a full-scale tone there is compressed by 1.1 dB. The model's THD above 2 MHz is 14 to
+33 dB below the transistors', so its long records of THD hold up to 2 MHz only. The offset
+and that model item are on the pending list.

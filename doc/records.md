@@ -118,3 +118,80 @@ and their table in each run folder (tran.txt, read over the same 8 periods) show
 at 0.15 V to 7.9 mV at full scale and 24.5 mV at 0.6 V. The bench saves no CCCS current, so
 this record does not tell whether the CCCS input or the swing at B limits first. The largest
 input against frequency, which the datasheet is to state, has not been run.
+
+## Model records: largest input and compression
+
+`make model-records` runs the bench `model_records` (`benches/model_records.py`) at tt and at
+ss_cold, the corner with the worst THD in the sign-off, through `records/offcorner.toml` with
+`--samples 0`. At each corner the bench tunes the transistor filter and characterises its
+blocks as the model bench does (rcnet, cmfb and cccs extracted, vtoi and bias schematic). It
+then runs skbiquad.va alone in the filter's fixture, tuned once with the same search. Every
+point is a transient from power-up in that one ngspice process, with the tone switched on at
+10 us and THD read from harmonics 2 to 9 over 8 whole periods from 12 us. The figures below
+are model figures from one run of each corner, made with `signoff sim records/offcorner.toml
+model_records --corner C --samples 0` on commit "Merge records", which holds the model of
+commit "Model: the CCCS input is rin in series with lin". The two corners ran side by side
+rather than one after the other as the make target does.
+
+The largest input is the differential peak amplitude at which THD first rises through
+-50 dBc. The bench runs a ladder of 50 mV to 0.3 V in 50 mV steps plus 1.5 V, bisects 10
+times inside the first step of the ladder that fails, and interpolates between the two
+nearest points.
+
+| tone | largest input, tt | largest input, ss_cold | THD at full scale, tt | THD at full scale, ss_cold |
+|---|---|---|---|---|
+| 0.5 MHz | 495 mV | 399 mV | -58.8 dBc | -55.0 dBc |
+| 1 MHz | 481 mV | 388 mV | -58.3 dBc | -54.5 dBc |
+| 2 MHz | 421 mV | 341 mV | -55.9 dBc | -52.3 dBc |
+| 4 MHz | 427 mV | 360 mV | -56.0 dBc | -53.2 dBc |
+| 6 MHz | 389 mV | 324 mV | -68.3 dBc | -60.7 dBc |
+| 8 MHz | 236 mV | 198 mV | -38.3 dBc | -34.7 dBc |
+
+| corner | 1 dB compression at 8 MHz, model |
+|---|---|
+| tt | 279 mV |
+| ss_cold | 234 mV |
+
+![THD against input amplitude at tt, model](thd_amplitude.png)
+
+The picture is drawn by `make model-plot` from the tt table of points of the same run. Each
+curve holds every point run at that tone, the ladder and the bisection probes alike.
+
+### Checked against the transistors
+
+The thd bench was run on the transistors at tt at the same tones, each as `signoff sim
+records/offcorner.toml BENCH --corner tt --samples 0` (benches thd_4m, thd_6m and
+thd_8m_100mv, rcnet, cmfb and cccs extracted), and the 2 MHz and 8 MHz lines come from the
+sign-off and from the compression record above:
+
+| tone, input | THD, transistors | THD, model | largest input, transistors, estimated | largest input, model |
+|---|---|---|---|---|
+| 2 MHz, 0.3 V | -57.3 dBc | -55.9 dBc | 0.46 V | 0.42 V |
+| 4 MHz, 0.3 V | -42.1 dBc | -56.0 dBc | 0.19 V | 0.43 V |
+| 6 MHz, 0.3 V | -37.7 dBc | -68.3 dBc | 0.15 V | 0.39 V |
+| 8 MHz, 0.1 V | -51.0 dBc | -83.9 dBc | 0.10 V | 0.24 V |
+| 8 MHz, 0.3 V | -24.9 dBc | -38.3 dBc | | |
+
+The transistors' largest input is estimated from the one point at each tone with HD3 rising
+2 dB for each dB of input, which the compression record shows at 8 MHz between 0.03 and
+0.15 V. The model agrees at 2 MHz, where its distortion terms are measured, and its 1 dB
+compression at 8 MHz (279 mV) agrees with the transistors' (1.09 dB at 0.3 V), as does its
+small-signal gain there (-4.64 against -4.66 dB). Its THD above 2 MHz does not: at full scale
+the transistors' THD is 14 dB higher at 4 MHz and at 8 MHz and 31 dB higher at 6 MHz, and at
+8 MHz and 0.1 V it is 33 dB higher. The model's
+HD3 terms are taken from each block alone at 2 MHz, so a distortion that grows with frequency
+in the transistors is missing from it. The cause has not been split by part yet, and the item
+stands in the pending list. Until then the largest input above 2 MHz is the transistors'
+estimate, which the datasheet states.
+
+At 8 MHz the input current of each CCCS half in the model reaches its bias (icut, 100 uA at tt
+and 76 uA at ss_cold) near 0.23 V, where the model's compression starts.
+
+The first run of the bench, on commit "Model records bench", failed at tt: at 6 MHz the
+transient's stop time was written with six digits, so every 6 MHz record ended just short of
+its window and the spectrum refused it. The make target recorded the failed run and each
+refused point. The bench now runs one step past the window, and a test checks the window at
+every tone. The thd bench met the same failure at 6 MHz in this check and got the same fix.
+A second run, on commit "Model records: the transient runs one step past the THD window" and
+with the model before its input inductance, gave the same figures within 0.01 V of largest
+input and 0.4 dB of THD at full scale, except at 6 MHz, ss_cold (-61.2 against -60.7 dBc).

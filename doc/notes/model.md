@@ -71,6 +71,18 @@ with lin, read from the imaginary part at 60 MHz. In the linear half circuit tha
 model at tt then gave f0 0.25 % below the transistors at their vtune, Q 2.74 against 2.73,
 31.0 dB against 29.9 dB at 60 MHz, and the same DC gain within 0.01 dB.
 
+**THD above 2 MHz too low.** The model records (Records, section "Model records: largest
+input and compression") gave -56.0 dBc at 4 MHz and full scale at tt, where the transistors'
+thd bench gives -42.1 dBc, and the gap is 31 dB at 6 MHz and 33 dB at 8 MHz and 0.1 V. One
+split was run: the blocks characterised with a 4 MHz tone in place of 2 MHz (outside CI, the
+tt parameters of the model bench's run, by a short script). The CCCS's cubic term grew from
+-3.0e4 to -1.2e5 per A^2 and the others stayed within 25 %, but the model's THD at 4 MHz moved
+only to -57.3 dBc. So each block alone, driven at its nodes' full-scale phasors, does not show
+the distortion that the whole filter has above 2 MHz, and it must come from an interaction
+that the model leaves out. The common-mode holds, whose band ends at 4 MHz, are the first
+suspect, and no run has tested that yet. This item is on the pending list, and the datasheet
+takes the largest input above 2 MHz from the transistors.
+
 ## Left out
 
 At 10 MHz the model's input reactance is about twice the block's (7.9 against 3.6 ohm),
