@@ -162,9 +162,10 @@ The transistors' THD is from the thd bench of the sign-off run, and the model's 
 2 MHz full-scale run. The model has no common-mode loops, so the HD3 that the 4 MHz ripple of
 B, A, ar and vwell adds through the resistors is missing from it. By the HD3 budget those
 terms lie between -61 and -69 dBc each at ff_cold, which is where the model and the
-transistors differ most, together with ff_hot. The model's stopband is 1.1 dB optimistic at
-every corner. How it was built, and what it leaves
-out, is in the design note "Behavioural model from block simulations".
+transistors differ most, together with ff_hot. Above 2 MHz the model's THD is far below the
+transistors' (section Largest input against frequency). The model's stopband is 1.1 dB
+optimistic at every corner. How it was built, and what it leaves out, is in the design note
+"Behavioural model from block simulations".
 
 ## Linearity
 

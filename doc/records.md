@@ -180,8 +180,10 @@ small-signal gain there (-4.64 against -4.66 dB). Its THD above 2 MHz does not: 
 the transistors' THD is 14 dB higher at 4 MHz and at 8 MHz and 31 dB higher at 6 MHz, and at
 8 MHz and 0.1 V it is 33 dB higher. The model's
 HD3 terms are taken from each block alone at 2 MHz, so a distortion that grows with frequency
-in the transistors is missing from it. The cause has not been split by part yet, and the item
-stands in the pending list. Until then the largest input above 2 MHz is the transistors'
+in the transistors is missing from it. The two splits run so far (blocks characterised at
+4 MHz, and ideal common-mode holds on the transistors) are in the design note "Behavioural
+model from block simulations". Neither closes the gap, and the item stands in the pending
+list. Until then the largest input above 2 MHz is the transistors'
 estimate, which the datasheet states.
 
 At 8 MHz the input current of each CCCS half in the model reaches its bias (icut, 100 uA at tt

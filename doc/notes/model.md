@@ -79,9 +79,15 @@ tt parameters of the model bench's run, by a short script). The CCCS's cubic ter
 -3.0e4 to -1.2e5 per A^2 and the others stayed within 25 %, but the model's THD at 4 MHz moved
 only to -57.3 dBc. So each block alone, driven at its nodes' full-scale phasors, does not show
 the distortion that the whole filter has above 2 MHz, and it must come from an interaction
-that the model leaves out. The common-mode holds, whose band ends at 4 MHz, are the first
-suspect, and no run has tested that yet. This item is on the pending list, and the datasheet
-takes the largest input above 2 MHz from the transistors.
+that the model leaves out. A second split tested the common-mode holds, whose band ends at
+4 MHz: the transistor filter at 4 MHz with ideal holds of 1 S per node at A and B from 9 us
+on (`signoff sim records/offcorner.toml thd_4m --corner tt --samples 0` on a copy whose top
+level carries them, rcnet, cmfb and cccs extracted) gave -44.2 dBc, against -42.1 dBc with the
+real holds. The holds explain 2 dB of the 14. The next suspect is the CCCS input: its
+impedance is nonlinear, and in the filter the harmonics of the X voltage reach A through C1,
+while the block run drives X from ideal current sources and the model's rin is linear. That
+has not been run. This item is on the pending list, and the datasheet takes the largest input
+above 2 MHz from the transistors.
 
 ## Left out
 
