@@ -336,15 +336,23 @@ def bench_main(workdir):
         report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
 
 
+def thd_window(tone):
+    """Whole periods of the tone after the start-up limit, and the transient's stop time as text.
+
+    A stop time that six digits cannot hold ended the record just short of the window (6 MHz),
+    so such a window gets one more step.
+    """
+    window = (THD_START, THD_START + THD_PERIODS / tone)
+    stop = window[1] if abs(float(f"{window[1]:g}") / window[1] - 1) < 1e-12 else window[1] + 0.5e-9
+    return window, f"{stop:.12g}"
+
+
 def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
     # the tone starts at the start-up limit; the harmonics are read over 8 periods once the
     # slow loops have taken up the tone, and the no-signal levels just before it starts
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
-    window = (THD_START, THD_START + THD_PERIODS / tone)
-    # a stop time that six digits cannot hold ended the record just short of the window (6 MHz),
-    # so such a window gets one more step
-    stop = window[1] if abs(float(f"{window[1]:g}") / window[1] - 1) < 1e-12 else window[1] + 0.5e-9
-    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], f"{stop:.12g}",
+    window, stop = thd_window(tone)
+    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], stop,
                            nodes=nodes, delay=THD_TONE_ON)
     if data is None:
         return

@@ -58,7 +58,7 @@ def tone_window(tone):
     The record runs one step past the window, because wrdata writes time with nine digits,
     and at 6 MHz the rounded end of an exact record falls short of the window.
     """
-    window = (fb.THD_START, fb.THD_START + fb.THD_PERIODS / tone)
+    window, _ = fb.thd_window(tone)
     return window, f"{window[1] + STEP:.12g}"
 
 

@@ -380,8 +380,8 @@ def model_figures(workdir, parameters, transistor_vtune):
     spice = model_spice(workdir / "tone", "model_thd", fb.tone_sources([(FULL_SCALE / 2, f"{TONE:g}")],
                                                                         fb.THD_TONE_ON), parameters)
     spice.run(f"alter vtune dc={vtune:.6f}")
-    window = (fb.THD_START, fb.THD_START + fb.THD_PERIODS / TONE)
-    data = fb.transient(spice, workdir / "tone", f"{window[1]:g}", "0.5n", ["v(outp)", "v(outn)"])
+    window, stop = fb.thd_window(TONE)
+    data = fb.transient(spice, workdir / "tone", stop, "0.5n", ["v(outp)", "v(outn)"])
     spice.close()
     output = data["v(outp)"] - data["v(outn)"]
     figures["hd2_db"], figures["hd3_db"] = harmonics_db(data["time"], output, TONE, window)
