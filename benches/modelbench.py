@@ -18,7 +18,7 @@ import filterbench as fb  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.conductance import anchor, fit_softplus  # noqa: E402
 from measure.dc import offset_mv  # noqa: E402
-from measure.harmonics import phasors, series_terms  # noqa: E402
+from measure.harmonics import memory_terms, phasors, series_terms  # noqa: E402
 from measure.response import attenuation_db, dc_gain_db, pole_pair  # noqa: E402
 from measure.spectrum import harmonics_db, thd_db  # noqa: E402
 from measure.table import read_table  # noqa: E402
@@ -29,6 +29,9 @@ TONE = 2e6
 FULL_SCALE = fb.FULL_SCALE_DIFF
 # block transients: settle, then eight periods of the tone
 SETTLE = 1e-6
+# the CCCS input regulation is AC-coupled (a pole near 90 kHz), and the tail that the tone's start
+# leaves in the X voltage lasts several us: at 1 us it read as -26 dB of differential HD2
+CCCS_SETTLE = 15e-6
 PERIODS = 8
 # vtune points of the resistor law, over the search's range
 LAW_POINTS = 14
@@ -90,11 +93,11 @@ def single_ac(spice, frequency):
     spice.run(f"ac lin 1 {frequency:g} {frequency:g}")
 
 
-def tone_record(spice, workdir, nodes):
+def tone_record(spice, workdir, nodes, settle=SETTLE):
     """Transient of one settle time and eight periods of the tone; phasors 1 to 3 of each node."""
-    stop = SETTLE + PERIODS / TONE
+    stop = settle + PERIODS / TONE
     data = fb.transient(spice, workdir, f"{stop:g}", "0.5n", nodes)
-    window = (SETTLE, stop)
+    window = (settle, stop)
     return {node: phasors(data["time"], data[node], TONE, [1, 2, 3], window) for node in nodes}
 
 
@@ -193,7 +196,7 @@ def characterise_cccs(workdir, point, ixq):
                 lin=max(inductance, 0.0), gout=max(admittance.real, 0.0), cout=max(admittance.imag / omega, 0.0))
 
 
-def cccs_distortion(workdir, point, ixq, kgain, half):
+def cccs_distortion(workdir, point, ixq, kgain, rin, half):
     """Series terms of the CCCS with the filter's full-scale X current and B swing at the tone."""
     a, b, x, current = half
     body = BIAS + diode("ivtoi") + diode("icmfb") + f"""
@@ -205,10 +208,16 @@ vb2 b2 0 {sine(point['b2'], -b)}
 vvcm vcm 0 dc {point['vcm']:.6f}
 """
     spice = fb.Spice(block_deck(workdir, "cccs", body), workdir)
-    record = tone_record(spice, workdir, ["i(vb1)", "i(vb2)"])
+    record = tone_record(spice, workdir, ["i(vb1)", "i(vb2)", "v(x1)"], settle=CCCS_SETTLE)
     spice.close()
     output = [p - n for p, n in zip(record["i(vb1)"], record["i(vb2)"])]
-    return series_terms(2 * current, *output, gain=kgain)
+    # most of the mirrors' third order lies in quadrature with the fundamental: their lag
+    # moves with their current
+    m2, n2, m3, n3 = memory_terms(2 * current, *output, TONE, gain=kgain)
+    # the input of half 1 carries the current phasor into the CCCS; its resistive part is
+    # nonlinear beside the reactance, so its terms are read against the current
+    e2, e3 = series_terms(current, *record["v(x1)"], gain=rin, against_drive=True)
+    return dict(m2=m2, n2=n2, m3=m3, n3=n3, e2=e2, e3=e3)
 
 
 def characterise_cmfb(workdir, point):
@@ -325,8 +334,8 @@ def characterise(workdir, point):
     # full-scale phasors of the linear model, then the distortion of the CCCS and of the network
     half = network.half_phasors(parameters, point["vtune"], TONE, FULL_SCALE)
     g1, g2 = network.conductances(parameters, point["vtune"])
-    parameters["m2"], parameters["m3"] = cccs_distortion(workdir / "cccs_tone", point, ixq,
-                                                         parameters["kgain"], half)
+    parameters.update(cccs_distortion(workdir / "cccs_tone", point, ixq, parameters["kgain"], parameters["rin"],
+                                      half))
     parameters.update(rcnet_distortion(workdir / "rcnet_tone", point, point["vtune"], half,
                                        elements["g1"], elements["g2"]))
     print(f"# resistors at vtune {point['vtune']:.4f} V: R1 {1 / elements['g1']:.1f}, "
@@ -336,8 +345,8 @@ def characterise(workdir, point):
 
 # the model in the filter's fixture
 
-MODEL_PARAMETERS = ("gm", "tau_gm", "vos", "k2", "k3", "itail", "rin", "lin", "kgain", "tau_k", "m2", "m3", "icut", "ios",
-                    "gout", "cout", "ga", "ca", "gb", "cb", "c1", "c2", "c3", "cab", "cx", "g1on", "v1on", "s1", "g2on",
+MODEL_PARAMETERS = ("gm", "tau_gm", "vos", "k2", "k3", "itail", "rin", "lin", "e2", "e3", "kgain", "tau_k", "m2", "m3", "n2", "n3",
+                    "icut", "ios", "gout", "cout", "ga", "ca", "gb", "cb", "c1", "c2", "c3", "cab", "cx", "g1on", "v1on", "s1", "g2on",
                     "v2on", "s2", "g1off", "g2off", "a12", "a13", "a22", "a23", "idd")
 
 

@@ -86,9 +86,9 @@ test or run that now covers it. Figures quoted in the last column come from the 
        that records compression at 8 MHz.
      - make compression-transistors, run once at tt with the drawn blocks extracted, gives
        1.1 dB of compression and -25 dBc of HD3 at full scale and 8 MHz. The datasheet states
-       the largest input against frequency: from make model-records up to 2 MHz (421 mV at
-       tt), and from transistor runs above, where the model's THD is too low (0.19 V at 4 MHz,
-       0.15 V at 6 MHz, 0.10 V at 8 MHz, tt, estimated).
+       the largest input against frequency: from make model-records up to 2 MHz (492 mV at
+       tt), and from transistor runs above, where the model's THD is 4 to 9 dB too low
+       (0.19 V at 4 MHz, 0.15 V at 6 MHz, 0.10 V at 8 MHz, tt, estimated).
    * - R8
      - Matched common-mode injectors at A1 and A2 add their mismatch to the offset, at
        1/(K G_m), with no budget line, and their size fights the loop's speed.

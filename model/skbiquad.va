@@ -22,15 +22,22 @@ module skbiquad(vdd, vss, inp, inn, outp, outn, agnd, vtune, iref);
     parameter real k3 = 0;
     parameter real itail = 1 from (0:inf);
 
-    // CCCS: per half rin and lin from X to agnd, i(b1) - i(b2) = kgain (w + m2 w^2 + m3 w^3) + ios,
-    // w = i_in1 - i_in2 lagged by tau_k, and gout, cout at each B; a half's input cuts off once
-    // its signal current reaches its bias icut
+    // CCCS: per half rin and lin from X to agnd, v(x) = rin (i + e2 i^2 + e3 i^3) + lin di/dt for
+    // the half's input current i,
+    // i(b1) - i(b2) = kgain (w + m2 w^2 + m3 w^3 + d/dt (n2 w^2 + n3 w^3)) + ios,
+    // w = i_in1 - i_in2 lagged by tau_k, and gout, cout at each B; n2 and n3 are the lag of the
+    // mirrors that moves with their current; a half's input cuts off once its signal current
+    // reaches its bias icut
     parameter real rin = 50 from (0:inf);
     parameter real lin = 0 from [0:inf);
+    parameter real e2 = 0;
+    parameter real e3 = 0;
     parameter real kgain = 3.5;
     parameter real tau_k = 0 from [0:inf);
     parameter real m2 = 0;
     parameter real m3 = 0;
+    parameter real n2 = 0;
+    parameter real n3 = 0;
     parameter real icut = 1 from (0:inf);
     parameter real ios = 0;
     parameter real gout = 0 from [0:inf);
@@ -116,13 +123,17 @@ module skbiquad(vdd, vss, inp, inn, outp, outn, agnd, vtune, iref);
         // CCCS input, lag and output
         I(x1, xi1) <+ V(x1, xi1) / rin;
         I(x2, xi2) <+ V(x2, xi2) / rin;
-        V(inductor1) <+ lin * ddt(I(inductor1));
-        V(inductor2) <+ lin * ddt(I(inductor2));
+        V(inductor1) <+ lin * ddt(I(inductor1)) + rin * (e2 * I(inductor1) * I(inductor1)
+                                                         + e3 * I(inductor1) * I(inductor1) * I(inductor1));
+        V(inductor2) <+ lin * ddt(I(inductor2)) + rin * (e2 * I(inductor2) * I(inductor2)
+                                                         + e3 * I(inductor2) * I(inductor2) * I(inductor2));
         I(klag) <+ -(cutoff(V(x1, xi1) / rin, icut) - cutoff(V(x2, xi2) / rin, icut));
         I(klag) <+ (V(klag) + ddt(tau_k * V(klag))) / lscale;
         w = V(klag) / lscale;
         I(agnd, b1) <+ (kgain * (w + m2 * w * w + m3 * w * w * w) + ios) / 2;
         I(agnd, b2) <+ -(kgain * (w + m2 * w * w + m3 * w * w * w) + ios) / 2;
+        I(agnd, b1) <+ kgain * ddt(n2 * w * w + n3 * w * w * w) / 2;
+        I(agnd, b2) <+ -kgain * ddt(n2 * w * w + n3 * w * w * w) / 2;
         I(b1, agnd) <+ gout * V(b1, agnd) + ddt(cout * V(b1, agnd));
         I(b2, agnd) <+ gout * V(b2, agnd) + ddt(cout * V(b2, agnd));
 

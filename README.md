@@ -83,9 +83,9 @@ cmfb_phase_margin, the bias start-up device removed (`bias_no_startup.patch`) fa
 and the B hold sensing one side only (`hold_senses_one_side.patch`) fails thd. The fourth
 circuit fault, the vtoi's degeneration resistors at half length
 (`vtoi_short_degeneration.patch`), was added with the model: it moves the model's DC gain
-from -11.1 to -6.3 dB and its HD3 from -55.9 to -39.8 dBc at tt (`signoff sim
-signoff/biquad.toml model --corner tt` on a patched copy with the model of commit "Model: the CCCS
-input is rin in series with lin"), and fails thd at ss_cold with -36.9 dBc (`signoff sim
+from -11.1 to -6.3 dB and its HD3 from -58.8 to -42.5 dBc at tt (`signoff sim
+signoff/biquad.toml model --corner tt` on a patched copy with the model of commit "Model: the
+CCCS's quadrature third order and its nonlinear input"), and fails thd at ss_cold with -36.9 dBc (`signoff sim
 signoff/biquad.toml thd --corner ss_cold` on a patched copy of the circuit). The layout
 faults of rcnet, cmfb and cccs are in their own configurations, `signoff/rcnet.toml`,
 `signoff/cmfb.toml` and `signoff/cccs.toml`, which gave SIGNOFF PASS in the same run of

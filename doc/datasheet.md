@@ -90,8 +90,8 @@ is `signoff sim signoff/biquad.toml tune main thd noise qsens cmfb rgc dc power 
 --schematic` on the same commit. No circuit, layout or bench deck has changed since, except
 the rgc bench's sweep, whose figures are from `signoff sim signoff/biquad.toml rgc --corner C`
 on commit "Loop margins refuse a sweep that ends above unity". The model column is `signoff
-sim signoff/biquad.toml model --corner C` at the five corners on commit "Model: the CCCS input
-is rin in series with lin", with its blocks extracted as in the sign-off. Rows with 3 sigma
+sim signoff/biquad.toml model --corner C` at the five corners on commit "Model: the CCCS's
+quadrature third order and its nonlinear input", with its blocks extracted as in the sign-off. Rows with 3 sigma
 use 30 fixed-seed mismatch samples on the transistors, while the model has no mismatch. The
 margin is that of the extracted column.
 
@@ -105,8 +105,8 @@ margin is that of the extracted column.
 | q_sensitivity to K | at most 8 | 5.0 (ff_cold) | 4.6 (ff_cold) | 3.4 | not run |
 | network_cm, 3 sigma | +/-15 mV | -12.5 mV (ff_hot) | -7.9 mV (ff_cold) | 7.1 mV | not modelled |
 | offset, 3 sigma | +/-6 mV | 8.2 mV (ss_cold) | -8.5 mV (ss_hot) | -2.5 mV, not met | below 1 uV, systematic only |
-| thd, 2 MHz full scale | at most -50 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | 2.2 dB | -52.3 dBc (ss_cold) |
-| thd_stretch | at most -60 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | stretch, not met | -52.3 dBc (ss_cold) |
+| thd, 2 MHz full scale | at most -50 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | 2.2 dB | -53.6 dBc (ss_cold) |
+| thd_stretch | at most -60 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | stretch, not met | -53.6 dBc (ss_cold) |
 | stopband, DC gain over 60 MHz gain | at least 26 dB | 28.4 dB (ss_hot) | 27.4 dB (ss_hot) | 1.4 dB | 28.5 dB (ss_hot) |
 | power at tt | at most 12 mW | 7.93 mW | 7.93 mW | 4.07 mW | the transistors' current |
 | snr, 0.1 to 10 MHz (stretch) | at least 60 dB | 58.1 dB (ss_hot) | 58.2 dB (ss_hot) | stretch, not met | noiseless |
@@ -152,18 +152,18 @@ model column above:
 
 | corner | f0 error at the transistors' vtune (magnitude) | Q, model / transistors | DC gain, model / transistors | 60 MHz attenuation, model / transistors | THD at 2 MHz, model / transistors |
 |---|---|---|---|---|---|
-| tt | 0.25 % | 2.744 / 2.726 | -11.12 / -11.12 dB | 31.0 / 29.9 dB | -55.9 / -57.3 dBc |
-| ss_cold | 0.14 % | 2.764 / 2.768 | -12.83 / -12.84 dB | 29.7 / 28.6 dB | -52.3 / -52.2 dBc |
-| ss_hot | 0.24 % | 2.645 / 2.640 | -13.43 / -13.44 dB | 28.5 / 27.4 dB | -57.0 / -57.1 dBc |
-| ff_cold | 0.25 % | 2.786 / 2.751 | -8.72 / -8.71 dB | 33.5 / 32.4 dB | -59.0 / -55.5 dBc |
-| ff_hot | 0.41 % | 2.687 / 2.635 | -9.27 / -9.25 dB | 32.4 / 31.3 dB | -60.0 / -64.0 dBc |
+| tt | 0.25 % | 2.744 / 2.726 | -11.12 / -11.12 dB | 31.0 / 29.9 dB | -58.8 / -57.3 dBc |
+| ss_cold | 0.14 % | 2.764 / 2.768 | -12.83 / -12.84 dB | 29.7 / 28.6 dB | -53.6 / -52.2 dBc |
+| ss_hot | 0.24 % | 2.645 / 2.640 | -13.43 / -13.44 dB | 28.5 / 27.4 dB | -58.1 / -57.1 dBc |
+| ff_cold | 0.25 % | 2.786 / 2.751 | -8.72 / -8.71 dB | 33.5 / 32.4 dB | -60.6 / -55.5 dBc |
+| ff_hot | 0.41 % | 2.687 / 2.635 | -9.27 / -9.25 dB | 32.4 / 31.3 dB | -66.4 / -64.0 dBc |
 
 The transistors' THD is from the thd bench of the sign-off run, and the model's from its own
-2 MHz full-scale run. The model has no common-mode loops, so the HD3 that the 4 MHz ripple of
-B, A, ar and vwell adds through the resistors is missing from it. By the HD3 budget those
-terms lie between -61 and -69 dBc each at ff_cold, which is where the model and the
-transistors differ most, together with ff_hot. Above 2 MHz the model's THD is far below the
-transistors' (section Largest input against frequency). The model's stopband is 1.1 dB
+2 MHz full-scale run. The model's THD is 1.0 to 5.1 dB below the transistors'. It has no
+common-mode loops, so the HD3 that the 4 MHz ripple of B, A, ar and vwell adds through the
+resistors is missing from it. By the HD3 budget those terms lie between -61 and -69 dBc each
+at ff_cold, which is where the model and the transistors differ most. Above 2 MHz the model's
+THD is 4 to 9 dB below the transistors' at tt (section Largest input against frequency). The model's stopband is 1.1 dB
 optimistic at every corner. How it was built, and what it leaves out, is in the design note
 "Behavioural model from block simulations".
 
@@ -229,30 +229,31 @@ gates follow their channels only in part, and THD rises again.
 The largest input is the differential peak amplitude at which THD reaches -50 dBc, the limit
 of the thd row. Up to 2 MHz it comes from the model records (Records, section "Model records:
 largest input and compression", `make model-records`, model at tt and ss_cold), which agree
-with the transistors at 2 MHz. Above 2 MHz the model's THD is far too low, so the table gives
-the transistors' figure, estimated from one thd run at tt at each tone with HD3 rising 2 dB
-for each dB of input (same section).
+with the transistors at 2 MHz within 1.5 dB of THD. Above 2 MHz the model's THD is 4 to 9 dB
+too low at tt, so the table gives the transistors' figure, estimated from one thd run at tt
+at each tone with HD3 rising 2 dB for each dB of input (same section), with the model's
+beside it.
 
 | tone | tt | ss_cold | from |
 |---|---|---|---|
-| 0.5 MHz | 495 mV | 399 mV | model |
-| 1 MHz | 481 mV | 388 mV | model |
-| 2 MHz | 421 mV (transistors, estimated: 0.46 V) | 341 mV | model |
-| 4 MHz | 0.19 V | not run | transistors, estimated |
-| 6 MHz | 0.15 V | not run | transistors, estimated |
-| 8 MHz | 0.10 V | not run | transistors, estimated |
+| 0.5 MHz | 501 mV | 402 mV | model |
+| 1 MHz | 504 mV | 401 mV | model |
+| 2 MHz | 492 mV (transistors, estimated: 0.46 V) | 367 mV | model |
+| 4 MHz | 0.19 V (model: 238 mV) | not run (model: 185 mV) | transistors, estimated |
+| 6 MHz | 0.15 V (model: 210 mV) | not run (model: 168 mV) | transistors, estimated |
+| 8 MHz | 0.10 V (model: 135 mV) | not run (model: 109 mV) | transistors, estimated |
 
 Near f0 the section therefore takes only about a third of full scale within -50 dBc, and at
 8 MHz a full-scale tone is compressed by 1.1 dB with -25 dBc of HD3 (Records, section
 "Compression at 8 MHz, tt", `make compression-transistors`). A channel filter that places this
 section must keep the signal near f0 below about 0.1 V differential peak, or accept the
-distortion there. The model's 1 dB compression point at 8 MHz is 279 mV at tt and 234 mV at
+distortion there. The model's 1 dB compression point at 8 MHz is 292 mV at tt and 245 mV at
 ss_cold.
 
 ![THD against input amplitude at tt, model](thd_amplitude.png)
 
 The plot is from `make model-plot`, the model at tt from the same run. Its curves above 2 MHz
-are the model's and lie well below the transistors' (see above).
+are the model's and lie 4 to 9 dB below the transistors' (see above).
 
 ## Noise
 
@@ -329,7 +330,9 @@ tt run of the model column above:
 | vos | vtoi offset (systematic) | below 1 nV |
 | kgain, tau_k | CCCS current gain and its lag | 3.502, 2.14 ns |
 | rin, lin | CCCS input per half: 10 MHz resistance, 60 MHz inductance | 92.0 ohm, 125 nH |
-| m2, m3 | CCCS second and third order, per A and per A^2 of differential input current | -0.020, -2.99e4 |
+| m2, m3 | CCCS second and third order, per A and per A^2 of differential input current | 0.032, -2.87e4 |
+| n2, n3 | CCCS terms d/dt (n2 w^2 + n3 w^3), the lag that moves with the mirrors' current | 1.44e-8 s/A, -8.29e-3 s/A^2 |
+| e2, e3 | CCCS input resistance per half, second and third order, per A and per A^2 of its current | 3.29e3, 1.99e7 |
 | icut | bias of each CCCS input, where a half cuts off | 100.4 uA |
 | ios | CCCS output offset current (systematic) | below 1 pA |
 | gout, cout | CCCS output at each B | 1.17 uS, 0.18 pF |
@@ -366,6 +369,6 @@ arrays; the Layout notes give the floorplans, the patterns and each block's figu
 The offset misses 6 mV (above). SNR meets its 60 dB stretch row at tt, ss_cold and ff_cold
 but not at ss_hot (58.2 dB) or ff_hot (59.8 dB). THD meets the -60 dBc stretch row only at
 ff_hot. Near f0 the largest input for -50 dBc falls to about 0.1 V differential peak at 8 MHz,
-and a full-scale tone there is compressed by 1.1 dB. The model's THD above 2 MHz is 14 to
-33 dB below the transistors', so its long records of THD hold up to 2 MHz only. The offset
+and a full-scale tone there is compressed by 1.1 dB. The model's THD above 2 MHz is 4 to
+9 dB below the transistors' at tt, so its long records of THD are optimistic there. The offset
 and that model item are on the pending list.

@@ -129,9 +129,11 @@ then runs skbiquad.va alone in the filter's fixture, tuned once with the same se
 point is a transient from power-up in that one ngspice process, with the tone switched on at
 10 us and THD read from harmonics 2 to 9 over 8 whole periods from 12 us. The figures below
 are model figures from one run of each corner, made with `signoff sim records/offcorner.toml
-model_records --corner C --samples 0` on commit "Merge records", which holds the model of
-commit "Model: the CCCS input is rin in series with lin". The two corners ran side by side
-rather than one after the other as the make target does.
+model_records --corner C --samples 0` on the files of commit "Model: the CCCS's quadrature
+third order and its nonlinear input", run from copies of them before that commit was made.
+The two corners ran side by side rather than one after the other as the make target does.
+The figures of the model before it (commit "Merge records") are in the last table of this
+section.
 
 The largest input is the differential peak amplitude at which THD first rises through
 -50 dBc. The bench runs a ladder of 50 mV to 0.3 V in 50 mV steps plus 1.5 V, bisects 10
@@ -140,17 +142,17 @@ nearest points.
 
 | tone | largest input, tt | largest input, ss_cold | THD at full scale, tt | THD at full scale, ss_cold |
 |---|---|---|---|---|
-| 0.5 MHz | 495 mV | 399 mV | -58.8 dBc | -55.0 dBc |
-| 1 MHz | 481 mV | 388 mV | -58.3 dBc | -54.5 dBc |
-| 2 MHz | 421 mV | 341 mV | -55.9 dBc | -52.3 dBc |
-| 4 MHz | 427 mV | 360 mV | -56.0 dBc | -53.2 dBc |
-| 6 MHz | 389 mV | 324 mV | -68.3 dBc | -60.7 dBc |
-| 8 MHz | 236 mV | 198 mV | -38.3 dBc | -34.7 dBc |
+| 0.5 MHz | 501 mV | 402 mV | -59.1 dBc | -55.2 dBc |
+| 1 MHz | 504 mV | 401 mV | -59.2 dBc | -55.1 dBc |
+| 2 MHz | 492 mV | 367 mV | -58.8 dBc | -53.6 dBc |
+| 4 MHz | 238 mV | 185 mV | -46.2 dBc | -42.2 dBc |
+| 6 MHz | 210 mV | 168 mV | -44.1 dBc | -40.3 dBc |
+| 8 MHz | 135 mV | 109 mV | -34.2 dBc | -31.5 dBc |
 
 | corner | 1 dB compression at 8 MHz, model |
 |---|---|
-| tt | 279 mV |
-| ss_cold | 234 mV |
+| tt | 292 mV |
+| ss_cold | 245 mV |
 
 ![THD against input amplitude at tt, model](thd_amplitude.png)
 
@@ -166,25 +168,36 @@ sign-off and from the compression record above:
 
 | tone, input | THD, transistors | THD, model | largest input, transistors, estimated | largest input, model |
 |---|---|---|---|---|
-| 2 MHz, 0.3 V | -57.3 dBc | -55.9 dBc | 0.46 V | 0.42 V |
-| 4 MHz, 0.3 V | -42.1 dBc | -56.0 dBc | 0.19 V | 0.43 V |
-| 6 MHz, 0.3 V | -37.7 dBc | -68.3 dBc | 0.15 V | 0.39 V |
-| 8 MHz, 0.1 V | -51.0 dBc | -83.9 dBc | 0.10 V | 0.24 V |
-| 8 MHz, 0.3 V | -24.9 dBc | -38.3 dBc | | |
+| 2 MHz, 0.3 V | -57.3 dBc | -58.8 dBc | 0.46 V | 0.49 V |
+| 4 MHz, 0.3 V | -42.1 dBc | -46.2 dBc | 0.19 V | 0.24 V |
+| 6 MHz, 0.3 V | -37.7 dBc | -44.1 dBc | 0.15 V | 0.21 V |
+| 8 MHz, 0.1 V | -51.0 dBc | -55.1 dBc | 0.10 V | 0.13 V |
+| 8 MHz, 0.3 V | -24.9 dBc | -34.2 dBc | | |
 
 The transistors' largest input is estimated from the one point at each tone with HD3 rising
 2 dB for each dB of input, which the compression record shows at 8 MHz between 0.03 and
-0.15 V. The model agrees at 2 MHz, where its distortion terms are measured, and its 1 dB
-compression at 8 MHz (279 mV) agrees with the transistors' (1.09 dB at 0.3 V), as does its
-small-signal gain there (-4.64 against -4.66 dB). Its THD above 2 MHz does not: at full scale
-the transistors' THD is 14 dB higher at 4 MHz and at 8 MHz and 31 dB higher at 6 MHz, and at
-8 MHz and 0.1 V it is 33 dB higher. The model's
-HD3 terms are taken from each block alone at 2 MHz, so a distortion that grows with frequency
-in the transistors is missing from it. The two splits run so far (blocks characterised at
-4 MHz, and ideal common-mode holds on the transistors) are in the design note "Behavioural
-model from block simulations". Neither closes the gap, and the item stands in the pending
-list. Until then the largest input above 2 MHz is the transistors'
-estimate, which the datasheet states.
+0.15 V. The model's 1 dB compression at 8 MHz (292 mV) agrees with the transistors' (1.09 dB
+at 0.3 V), as does its small-signal gain there (-4.63 against -4.66 dB). Its THD lies 1.5 dB
+below the transistors' at 2 MHz, 4.1 dB at 4 MHz, 6.4 dB at 6 MHz, and 4.1 dB and 9.3 dB at
+8 MHz and 0.1 V and 0.3 V, so its largest input above 2 MHz is 1.2 to 1.4 times the
+transistors' estimate. The model of commit "Merge records" was 14 to 33 dB optimistic there,
+because it took the CCCS's third order only in phase with the fundamental and had a linear
+CCCS input; how each was found, by splits of the transistor filter with ideal blocks, is in
+the design note "Behavioural model from block simulations". Its figures, from the run named
+above on that commit:
+
+| tone | largest input, tt | largest input, ss_cold | THD at full scale, tt | THD at full scale, ss_cold |
+|---|---|---|---|---|
+| 0.5 MHz | 495 mV | 399 mV | -58.8 dBc | -55.0 dBc |
+| 1 MHz | 481 mV | 388 mV | -58.3 dBc | -54.5 dBc |
+| 2 MHz | 421 mV | 341 mV | -55.9 dBc | -52.3 dBc |
+| 4 MHz | 427 mV | 360 mV | -56.0 dBc | -53.2 dBc |
+| 6 MHz | 389 mV | 324 mV | -68.3 dBc | -60.7 dBc |
+| 8 MHz | 236 mV | 198 mV | -38.3 dBc | -34.7 dBc |
+
+with 1 dB compression at 8 MHz of 279 mV (tt) and 234 mV (ss_cold). The gap that is left
+stands in the pending list, and the largest input above 2 MHz in the datasheet stays the
+transistors' estimate.
 
 At 8 MHz the input current of each CCCS half in the model reaches its bias (icut, 100 uA at tt
 and 76 uA at ss_cold) near 0.23 V, where the model's compression starts.

@@ -9,14 +9,16 @@ that the sign-off uses (rcnet, cmfb and cccs extracted, vtoi and bias schematic)
 | block | run | model parameters |
 |---|---|---|
 | vtoi, with bias | op, AC at 10 kHz and 10 MHz, 2 MHz tone at 0.3 V differential peak | gm, tau_gm, vos, k2, k3, itail |
-| cccs, with bias, X driven by current sources, B and vcm held | op, AC at 10 kHz, 10 MHz and 60 MHz into X and at 10 MHz into B, 2 MHz tone at the filter's full-scale X current and B swing | kgain, tau_k, ios, rin, lin, gout, cout, m2, m3, icut |
+| cccs, with bias, X driven by current sources, B and vcm held | op, AC at 10 kHz, 10 MHz and 60 MHz into X and at 10 MHz into B, 2 MHz tone at the filter's full-scale X current and B swing, read after 15 us | kgain, tau_k, ios, rin, lin, gout, cout, m2, m3, n2, n3, e2, e3, icut |
 | cmfb, with bias, A and B held, vcm and ar held | AC at 10 MHz, differential | ga, ca, gb, cb |
 | rcnet, every node held | AC at 10 MHz at 14 vtune points and at the tuned vtune, 2 MHz tone with A, B and X at the filter's full-scale phasors | the R1 and R2 laws, c1, c2, c3, cab, cx, a12, a13, a22, a23 |
 
 The full-scale phasors that drive the tone runs of the CCCS and of rcnet come from the
 model's own linear half circuit (`model/network.py`). Each distortion term is read from the
 second and third harmonic against the phase of the output's fundamental
-(`measure/harmonics.py`). The supply current is the transistor filter's.
+(`measure/harmonics.py`), except the CCCS input's, which is read against its current. The
+in-phase parts give the static terms, and the CCCS output's quadrature parts give its
+derivative terms n2, n3. The supply current is the transistor filter's.
 
 The bench then puts the model into the filter's own fixture (source impedances, the next
 section's vtoi as load), reads the model's f0 at the transistors' tuned vtune, tunes the
@@ -83,10 +85,60 @@ that the model leaves out. A second split tested the common-mode holds, whose ba
 4 MHz: the transistor filter at 4 MHz with ideal holds of 1 S per node at A and B from 9 us
 on (`signoff sim records/offcorner.toml thd_4m --corner tt --samples 0` on a copy whose top
 level carries them, rcnet, cmfb and cccs extracted) gave -44.2 dBc, against -42.1 dBc with the
-real holds. The holds explain 2 dB of the 14. The next suspect is the CCCS input: its
-impedance is nonlinear, and in the filter the harmonics of the X voltage reach A through C1,
-while the block run drives X from ideal current sources and the model's rin is linear. That
-has not been run. This item is on the pending list, and the datasheet takes the largest input
+real holds. The holds explain 2 dB of the 14.
+
+A third split replaced one block at a time by an ideal one in the transistor filter, at 4 MHz,
+full scale and tt (`signoff sim records/offcorner.toml thd_4m --corner tt --samples 0` on
+copies whose top level carries the ideal part, the drawn blocks that stay extracted). The model
+column is the model of that time with the matching terms set to zero (a short script, outside
+CI, with the tt parameters of the model bench):
+
+| transistor filter at 4 MHz, tt | THD, transistors | THD, model with the same terms left out |
+|---|---|---|
+| as built | -42.1 dBc | |
+| vtoi ideal (260.3 uS, its quiescent currents) | -40.5 dBc | |
+| CCCS signal path ideal (rin, lin, kgain and tau_k of the model; its bias and common-mode devices kept) | -58.4 dBc | -55.6 dBc |
+| X linear: the filter's X nodes see rin and lin, and the CCCS as drawn takes a copy of that current | -47.6 dBc | -53.8 dBc |
+| X linear and vtoi ideal | -44.6 dBc | -48.8 dBc |
+
+So the CCCS is the cause, through two terms that the model did not have:
+
+- **Quadrature third order of the mirrors.** The third harmonic of the CCCS tone run's output
+  lies nearly in quadrature with its fundamental: -0.05e-3 - 0.56e-3 j of the fundamental at
+  2 MHz and -0.35e-3 - 1.90e-3 j at 4 MHz. The model took only the in-phase part, 20 dB below
+  the whole. The quadrature part is the mirrors' lag moving with their current, and it grows
+  as the derivative of w^3 does: scaled from 2 MHz by frequency and amplitude squared it
+  predicts 1.81e-3 at 4 MHz. In the filter with X linear, the CCCS's own term (its output's
+  third harmonic less K times its input's) was -2.1e-3 j, as in the block run.
+- **Nonlinear input.** With X linear the transistors give -61.1 dBc at 2 MHz and tt against
+  -57.3 dBc as built (`signoff sim signoff/biquad.toml thd --corner tt --samples 0` on the
+  copy), and each X of the tone run carries -41.5 dB of HD3. The tone run's first 1 us was too
+  short to read X: the input's regulation is AC coupled (a pole near 90 kHz), and the tone's
+  start left a tail that read as -26 dB of differential HD2 after 1 us and -97 dB after 15 us.
+
+The model now adds d/dt (n2 w^2 + n3 w^3) to the CCCS output, from the quadrature parts
+(`measure/harmonics.py`, memory_terms), and e2, e3 to each input's resistance, read against the
+input current's phase because the reactance of the input lies beside them. The CCCS tone run
+settles for 15 us. Step by step at tt, full scale (the first two model rows from the same
+script, the third from the model records):
+
+| THD at tt, full scale | 2 MHz | 4 MHz | 6 MHz | 8 MHz |
+|---|---|---|---|---|
+| model before | -55.9 dBc | -56.0 dBc | -68.3 dBc | -38.3 dBc |
+| with the quadrature terms | -60.3 dBc | -53.8 dBc | -49.6 dBc | -37.1 dBc |
+| with the nonlinear input as well | -58.8 dBc | -46.2 dBc | -44.1 dBc | -34.2 dBc |
+| transistors | -57.3 dBc | -42.1 dBc | -37.7 dBc | -24.9 dBc |
+
+The quadrature terms alone took the 2 MHz figure 3 dB past the transistors' and ff_cold to
+-88.4 dBc against -55.5 dBc, where they cancelled the in-phase terms; with the input terms the
+five corners lie within 1.0 to 5.1 dB of the transistors at 2 MHz. What is left above 2 MHz
+is the input's regulation loop. Its nonlinearity follows neither a static nor a derivative
+term: the third harmonic of X per half, read against the current, is 0.0067 + 0.0050 j of its
+fundamental at 2 MHz and 0.0143 + 0.0044 j at 4 MHz. The input impedance per half falls from
+596 ohm at 10 kHz to 92 ohm above 1 MHz as the loop takes over, and a model of that loop,
+with Mi's own square law inside it, is the next step. With X linear and the vtoi ideal, 4 dB
+also remain between the CCCS in the filter and the model's (-44.6 against -48.8 dBc). The
+item stays on the pending list with these figures, and the datasheet takes the largest input
 above 2 MHz from the transistors.
 
 ## Left out
