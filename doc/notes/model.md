@@ -131,15 +131,20 @@ script, the third from the model records):
 
 The quadrature terms alone took the 2 MHz figure 3 dB past the transistors' and ff_cold to
 -88.4 dBc against -55.5 dBc, where they cancelled the in-phase terms; with the input terms the
-five corners lie within 1.0 to 5.1 dB of the transistors at 2 MHz. What is left above 2 MHz
-is the input's regulation loop. Its nonlinearity follows neither a static nor a derivative
-term: the third harmonic of X per half, read against the current, is 0.0067 + 0.0050 j of its
-fundamental at 2 MHz and 0.0143 + 0.0044 j at 4 MHz. The input impedance per half falls from
-596 ohm at 10 kHz to 92 ohm above 1 MHz as the loop takes over, and a model of that loop,
-with Mi's own square law inside it, is the next step. With X linear and the vtoi ideal, 4 dB
-also remain between the CCCS in the filter and the model's (-44.6 against -48.8 dBc). The
-item stays on the pending list with these figures, and the datasheet takes the largest input
-above 2 MHz from the transistors.
+five corners lie within 1.0 to 5.1 dB of the transistors at 2 MHz.
+
+Two parts of the gap above 2 MHz are known and not yet closed. The input's nonlinearity grows
+faster than a static term: the third harmonic of X per half, read against the current, is
+0.0067 + 0.0050 j of its fundamental at 2 MHz and 0.0143 + 0.0044 j at 4 MHz, where the static
+term read at 2 MHz predicts 0.0107, and a derivative term would predict a quadrature part
+that grows instead of shrinking. Above 1 MHz the input's AC-coupled regulation holds its
+loop gain (the impedance per half falls from 596 ohm at 10 kHz to 92 ohm above 1 MHz), so a
+model of that loop would change this little. And with X linear and the vtoi ideal, 4 dB
+remain between the transistors and the model (-44.6 against -48.8 dBc), although the
+CCCS's own term in that filter equals the block run's; that part has not been split further
+(rcnet and cmfb in the filter are the candidates left). The item stays on the pending list
+with these figures, and the datasheet takes the largest input above 2 MHz from the
+transistors.
 
 ## Left out
 
