@@ -141,8 +141,11 @@ that grows instead of shrinking. Above 1 MHz the input's AC-coupled regulation h
 loop gain (the impedance per half falls from 596 ohm at 10 kHz to 92 ohm above 1 MHz), so a
 model of that loop would change this little. And with X linear and the vtoi ideal, 4 dB
 remain between the transistors and the model (-44.6 against -48.8 dBc), although the
-CCCS's own term in that filter equals the block run's; that part has not been split further
-(rcnet and cmfb in the filter are the candidates left). The item stays on the pending list
+CCCS's own term in that filter equals the block run's. Ideal common-mode holds of 1 S per
+node at A and B as well, against the common mode low-passed over 1 us and switched in at 9 us
+(the same thd_4m run on a copy), gave -46.3 dBc, so the common-mode ripple that the model
+leaves out gives 1.7 dB of the 4, and 2.5 dB are not split further (rcnet and cmfb in the
+filter are the candidates left). The item stays on the pending list
 with these figures, and the datasheet takes the largest input above 2 MHz from the
 transistors.
 
