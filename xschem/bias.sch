@@ -294,13 +294,13 @@ C {lab_pin.sym} 800 2370 0 1 {name=l121 lab=vcpt}
 N 800 2310 880 2310 {lab=vdd}
 C {lab_pin.sym} 880 2310 0 1 {name=l122 lab=vdd}
 T {amplifier pMOS cascode, scaled to 10 uA} 940 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 2580 0 0 {name=RVCN w=1e-6 l=91.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 2580 0 0 {name=RVCN w=1e-6 l=122.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 300 2550 300 2520 {lab=vcn}
 C {lab_pin.sym} 300 2520 0 1 {name=l123 lab=vcn}
 N 300 2610 300 2640 {lab=vcnt}
 C {lab_pin.sym} 300 2640 0 1 {name=l124 lab=vcnt}
 T {23.6k: main Vds about Vov + 0.15 V for the L 3u units of the CCCS, which sit 0.09 V above this 2u replica} 460 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 2580 0 0 {name=RVCP w=1e-6 l=243.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 2580 0 0 {name=RVCP w=1e-6 l=321e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 780 2550 780 2520 {lab=vcpt}
 C {lab_pin.sym} 780 2520 0 1 {name=l125 lab=vcpt}
 N 780 2610 780 2640 {lab=vcp}
