@@ -25,7 +25,7 @@ END = 35e-6
 REPLICAS = {"RVCN": ("n", 25e-6), "RVCP": ("p", 10e-6)}
 UNIT_CURRENT = 25e-6
 
-OFFSET_CORNERS = "ss_cold,ss_hot"
+OFFSET_CORNERS = ["ss_cold", "ss_hot"]
 TUNE_CORNER = "ss_hot"
 
 
@@ -127,7 +127,7 @@ def figures(out, bench, corner, sample_pattern="*"):
     return values
 
 
-def point(label, resistance, width, pmos, nmos, bypass, jobs):
+def point(label, resistance, width, pmos, nmos, bypass, corners, samples, jobs):
     """One design point; resistance is a dict by mirror kind, "p" and "n"."""
     folder = STORE / label
     folder.mkdir(parents=True, exist_ok=True)
@@ -136,13 +136,14 @@ def point(label, resistance, width, pmos, nmos, bypass, jobs):
     netlists = dict(base, cccs=bypassed(sized(cccs, pmos, nmos), bypass), bias=bias)
     project = make_copy(folder, netlists)
 
-    simulate(project, folder / "dc", "dc", OFFSET_CORNERS, 30, jobs)
+    simulate(project, folder / "dc", "dc", ",".join(corners), samples, jobs)
     simulate(project, folder / "tune", "tune", TUNE_CORNER, 0, 1)
     row = {"label": label, "rs_p_ohm": resistance["p"], "rs_n_ohm": resistance["n"], "w_um": width * 1e6, "pmos": pmos, "nmos": nmos,
            "bypass_um": bypass}
-    for corner in OFFSET_CORNERS.split(","):
+    row["samples"] = samples
+    for corner in corners:
         offsets = figures(folder / "dc", "dc", corner, "_sample_*").get("vos_mv", [])
-        if len(offsets) != 30:
+        if len(offsets) != samples:
             sys.exit(f"{label}: {len(offsets)} offsets at {corner}, see {folder / 'dc.log'}")
         row[f"offset_{corner}_mv"] = abs(np.mean(offsets)) + 3 * np.std(offsets, ddof=1)
         row[f"sigma_{corner}_mv"] = np.std(offsets, ddof=1)
@@ -162,6 +163,8 @@ def main():
     parser.add_argument("--pmos", help="pMOS unit W/L in um (schematic's if unset)")
     parser.add_argument("--nmos", help="nMOS unit W/L in um (schematic's if unset)")
     parser.add_argument("--bypass", type=float, help="bypass capacitor side in um (schematic's if unset)")
+    parser.add_argument("--corners", default=",".join(OFFSET_CORNERS), help="corners of the offset runs")
+    parser.add_argument("--samples", type=int, default=30, help="mismatch samples of the offset runs")
     parser.add_argument("--tag", default="", help="added to each point's folder name")
     parser.add_argument("-j", "--jobs", type=int, default=2, help="points run at once, 2 cores each")
     args = parser.parse_args()
@@ -169,16 +172,20 @@ def main():
     points = [dict(p=value, n=value if args.rs_n is None else args.rs_n) for value in args.rs]
     labels = [f"rs{values['p'] / 1e3:g}k_{values['n'] / 1e3:g}k_w{args.width * 1e6:g}{args.tag}" for values in points]
     with ThreadPoolExecutor(args.jobs) as pool:
-        rows = list(pool.map(lambda item: point(item[0], item[1], args.width, args.pmos, args.nmos, args.bypass, 2),
+        rows = list(pool.map(lambda item: point(item[0], item[1], args.width, args.pmos, args.nmos, args.bypass,
+                                               args.corners.split(","), args.samples, 2),
                              zip(labels, points)))
-    print("| R_s pMOS | R_s nMOS | rppd w | pMOS unit | nMOS unit | bypass | offset ss_cold | offset ss_hot | reach ss_hot "
-          "| stopband ss_hot | Q ss_hot |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    corners = args.corners.split(",")
+    offsets = " | ".join(f"offset {corner}, sigma" for corner in corners)
+    print(f"| R_s pMOS | R_s nMOS | rppd w | pMOS unit | nMOS unit | bypass | {offsets} | reach {TUNE_CORNER} "
+          f"| stopband {TUNE_CORNER} | Q {TUNE_CORNER} |")
+    print("|---" * (9 + len(corners)) + "|")
     for row in rows:
-        print(f"| {row['rs_p_ohm'] / 1e3:g} kohm | {row['rs_n_ohm'] / 1e3:g} kohm | {row['w_um']:g} um | {row['pmos'] or 'as drawn'} "
-              f"| {row['nmos'] or 'as drawn'} | {row['bypass_um'] or 'as drawn'} | {row['offset_ss_cold_mv']:.2f} mV | {row['offset_ss_hot_mv']:.2f} mV "
-              f"| {row['reach_mhz']:.2f} MHz | {row['atten60_db']:.2f} dB | {row['q']:.3f} |")
-
+        offsets = " | ".join(f"{row[f'offset_{corner}_mv']:.2f} mV, {row[f'sigma_{corner}_mv']:.2f} mV"
+                             for corner in corners)
+        print(f"| {row['rs_p_ohm'] / 1e3:g} kohm | {row['rs_n_ohm'] / 1e3:g} kohm | {row['w_um']:g} um "
+              f"| {row['pmos'] or 'as drawn'} | {row['nmos'] or 'as drawn'} | {row['bypass_um'] or 'as drawn'} "
+              f"| {offsets} | {row['reach_mhz']:.2f} MHz | {row['atten60_db']:.2f} dB | {row['q']:.3f} |")
 
 if __name__ == "__main__":
     main()

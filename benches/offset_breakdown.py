@@ -22,6 +22,9 @@ STORE = ROOT / "build" / "offset"
 # evaluated. With mm_ok=0 an instance takes none.
 DRAWS = {"sg13_hv_nmos": 24, "sg13_hv_pmos": 24, "rppd": 3, "rhigh": 3, "cap_cmim": 2}
 
+# figures of the dc bench that the breakdown can split, with their scale to mV
+FIGURES = {"vos_mv": 1.0, "acm": 1e3, "bcm": 1e3}
+
 DEVICE_LINE = re.compile(r"^X(\S+)\s.*?\s(" + "|".join(DRAWS) + r")\s")
 
 # parts of the breakdown, matched pairs together
@@ -131,15 +134,20 @@ def make_copy(folder, selectors):
     return project
 
 
-def read_offsets(out):
-    offsets = {}
+def read_figures(out):
+    """Every figure of the breakdown from each run's log, in mV, as lists in sample order."""
+    runs = {}
     for log in sorted((out / "spec" / "dc").glob("*/run.log")):
-        found = re.findall(r"^vos_mv = (\S+)", log.read_text(), re.M)
-        if len(found) != 1:
-            sys.exit(f"no vos_mv in {log}")
+        text = log.read_text()
+        values = {}
+        for figure, scale in FIGURES.items():
+            found = re.findall(rf"^{figure}\s*=\s*(\S+)", text, re.M)
+            if len(found) != 1:
+                sys.exit(f"no {figure} in {log}")
+            values[figure] = scale * float(found[0])
         match = re.search(r"_sample_(\d+)$", log.parent.name)
-        offsets[int(match.group(1)) if match else 0] = float(found[0])
-    return [offsets[key] for key in sorted(offsets)]
+        runs[int(match.group(1)) if match else 0] = values
+    return {figure: [runs[key][figure] for key in sorted(runs)] for figure in FIGURES}
 
 
 def run(name, selectors, corner, samples, jobs):
@@ -153,12 +161,12 @@ def run(name, selectors, corner, samples, jobs):
                "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
     result = subprocess.run(command, cwd=project, capture_output=True, text=True)
     (folder / "signoff.log").write_text(result.stdout + result.stderr)
-    offsets = read_offsets(out)
-    if len(offsets) != max(samples, 1):
-        sys.exit(f"{name}: {len(offsets)} results, see {folder / 'signoff.log'}")
+    figures = read_figures(out)
+    if len(figures["vos_mv"]) != max(samples, 1):
+        sys.exit(f"{name}: {len(figures['vos_mv'])} results, see {folder / 'signoff.log'}")
 
     record = {"name": name, "corner": corner, "samples": samples, "netlists": netlist_digest(),
-              "selectors": selectors, "vos_mv": offsets}
+              "selectors": selectors, "figures": figures}
     (folder / "vos.json").write_text(json.dumps(record, indent=1))
     shutil.rmtree(project)
     return record
@@ -171,15 +179,16 @@ def load(corner, name):
 
 # statistics
 
-def table(corner, nominal, full, parts, samples):
-    offset = nominal["vos_mv"][0]
-    whole = np.array(full["vos_mv"][:samples]) - offset
-    variance = np.var(np.array(full["vos_mv"]) - offset, ddof=1)
-    script = "python3 benches/offset_breakdown.py parts"
+def table(corner, nominal, full, parts, samples, figure="vos_mv"):
+    offset = nominal["figures"][figure][0]
+    values = full["figures"][figure]
+    whole = np.array(values[:samples]) - offset
+    variance = np.var(np.array(values) - offset, ddof=1)
+    script = "python3 benches/offset_breakdown.py parts" + ("" if figure == "vos_mv" else f" --figure {figure}")
 
-    print(f"\n{corner}: offset with no mismatch {offset:+.3f} mV (`{script} --corner {corner}`, nominal); "
-          f"whole part, {len(full['vos_mv'])} samples: mean {np.mean(full['vos_mv']):+.3f} mV, "
-          f"sigma {np.sqrt(variance):.3f} mV, mean + 3 sigma {abs(np.mean(full['vos_mv'])) + 3 * np.sqrt(variance):.2f} mV")
+    print(f"\n{corner}, {figure}: {offset:+.3f} mV with no mismatch (`{script} --corner {corner}`, nominal); "
+          f"whole part, {len(values)} samples: mean {np.mean(values):+.3f} mV, "
+          f"sigma {np.sqrt(variance):.3f} mV, mean + 3 sigma {abs(np.mean(values)) + 3 * np.sqrt(variance):.2f} mV")
     print("| part | sigma (mV) | mean shift (mV) | share of the whole variance (%) | command |")
     print("|---|---|---|---|---|")
     for name, dev in parts:
@@ -246,6 +255,8 @@ def main():
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--samples", type=int, default=16, help="samples per part")
     parser.add_argument("--full-samples", type=int, default=30)
+    parser.add_argument("--figure", choices=sorted(FIGURES), default="vos_mv",
+                        help="dc figure to split: the offset, or the common mode of A or B")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--rerun", action="store_true")
     args = parser.parse_args()
@@ -260,7 +271,8 @@ def main():
 
     def ensure(name, selectors, samples):
         record = load(args.corner, name)
-        stale = record is None or record["samples"] != samples or record.get("netlists") != digest
+        stale = (record is None or record["samples"] != samples or record.get("netlists") != digest
+                 or "figures" not in record)
         if stale or args.rerun:
             print(f"running {name} at {args.corner}, {samples} samples", flush=True)
             record = run(name, selectors, args.corner, samples, args.jobs)
@@ -272,8 +284,8 @@ def main():
     if args.action == "run":
         name, selectors = args.names[0], args.names[1:]
         record = ensure(name, selectors, args.samples)
-        dev = np.array(record["vos_mv"]) - nominal["vos_mv"][0]
-        print(f"{name}: sigma {dev.std(ddof=1):.3f} mV, mean shift {dev.mean():+.3f} mV")
+        dev = np.array(record["figures"][args.figure]) - nominal["figures"][args.figure][0]
+        print(f"{name}, {args.figure}: sigma {dev.std(ddof=1):.3f} mV, mean shift {dev.mean():+.3f} mV")
         return
 
     unknown = [name for name in args.names if name not in PARTS]
@@ -282,8 +294,8 @@ def main():
     parts = []
     for name in args.names or PARTS:
         record = ensure(name, PARTS[name], args.samples)
-        parts.append((name, np.array(record["vos_mv"]) - nominal["vos_mv"][0]))
-    table(args.corner, nominal, full, parts, args.samples)
+        parts.append((name, np.array(record["figures"][args.figure]) - nominal["figures"][args.figure][0]))
+    table(args.corner, nominal, full, parts, args.samples, args.figure)
 
 
 if __name__ == "__main__":

@@ -267,7 +267,7 @@ C {lab_pin.sym} 320 2100 0 1 {name=l109 lab=pdn}
 N 320 2040 400 2040 {lab=vdd}
 C {lab_pin.sym} 400 2040 0 1 {name=l110 lab=vdd}
 T {5 fingers of MPB: 25 uA} 460 2080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 2040 0 0 {name=MRP l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 2040 0 0 {name=MRP l=0.7u w=9.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 2040 0 0 {name=l111 lab=vcpt}
 N 800 2010 800 1980 {lab=vdd}
 C {lab_pin.sym} 800 1980 0 1 {name=l112 lab=vdd}
@@ -294,13 +294,13 @@ C {lab_pin.sym} 800 2370 0 1 {name=l121 lab=vcpt}
 N 800 2310 880 2310 {lab=vdd}
 C {lab_pin.sym} 880 2310 0 1 {name=l122 lab=vdd}
 T {amplifier pMOS cascode, scaled to 10 uA} 940 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 2580 0 0 {name=RVCN w=1e-6 l=122.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 2580 0 0 {name=RVCN w=1e-6 l=139.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 300 2550 300 2520 {lab=vcn}
 C {lab_pin.sym} 300 2520 0 1 {name=l123 lab=vcn}
 N 300 2610 300 2640 {lab=vcnt}
 C {lab_pin.sym} 300 2640 0 1 {name=l124 lab=vcnt}
 T {23.6k: main Vds about Vov + 0.15 V for the L 3u units of the CCCS, which sit 0.09 V above this 2u replica} 460 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 2580 0 0 {name=RVCP w=1e-6 l=321e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 2580 0 0 {name=RVCP w=1e-6 l=398.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 780 2550 780 2520 {lab=vcpt}
 C {lab_pin.sym} 780 2520 0 1 {name=l125 lab=vcpt}
 N 780 2610 780 2640 {lab=vcp}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 800 2910 0 1 {name=l133 lab=vcpy}
 N 800 2850 880 2850 {lab=vss}
 C {lab_pin.sym} 880 2850 0 1 {name=l134 lab=vss}
 T {MCN scaled to 10 uA} 940 2890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 3120 0 0 {name=MRN l=2u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3120 0 0 {name=MRN l=1.4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 3120 0 0 {name=l135 lab=vcnt}
 N 320 3090 320 3060 {lab=vcnx}
 C {lab_pin.sym} 320 3060 0 1 {name=l136 lab=vcnx}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 320 3180 0 1 {name=l137 lab=vss}
 N 320 3120 400 3120 {lab=vss}
 C {lab_pin.sym} 400 3120 0 1 {name=l138 lab=vss}
 T {amplifier nMOS main finger} 460 3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 3120 0 0 {name=MRN2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 3120 0 0 {name=MRN2 l=1.4u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 3120 0 0 {name=l139 lab=vcnt}
 N 800 3090 800 3060 {lab=vcpy}
 C {lab_pin.sym} 800 3060 0 1 {name=l140 lab=vcpy}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 2700 2250 0 1 {name=l165 lab=ox}
 N 2700 2340 2700 2370 {lab=oz}
 C {lab_pin.sym} 2700 2370 0 1 {name=l166 lab=oz}
 T {1.35 pF Miller, unity gain near 2.4 MHz} 2860 2350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2580 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2580 0 0 {name=MT l=1.4u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 2580 0 0 {name=l167 lab=vcnt}
 N 1280 2550 1280 2520 {lab=ot}
 C {lab_pin.sym} 1280 2520 0 1 {name=l168 lab=ot}
@@ -409,7 +409,7 @@ C {lab_pin.sym} 1280 2640 0 1 {name=l169 lab=vss}
 N 1280 2580 1360 2580 {lab=vss}
 C {lab_pin.sym} 1360 2580 0 1 {name=l170 lab=vss}
 T {MRN scaled to 5 uA tail} 1420 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1740 2580 0 0 {name=MOS l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1740 2580 0 0 {name=MOS l=1.4u w=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2580 0 0 {name=l171 lab=vcnt}
 N 1760 2550 1760 2520 {lab=vwell}
 C {lab_pin.sym} 1760 2520 0 1 {name=l172 lab=vwell}
