@@ -429,6 +429,141 @@ proc lay::row {name model x y w l order nets dummy args} {
     return $name
 }
 
+# A row of single-finger units, each in a diffusion of its own with a source of its own, in the
+# order given, one pitch apart (more where a unit needs it), with a dummy unit at each end.  nets maps each device to
+# {drain gate}, and dummy is the net of every dummy terminal.  (x, y) is the lower-left corner:
+# drain tracks on Metal2, the tie, the units, then gate tracks on Metal3.  With tie ntap every
+# unit sits in an n-well of its own with an ntap under it that is tied to its source; with tie
+# ptap one substrate tie strip runs under the row.  Each source comes down on Metal3 to the
+# bottom of the row at NAME.s.K, for the script to carry on (K = 0 and the last are the dummies,
+# whose terminals all join the dummy track).  reach maps a net to the end of the row (w or e)
+# that its tracks run out to, both by default, and the ends are registered on Metal3 as
+# NAME.gate.NET.w/e and NAME.sd.NET.w/e.
+proc lay::units {name model x y w l order nets dummy args} {
+    variable bbox
+    set options [dict merge {pitch 4.8 tie ptap track 0.3 spacing 0.8 gate_track 0.3 gate_spacing 2.0 reach {}} $args]
+    dict with options {}
+    set count [expr {[llength $order] + 2}]
+    set devices [concat [list {}] $order [list {}]]
+
+    # drain tracks, the dummy's last
+    set drains [lsort -unique [lmap device $order {lindex [dict get $nets $device] 0}]]
+    set drains [concat [lsearch -all -inline -not -exact $drains $dummy] [list $dummy]]
+    set level [expr {$y + 0.5}]
+    foreach net $drains {
+        set height($net) $level
+        set level [expr {$level + $spacing}]
+    }
+    set tie_y [expr {$level - $spacing + 1.0}]
+    set device_y [expr {$tie_y + 0.5 + ($tie eq "ntap" ? 0.3 : 0.6)}]
+
+    # one generated unit, copied into every place
+    box values [um $x] [um $device_y] [um $x] [um $device_y]
+    magic::gencell sg13g2::$model ${name}_unit {*}[dict merge {guard 0 topc 1 botc 0 doports 1} [list w $w l $l nf 1]]
+    select cell ${name}_unit
+    lassign [box values] ux1 uy1 ux2 uy2
+    foreach label {D S G} {
+        set at($label) [labelled ${name}_unit $label]
+    }
+    select cell ${name}_unit
+    set unit [instance list celldef ${name}_unit]
+    delete
+    set width [expr {$ux2 - $ux1}]
+    set pitch [expr {max($pitch, ceil(($width + ($tie eq "ntap" ? 1.8 : 1.0)) * 10) / 10.0)}]
+    set shift [expr {($pitch - $width) / 2.0}]
+    set column_y [lindex $at(D) 1]
+    set low [expr {$column_y - $w / 2.0 + 0.45}]
+    set high [expr {$column_y + $w / 2.0 - 0.4}]
+
+    set left $x
+    set right [expr {$x + $count * $pitch}]
+    set gates {}
+    for {set k 0} {$k < $count} {incr k} {
+        set place [expr {$x + $k * $pitch + $shift}]
+        box values [um $place] [um $uy1] [um $place] [um $uy1]
+        getcell $unit
+        identify ${name}_$k
+        set bbox(${name}_$k) [list $place $uy1 [expr {$place + $width}] $uy2]
+        foreach label {D S G} {
+            set lx($label) [expr {$place + [lindex $at($label) 0] - $ux1}]
+        }
+        point $name.x.$k [expr {$place + $width / 2.0}] $y
+        point $name.s.$k $lx(S) $y
+        point $name.d.$k $lx(D) $y
+        set device [lindex $devices $k]
+        set drain [expr {$device eq "" ? $dummy : [lindex [dict get $nets $device] 0]}]
+
+        # drain and source down on Metal3
+        foreach label {D S} {
+            via metal2 metal3 [list $lx($label) $low]
+        }
+        wire metal3 $track [list $lx(D) $low] [list $lx(D) $height($drain)]
+        via metal2 metal3 [list $lx(D) $height($drain)]
+        wire metal3 $track [list $lx(S) $low] [list $lx(S) $y]
+
+        if {$device eq ""} {
+            via metal2 metal3 [list $lx(S) $height($dummy)]
+            bend metal2 0.29 [list $lx(G) [lindex $at(G) 1]] [list $lx(S) $high]
+        } else {
+            dict lappend gates [lindex [dict get $nets $device] 1] [list $lx(G) [lindex $at(G) 1]]
+        }
+
+        # the tie as wide as the active, which the generator's well encloses by 0.62 um (NW.e1)
+        if {$tie eq "ntap"} {
+            set half [expr {$width / 2.0 - 0.62}]
+            set middle [expr {$place + $width / 2.0}]
+            tie $name.tie.$k ntap [expr {$middle - $half}] $tie_y [expr {$middle + $half}] [expr {$tie_y + 0.5}]
+            wire metal1 0.3 [list $lx(S) [expr {$low - 0.15}]] [list $lx(S) [expr {$tie_y + 0.25}]]
+            well $place [expr {$tie_y - 0.62}] [expr {$place + $width}] [expr {$uy1 + 0.1}]
+        }
+    }
+    if {$tie eq "ptap"} {
+        tie $name.tie ptap [expr {$left - 1.0}] $tie_y [expr {$right + 1.0}] [expr {$tie_y + 0.5}]
+        via metal1 metal3 $name.tie.w
+        via metal1 metal3 $name.tie.e
+    }
+
+    # tracks, out to the ends of the row that reach asks for
+    foreach net $drains {
+        set ends [expr {[dict exists $reach $net] ? [dict get $reach $net] : {w e}}]
+        set xs [list]
+        for {set k 0} {$k < $count} {incr k} {
+            set device [lindex $devices $k]
+            if {$device eq "" && $net eq $dummy} {
+                lappend xs [lay::x $name.d.$k] [lay::x $name.s.$k]
+            } elseif {$device ne "" && [lindex [dict get $nets $device] 0] eq $net} {
+                lappend xs [lay::x $name.d.$k]
+            }
+        }
+        track_ends $name.sd.$net metal2 $track $height($net) $xs $ends $left $right
+    }
+    set level [expr {$uy2 + 1.0}]
+    foreach net [lsort [dict keys $gates]] {
+        comb $name.gate.$net metal2 metal3 $level $gate_track [dict get $gates $net]
+        set ends [expr {[dict exists $reach $net] ? [dict get $reach $net] : {w e}}]
+        track_ends $name.gate.$net metal3 $gate_track $level [lmap point [dict get $gates $net] {lindex $point 0}] $ends $left $right
+        set level [expr {$level + $gate_spacing}]
+    }
+    set bbox($name.all) [list $left $y $right [expr {$level - $gate_spacing + $gate_track / 2.0}]]
+    return $name
+}
+
+# A track that runs from its terminals out to the row's west or east end (ends holds w, e or
+# both), registered there as NAME.w and NAME.e on Metal3.
+proc lay::track_ends {name layer width y xs ends left right} {
+    set west [expr {"w" in $ends ? $left : [tcl::mathfunc::min {*}$xs] - 0.6}]
+    set east [expr {"e" in $ends ? $right : [tcl::mathfunc::max {*}$xs] + 0.6}]
+    wire $layer $width [list $west $y] [list $east $y]
+    foreach end {w e} at [list $left $right] {
+        if {$end in $ends} {
+            point $name.$end $at $y
+            if {$layer ne "metal3"} {
+                via $layer metal3 $name.$end
+            }
+        }
+    }
+}
+
 # Add a terminal to one of a row's combs: kind is gate (tracks above) or sd (tracks below).
 proc lay::pin {name kind net at} {
     variable pins
@@ -521,11 +656,12 @@ proc lay::resistor {name model x y w l} {
 # bbox(NAME.ROW.COLUMN).  NAME.ROW.COLUMN.bottom lies 0.4 um left of the unit's Metal5, where
 # a via stack reaches the bottom plate from below: Via4 must keep 0.81 um from the MIM
 # (MIM.i), and the stack's Metal5 pad joins the plate.  Arrays with more than one bottom net
-# get a 1.2 um gap, which leaves room for that pad.
+# get a 1.2 um gap, which leaves room for that pad.  With tops none or bottoms none, neighbours
+# of one net are left unstrapped on that plate, for a script that joins them itself.
 proc lay::mim {name x y w l pattern nets args} {
     variable bbox
     set bottoms [lsort -unique [lmap {letter pair} $nets {lindex $pair 1}]]
-    set options [dict merge [list gap [expr {[llength $bottoms] > 1 ? 1.2 : 0.6}] strap 2.0] $args]
+    set options [dict merge [list gap [expr {[llength $bottoms] > 1 ? 1.2 : 0.6}] strap 2.0 tops all bottoms all] $args]
     dict with options {}
     set rows [llength $pattern]
     set columns [string length [lindex $pattern 0]]
@@ -576,19 +712,19 @@ proc lay::mim {name x y w l pattern nets args} {
             lassign [xy $name.$r.$c] cx cy
             if {$c + 1 < $columns} {
                 set there [dict get $nets [dict get $letters $r,[expr {$c + 1}]]]
-                if {[lindex $here 0] eq [lindex $there 0]} {
+                if {$tops eq "all" && [lindex $here 0] eq [lindex $there 0]} {
                     rect metal6 [expr {$right - 1.0}] [expr {$cy - $half}] [expr {$right + $gap + 1.0}] [expr {$cy + $half}]
                 }
-                if {[lindex $here 1] eq [lindex $there 1]} {
+                if {$bottoms eq "all" && [lindex $here 1] eq [lindex $there 1]} {
                     rect metal5 $right $bottom [expr {$right + $gap}] $top
                 }
             }
             if {$r + 1 < $rows} {
                 set there [dict get $nets [dict get $letters [expr {$r + 1}],$c]]
-                if {[lindex $here 0] eq [lindex $there 0]} {
+                if {$tops eq "all" && [lindex $here 0] eq [lindex $there 0]} {
                     rect metal6 [expr {$cx - $half}] [expr {$bottom - $gap - 1.0}] [expr {$cx + $half}] [expr {$bottom + 1.0}]
                 }
-                if {[lindex $here 1] eq [lindex $there 1]} {
+                if {$bottoms eq "all" && [lindex $here 1] eq [lindex $there 1]} {
                     rect metal5 $left [expr {$bottom - $gap}] $right $bottom
                     if {$c + 1 < $columns} {
                         set corner [dict get $nets [dict get $letters [expr {$r + 1}],[expr {$c + 1}]]]
@@ -602,6 +738,19 @@ proc lay::mim {name x y w l pattern nets args} {
         }
     }
     return $name
+}
+
+# Take the top plate of unit (r, c) of an array from lay::mim down to Metal4 in the gap on its
+# right, at height y: a TopMetal1 lead to a via stack on a Metal5 island of its own.  The gap must
+# be 2.4 um at least, so that the lead keeps TM1.b from the next top plate, and the bottom plates
+# must not be strapped across it (bottoms none).  Registers NAME.R.C.top at the stack.
+proc lay::lead {name r c y} {
+    variable bbox
+    lassign $bbox($name.$r.$c) left bottom right top
+    set x [expr {$right + 0.7}]
+    rect metal6 [expr {$right - 1.0}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+    via metal6 metal4 [list $x $y]
+    point $name.$r.$c.top $x $y
 }
 
 # Fill the free places (?) of an array pattern so that the units of every letter are centred

@@ -1,4 +1,5 @@
-# Test cell: a mirrored pair of halves and an interleaved MIM array with two bottom nets
+# Test cell: a mirrored pair of halves, an interleaved MIM array with two bottom nets, a row of
+# units in wells of their own, and capacitors with top-plate leads
 
 source [file join [file dirname [file normalize [info script]]] .. .. layout common.tcl]
 lay::begin parts build/layout-test
@@ -31,6 +32,24 @@ lay::via metal5 metal3 cap.0.1.bottom
 lay::wire metal3 0.4 cap.1.0.bottom [list [lay::x cap.1.0.bottom] $middle] \
     [list [lay::x cap.0.1.bottom] $middle] cap.0.1.bottom
 
+# units A B B A, each in a well of its own tied to its source; the sources and dummies joined below
+lay::units unit sg13_hv_pmos 0 -50 2 0.5 {A B B A} {A {da ga} B {db gb}} s tie ntap reach {da w db e ga w gb e}
+set below -51
+for {set k 0} {$k < 6} {incr k} {
+    lay::wire metal3 0.38 unit.s.$k [list [lay::x unit.s.$k] $below]
+}
+lay::wire metal3 0.38 [list [lay::x unit.s.0] $below] [list [lay::x unit.s.5] $below]
+
+# two capacitors with tops of their own, taken out on leads, and bottoms joined from below
+lay::mim lead 30 -30 10 10 {AB} {A {ta b} B {tb b}} gap 2.4 tops none bottoms none
+set middle [lay::y lead.0.0]
+lay::lead lead 0 0 [expr {$middle + 2}]
+lay::lead lead 0 1 [expr {$middle + 2}]
+set drop [expr {$middle - 2}]
+lay::via metal5 metal4 [list [lay::x lead.0.0.bottom] $drop]
+lay::via metal5 metal4 [list [lay::x lead.0.1.bottom] $drop]
+lay::wire metal4 0.38 [list [lay::x lead.0.0.bottom] $drop] [list [lay::x lead.0.1.bottom] $drop]
+
 # ports
 lay::label g1 metal3 left.pair.sd.g.e
 lay::label o1 metal3 left.pair.sd.o.e
@@ -40,5 +59,13 @@ lay::label vss metal5 left.vss
 lay::label t metal6 cap.0.0
 lay::label xa metal4 cap.0.0.bottom
 lay::label xb metal3 cap.0.1.bottom
+lay::label da metal3 unit.sd.da.w
+lay::label db metal3 unit.sd.db.e
+lay::label ga metal3 unit.gate.ga.w
+lay::label gb metal3 unit.gate.gb.e
+lay::label s metal3 [list [lay::x unit.s.0] $below]
+lay::label ta metal4 lead.0.0.top
+lay::label tb metal4 lead.0.1.top
+lay::label b metal4 [list [lay::x lead.0.0.bottom] $drop]
 
 lay::finish
