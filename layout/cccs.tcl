@@ -6,8 +6,11 @@ lay::begin cccs
 # sizes from the schematic: finger width, length and fingers; mirrors in units of one finger
 set pmos_unit {10 1}
 set pmos_units {M2 4 M3 4 M6 7}
-set nmos_unit {5 3}
+set nmos_unit {5 2}
 set nmos_units {M4 4 M5 7}
+# every mirror unit's source resistor (rppd width and length) and bypass capacitor (MIM side)
+set source_resistor {2 61.6}
+set bypass 18
 set source_pair {15 4 8}
 set split_pair {12 4 2}
 set input {10 0.5 8}
@@ -24,14 +27,17 @@ set rb {0.5 40}
 set rcr {1 170 4}
 set cc {31.6 2}
 
-# drawing grid
+# drawing grid; the mirror units' own n-wells keep 1.8 um of PWell between them (NW.b1)
 set apart 3
 set spine_pitch 1.6
 set margin 2
+set unit_pitch 4.8
 
 # Spines, from the outer edge in; a role is a net of the half, or a shared net.  The two outputs
 # are kept apart by the vdd spine, since what couples them counts twice on the differential B.
-set roles {vss zown vdd zother vcp vcn vbpc ibias vcnc ncm vcm ncr x p g ga n2 n3 n6 q n4 n5 nps}
+# The p spine runs above the halves and the q spine below them, so they sit side by side between
+# spines that run elsewhere, and both are narrow: every fF on p and q costs stopband.
+set roles {vss zown vdd zother vcp vcn vbpc ibias vcnc ncm vcm ncr x g ga n3 n6 n2 q p n4 n5 nps}
 foreach side {1 2} other {2 1} {
     set nets($side) {}
     foreach role $roles {
@@ -93,9 +99,12 @@ proc join_row {instance name {only {}}} {
     }
 }
 
-# Centroid of every device of a placed row against the row's middle, in um
-proc centroids {instance name order} {
-    set xs [lmap k [lay::lseq [llength $order]] {lay::x $instance.$name.g$k}]
+# Centroid of every device of a placed row against the row's middle, in um, from its gates or
+# from its units (x)
+proc centroids {instance name order {kind g}} {
+    set xs [lmap k [lay::lseq [llength $order]] {
+        lay::x [expr {$kind eq "x" ? "$instance.$name.x.[expr {$k + 1}]" : "$instance.$name.g$k"}]
+    }]
     set middle [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     foreach device [lsort -unique $order] {
         set own [lmap k [lsearch -all -exact $order $device] {lindex $xs $k}]
@@ -112,16 +121,217 @@ proc unit_counts {units} {
     return $counts
 }
 
-# one row for the mirrors of both halves
-proc mirror_row {name model unit order units input rail tie} {
+# One mirror group for both halves, in a part of its own: the units in one row, under each its
+# source resistor (dummies at the ends too), the rail that ends them, and the bypass capacitors
+# in one array over the resistors, each device's capacitors centred on the array.  The units'
+# tracks and the rails reach the ends of the group; returns {net point} for every end.
+proc mirror_group {name model unit order units input rail tie} {
+    global source_resistor bypass unit_pitch
     lassign $unit finger length
     set nets {}
-    foreach side {1 2} {
+    set reach [dict create $rail {w e}]
+    foreach side {1 2} end {w e} {
         foreach {mirror count} $units {
-            dict set nets $mirror$side [list [string map {M n} $mirror]$side $input$side $rail]
+            set drain [string map {M n} $mirror]$side
+            dict set nets $mirror$side [list $drain $input$side]
+            dict set reach $drain $end
+        }
+        dict set reach $input$side $end
+    }
+    lay::part $name
+    lay::units $name $model 0 0 $finger $length $order $nets $rail tie $tie pitch $unit_pitch reach $reach track 0.38 gate_spacing 3.0
+    lassign [lay::bbox $name.all] left bottom right top
+    set count [expr {[llength $order] + 2}]
+    set ends {}
+    foreach net [dict keys $reach] {
+        foreach end [dict get $reach $net] {
+            foreach kind {sd gate} {
+                if {[info exists lay::point($name.$kind.$net.$end)]} {
+                    lappend ends $net $name.$kind.$net.$end
+                }
+            }
         }
     }
-    return [row_part $name $model $finger $length $order $nets $rail $tie]
+    if {$tie eq "ptap"} {
+        lappend ends $rail $name.tie.w $rail $name.tie.e
+    }
+
+    # source resistors 1 um under the row, their top ends on the sources' Metal3; the
+    # generator adds a head of 0.43 um at each end of the body
+    lassign $source_resistor width length
+    for {set k 0} {$k < $count} {incr k} {
+        set x [lay::x $name.s.$k]
+        lay::resistor ${name}_r$k rppd [expr {$x - $width / 2.0}] [expr {-1.0 - ($length + 0.86)}] $width $length
+        lay::via metal1 metal3 ${name}_r$k.r1
+        lay::wire metal3 0.38 ${name}_r$k.r1 $name.s.$k
+    }
+    set low [lay::y ${name}_r0.r2]
+    lay::rect metal1 $left [expr {$low - 0.35}] $right [expr {$low + 0.08}]
+    if {$tie eq "ptap"} {
+        lay::tie $name.ground ptap $left [expr {$low - 1.4}] $right [expr {$low - 0.9}]
+        lay::rect metal1 $left [expr {$low - 1.4}] $right [expr {$low - 0.35}]
+    }
+    foreach end {w e} at [list $left $right] {
+        lay::point $name.rail.$end $at [expr {$low - 0.2}]
+        lay::via metal1 metal3 $name.rail.$end
+        lappend ends $rail $name.rail.$end
+    }
+
+    # Bypass array, odd counts first since lay::centroid gives the first the middle place.  The
+    # nMOS capacitors' top plates are the sources, and their leads need 2.4 um gaps.
+    set letters {}
+    set counts {}
+    foreach device [lsort -unique $order] letter [split abcdefghijklmn ""] {
+        if {$device ne ""} {
+            dict set letters $device $letter
+            dict set counts $letter [llength [lsearch -all -exact $order $device]]
+        }
+    }
+    set odd [dict filter $counts script {letter n} {expr {$n % 2}}]
+    set counts [dict merge $odd $counts]
+    set gap [expr {$tie eq "ptap" ? 2.4 : 1.2}]
+    set step [expr {$bypass + 1.2 + $gap}]
+    set columns [expr {int(($right - $left + $gap) / $step)}]
+    set columns [expr {$columns - 1 + $columns % 2}]
+    for {set rows 1} {1} {incr rows 2} {
+        if {![catch {lay::centroid [lrepeat $rows [string repeat ? $columns]] $counts} pattern]} {
+            break
+        }
+        if {$rows > 15} {
+            error "no centred array of $counts in $columns columns"
+        }
+    }
+    set device_top [lindex [lay::bbox ${name}_1] 3]
+    set array_x [expr {($left + $right - $columns * $step + $gap) / 2.0}]
+    set array_y [expr {$device_top - $rows * $step + $gap}]
+    if {$tie eq "ntap"} {
+        set plates [dict map {letter n} $counts {list $rail s$letter}]
+        lay::mim ${name}_c $array_x $array_y $bypass $bypass $pattern $plates gap $gap bottoms none
+        connected $pattern
+    } else {
+        set plates [dict map {letter n} $counts {list s$letter $rail}]
+        lay::mim ${name}_c $array_x $array_y $bypass $bypass $pattern $plates gap $gap tops none bottoms none
+    }
+
+    # each device's units and capacitors paired in order from the west
+    set places {}
+    for {set c 0} {$c < $columns} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            set letter [string index [lindex $pattern $r] $c]
+            if {$letter ne "."} {
+                dict lappend places $letter [list $r $c]
+            }
+        }
+    }
+    set unit_of {}
+    dict for {device letter} $letters {
+        set ks [lmap k [lsearch -all -exact $order $device] {expr {$k + 1}}]
+        foreach k $ks place [dict get $places $letter] {
+            dict set unit_of $place $k
+        }
+    }
+
+    # Each capacitor reaches its unit on a Metal4 line of its own height, which lies in its own
+    # row of the array and below the units' gates; the source's Metal3 runs on to meet it.
+    set highest [expr {$device_top - 1.0}]
+    set inset [expr {$tie eq "ptap" ? 1.7 : 0.6}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set row {}
+        for {set c 0} {$c < $columns} {incr c} {
+            if {[string index [lindex $pattern $r] $c] ne "."} {
+                lappend row $c
+            }
+        }
+        lassign [lay::bbox ${name}_c.$r.[lindex $row 0]] x1 y1 x2 y2
+        set from [expr {$y1 + $inset}]
+        set to [expr {min($y2 - $inset, $highest)}]
+        set space [expr {[llength $row] > 1 ? ($to - $from) / ([llength $row] - 1) : 0}]
+        if {$space < 1.0 && [llength $row] > 1} {
+            error "row $r of the $name array leaves [format %.2f $space] um between its lines"
+        }
+        foreach c $row {
+            set y [expr {$from + [lsearch $row $c] * $space}]
+            set k [dict get $unit_of [list $r $c]]
+            if {$tie eq "ntap"} {
+                set at [list [lay::x ${name}_c.$r.$c.bottom] $y]
+                lay::via metal5 metal4 $at
+            } else {
+                lay::lead ${name}_c $r $c $y
+                set at ${name}_c.$r.$c.top
+            }
+            set source [list [lay::x $name.s.$k] [lay::y $at]]
+            lay::wire metal4 0.38 $at $source
+            lay::via metal4 metal3 $source
+            lay::wire metal3 0.38 $source $name.s.$k
+        }
+    }
+
+    # the common plates out to both ends: TopMetal1 from the middle of the resistors, or a
+    # Metal5 comb under the columns
+    set last [expr {$columns - 1}]
+    set side [expr {$bypass + 1.2}]
+    if {$tie eq "ntap"} {
+        set middle [expr {$low + $length / 2.0}]
+        set nearest {}
+        for {set r 0} {$r < $rows} {incr r} {
+            set y [expr {$array_y + ($rows - 1 - $r) * $step + $side / 2.0}]
+            if {[string index [lindex $pattern $r] 0] ne "." && [string index [lindex $pattern $r] $last] ne "." &&
+                ($nearest eq "" || abs($y - $middle) < abs($at_y - $middle))} {
+                set nearest $r
+                set at_y $y
+            }
+        }
+        foreach end {w e} c [list 0 $last] at [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
+            lay::point $name.plates.$end $at $at_y
+            lay::wire metal6 2.0 ${name}_c.$nearest.$c $name.plates.$end
+            lay::via metal6 metal3 $name.plates.$end
+            lappend ends $rail $name.plates.$end
+        }
+    } else {
+        set floor [expr {$array_y - 1.0}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set x1 [expr {$array_x + $c * $step}]
+            lay::rect metal5 $x1 $floor [expr {$x1 + $side}] $device_top
+        }
+        lay::rect metal5 [expr {$left - 1.4}] $floor [expr {$right + 1.4}] $array_y
+        foreach end {w e} at [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
+            lay::point $name.plates.$end $at [expr {$floor + 0.5}]
+            lay::via metal5 metal3 $name.plates.$end
+            lappend ends $rail $name.plates.$end
+        }
+    }
+    lay::endpart
+    return $ends
+}
+
+# every place of an array pattern reaches every other through neighbours, as its straps need
+proc connected {pattern} {
+    set places {}
+    foreach line $pattern r [lay::lseq [llength $pattern]] {
+        foreach letter [split $line ""] c [lay::lseq [string length $line]] {
+            if {$letter ne "."} {
+                lappend places [list $r $c]
+            }
+        }
+    }
+    set reached [lrange $places 0 0]
+    set next $reached
+    while {[llength $next]} {
+        set found {}
+        foreach place $next {
+            lassign $place r c
+            foreach near [list [list [expr {$r - 1}] $c] [list [expr {$r + 1}] $c] [list $r [expr {$c - 1}]] [list $r [expr {$c + 1}]]] {
+                if {$near in $places && $near ni $reached} {
+                    lappend reached $near
+                    lappend found $near
+                }
+            }
+        }
+        set next $found
+    }
+    if {[llength $reached] != [llength $places]} {
+        error "the array $pattern falls apart"
+    }
 }
 
 proc abba {a b count} {
@@ -129,7 +339,8 @@ proc abba {a b count} {
     concat [lrepeat $half $a] [lrepeat $count $b] [lrepeat $half $a]
 }
 
-# One half: cascodes, the regulated input and its passives, rows at the edge of the part that faces the spines
+# One half: cascodes, the regulated input and its passives, rows at the edge of the part that
+# faces the spines, those on q first, next to the nMOS mirror
 lay::part half
 set y 0
 proc stack {name model w l order nets dummy tie} {
@@ -138,22 +349,29 @@ proc stack {name model w l order nets dummy tie} {
     lay::route $name
     set y [expr {[lindex [lay::bbox $name.all] 3] + $apart}]
 }
-lassign $cascodes_n finger length fingers
-stack casc4 sg13_hv_nmos $finger $length [lrepeat [dict get $fingers M4c] M4c] {M4c {q vcn n4}} vss ptap
-stack casc5 sg13_hv_nmos $finger $length [lrepeat [dict get $fingers M5c] M5c] {M5c {zown vcn n5}} vss ptap
-lassign $amplifier finger length fingers
-stack amp sg13_hv_nmos $finger $length [lrepeat $fingers Ma] {Ma {g ga vss}} vss ptap
-lassign $input finger length fingers
-stack input sg13_hv_nmos $finger $length [lrepeat $fingers Mi] {Mi {p g x}} vss ptap
-lassign $load finger length fingers
-stack load sg13_hv_pmos $finger $length [lrepeat $fingers Mpl] {Mpl {g vbpc vdd}} vdd ntap
-lassign $cascodes_p finger length fingers
-foreach {device drain row} {M2c p casc2 M3c q casc3 M6c zother casc6 Mpsc zown cascs} {
+proc pmos_cascode {device row} {
+    lassign $::cascodes_p finger length fingers
+    set drain [dict get {M2c p M3c q M6c zother Mpsc zown} $device]
     set source [dict get {M2c n2 M3c n3 M6c n6 Mpsc nps} $device]
     stack $row sg13_hv_pmos $finger $length [lrepeat [dict get $fingers $device] $device] \
         [list $device [list $drain vcp $source]] vdd ntap
 }
-set half_rows {casc4 casc5 amp input load casc2 casc3 casc6 cascs}
+proc nmos_cascode {device row} {
+    lassign $::cascodes_n finger length fingers
+    set drain [dict get {M4c q M5c zown} $device]
+    set source [dict get {M4c n4 M5c n5} $device]
+    stack $row sg13_hv_nmos $finger $length [lrepeat [dict get $fingers $device] $device] \
+        [list $device [list $drain vcn $source]] vss ptap
+}
+nmos_cascode M4c casc4
+pmos_cascode M3c casc3
+nmos_cascode M5c casc5
+pmos_cascode M6c casc6
+pmos_cascode Mpsc cascs
+lassign $load finger length fingers
+stack load sg13_hv_pmos $finger $length [lrepeat $fingers Mpl] {Mpl {g vbpc vdd}} vdd ntap
+lassign $amplifier finger length fingers
+stack amp sg13_hv_nmos $finger $length [lrepeat $fingers Ma] {Ma {g ga vss}} vss ptap
 
 # RL and Rb beside each other, Cc beside them; every terminal reaches the spines on Metal3 at its own height
 set base [expr {$y + 1}]
@@ -176,11 +394,18 @@ lay::via metal5 metal3 Cc.bottom
 lay::wire metal6 2 Cc.0.0 Cc.top
 lay::via metal6 metal3 Cc.top
 lappend passive_joins ga Cc.bottom x Cc.top
+
+# the rows on p last, next to the pMOS mirror
+set y [expr {max([lindex [lay::bbox Cc] 3] + 3, [lay::y RL.r1], [lay::y Rb.r1]) + $apart}]
+lassign $input finger length fingers
+stack input sg13_hv_nmos $finger $length [lrepeat $fingers Mi] {Mi {p g x}} vss ptap
+pmos_cascode M2c casc2
+set half_rows {casc4 casc3 casc5 casc6 cascs load amp input casc2}
 lay::endpart
 
 # Matched rows drawn apart, placed once the width is known
 set nmir_order [lay::interleave [unit_counts $nmos_units]]
-set box(nmir) [mirror_row nmir sg13_hv_nmos $nmos_unit $nmir_order $nmos_units q vss ptap]
+set group_ends(nmir) [mirror_group nmir sg13_hv_nmos $nmos_unit $nmir_order $nmos_units q vss ptap]
 
 lassign $split_pair finger length fingers
 set split_order [abba Mcmc1 Mcmc2 $fingers]
@@ -188,7 +413,7 @@ set box(split) [row_part split sg13_hv_nmos $finger $length $split_order \
     {Mcmc1 {z1 vcnc ncm} Mcmc2 {z2 vcnc ncm}} vss ptap]
 
 set pmir_order [lay::interleave [unit_counts $pmos_units]]
-set box(pmir) [mirror_row pmir sg13_hv_pmos $pmos_unit $pmir_order $pmos_units p vdd ntap]
+set group_ends(pmir) [mirror_group pmir sg13_hv_pmos $pmos_unit $pmir_order $pmos_units p vdd ntap]
 
 lassign $source_pair finger length fingers
 set psrc_order [abba Mps1 Mps2 $fingers]
@@ -222,35 +447,65 @@ foreach name {nmir split pmir psrc} {
 }
 set axis [expr {$inner + $content / 2.0}]
 set total [expr {2 * $axis}]
-proc centred {instance name} {
+proc centred {instance name {flip {}}} {
     global axis y apart
-    lay::place $instance $name [expr {$axis - [width $name] / 2.0}] $y
+    lay::place $instance $name [expr {$axis - [width $name] / 2.0}] $y $flip
     set y [expr {$y + [height $name] + $apart}]
 }
 
-# Stack: nMOS matched rows, the halves, pMOS matched rows, shared bias
+# Stack: nMOS mirror, split cascodes, the halves, pMOS mirror upside down so that its gates face
+# the halves too, sources, shared bias
 set y 0
 centred Nmir nmir
 centred Split split
+set crossing_z [dict create z1 $y z2 [expr {$y + 4}]]
+set y [expr {$y + 4 + $apart}]
 lay::place left half $inner $y
 lay::place right half [expr {$total - $inner - [width half]}] $y x
 set y [expr {$y + [height half] + $apart}]
-set crossing_z [dict create z1 $y z2 [expr {$y + 2}]]
-set y [expr {$y + 2 + $apart}]
-centred Pmir pmir
+centred Pmir pmir y
 centred Psrc psrc
+
+# Shared bias rows at the left edge, and Rcr beside them as straight segments in series, with
+# both its ends below the rows so that they reach the spines underneath them
+set rcr_y [expr {$y + 2}]
+set y [expr {$y + 4.5}]
+set beside $inner
 foreach name {ndiode sink replica pdiode} {
     lay::place [string totitle $name] $name $inner $y
     set y [expr {$y + [height $name] + $apart}]
+    set beside [expr {max($beside, $inner + [width $name] + 4)}]
 }
+lassign $rcr width length segments
+set segment [expr {double($length) / $segments}]
+for {set k 0} {$k < $segments} {incr k} {
+    lay::resistor Rcr$k rppd [expr {$beside + 3 * $k}] $rcr_y $width $segment
+}
+for {set k 1} {$k < $segments} {incr k} {
+    set end [expr {$k % 2 ? "r1" : "r2"}]
+    lay::wire metal1 0.4 Rcr[expr {$k - 1}].$end Rcr$k.$end
+}
+set last Rcr[expr {$segments - 1}].[expr {$segments % 2 ? "r1" : "r2"}]
+lay::via metal1 metal3 Rcr0.r2
+dict lappend joins(1) ncr Rcr0.r2
+lay::via metal1 metal2 $last
+lay::wire metal2 0.4 $last [list $last 0 -2]
+lay::via metal2 metal3 [list $last 0 -2]
+dict lappend joins(1) vss [list $last 0 -2]
+set y [expr {max($y, [lay::y Rcr0.r1] + 3)}]
 
-centroids Nmir nmir $nmir_order
+centroids Nmir nmir $nmir_order x
 centroids Split split $split_order
-centroids Pmir pmir $pmir_order
+centroids Pmir pmir $pmir_order x
 centroids Psrc psrc $psrc_order
 
-foreach {instance name} {Nmir nmir Split split Pmir pmir Psrc psrc} {
+foreach {instance name} {Split split Psrc psrc} {
     join_row $instance $name
+}
+foreach {instance name} {Nmir nmir Pmir pmir} {
+    foreach {net point} $group_ends($name) {
+        dict lappend joins([expr {[lay::x $instance.$point] < $axis ? 1 : 2}]) $net $instance.$point
+    }
 }
 foreach {instance name} {Ndiode ndiode Sink sink Replica replica Pdiode pdiode} {
     join_row $instance $name 1
@@ -269,28 +524,8 @@ foreach side {1 2} instance {left right} {
     }
 }
 
-# Rcr as straight segments in series above the bias rows, both ends at the bottom
-lassign $rcr width length segments
-set segment [expr {double($length) / $segments}]
-set rcr_y [expr {$y + 3}]
-for {set k 0} {$k < $segments} {incr k} {
-    lay::resistor Rcr$k rppd [expr {$inner + 2 + 3 * $k}] $rcr_y $width $segment
-}
-for {set k 1} {$k < $segments} {incr k} {
-    set end [expr {$k % 2 ? "r1" : "r2"}]
-    lay::wire metal1 0.4 Rcr[expr {$k - 1}].$end Rcr$k.$end
-}
-set last Rcr[expr {$segments - 1}].[expr {$segments % 2 ? "r1" : "r2"}]
-lay::via metal1 metal3 Rcr0.r2
-dict lappend joins(1) ncr Rcr0.r2
-lay::via metal1 metal2 $last
-lay::wire metal2 0.4 $last [list $last 0 -2]
-lay::via metal2 metal3 [list $last 0 -2]
-dict lappend joins(1) vss [list $last 0 -2]
-set y [expr {[lay::y Rcr0.r1] + 3}]
-
-# Spines, and Metal5 crossings for the nets on both edges: the outputs just above the halves to
-# keep their spines short, the others above everything
+# Spines, and Metal5 crossings for the nets on both edges: the outputs just under the halves,
+# where their spines end, and 4 um apart, the others above everything
 proc spine_x {side role} {
     set x [expr {$::margin + ([lsearch -exact $::roles $role] + 0.5) * $::spine_pitch}]
     expr {$side == 1 ? $x : $::total - $x}
@@ -316,8 +551,11 @@ foreach net [dict keys $joins(1)] {
 foreach side {1 2} {
     dict for {net points} $joins($side) {
         set role [lindex [dict keys [dict filter $nets($side) value $net]] 0]
-        set top($side,$net) [lay::spine metal4 [spine_x $side $role] [expr {$net in {vdd vss} ? 1.0 : 0.6}] \
-            metal3 0.4 {*}$points]
+        set width [dict get {vdd 1.0 vss 1.0 p 0.3 q 0.3} [expr {$role in {vdd vss p q} ? $role : "p"}]]
+        if {$role ni {vdd vss p q}} {
+            set width 0.6
+        }
+        set top($side,$net) [lay::spine metal4 [spine_x $side $role] $width metal3 [expr {$role in {p q} ? 0.3 : 0.4}] {*}$points]
     }
 }
 
