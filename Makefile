@@ -60,7 +60,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/run.tcl layout/extbloc
 pictures: $(DRAWN:%=doc/%_layout.png)
 
 PICTURE_cmfb = --width 400 --height 640
-PICTURE_cccs = --width 300 --height 720
+PICTURE_cccs = --width 300 --height 744
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py | $(VENV)/installed
 	python3 layout/picture.py $< $@ $(PICTURE_$*)

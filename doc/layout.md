@@ -268,59 +268,151 @@ reference run of the whole specification had finished.
 
 ![cccs layout](cccs_layout.png)
 
-The block is 167 by 448 um. It is a stack of rows between two channels of Metal4 spines, one
+The block is 234.6 by 581.6 um. It is a stack of rows between two channels of Metal4 spines, one
 spine for every net. The left channel holds the nets of half 1 and the shared ones, and the
 right channel mirrors it with the nets of half 2. Every row draws its own Metal3 tracks (gates
 above, sources and drains below, a tie strip at the bottom), and each track runs out at its own
 height to the spine of its net. The nets that both channels hold (vdd, vss, vcp, vcn, vbpc,
-ibias, z1, z2) are joined by Metal5 crossings, z1 and z2 just above the halves and the others
-above the stack. The z1 and z2 spines are kept apart by the vdd spine, because a capacitance
-between the two outputs counts twice on the differential B node. Side by side they coupled by
-58 fF, and with vdd between them and the shorter run by 21 fF.
+ibias, z1, z2) are joined by Metal5 crossings, z1 and z2 just under the halves, where their
+spines end, and the others above the stack. The z1 and z2 spines are kept apart by the vdd
+spine, because a capacitance between the two outputs counts twice on the differential B node.
+With vdd between them they couple by 21 fF (58 fF side by side). The two crossings are 4 um
+apart. Drawn 2 um apart above the halves, as before, they coupled z1 and z2 by 27 fF over the
+wider block.
 
 | rows, bottom to top | contents |
 |---|---|
-| nMOS mirror | M41, M42, M51, M52, 22 units of 5 um by 3 um in one diffusion |
+| nMOS mirror | M41, M42, M51, M52: 22 units of 5 um by 2 um with their source resistors and bypass capacitors (see Mirror groups) |
 | split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 12 um by 4 um fingers |
 | halves | a part drawn once and placed twice, the right copy mirrored, so the halves are mirror images about the vertical axis |
-| pMOS mirror | M21, M22, M31, M32, M61, M62, 30 units of 10 um by 1 um in one diffusion |
+| pMOS mirror | M21, M22, M31, M32, M61, M62: 30 units of 10 um by 1 um, each in an n-well of its own, with their source resistors and bypass capacitors, upside down so that the gates face the halves |
 | sources | Mps1, Mps2, 8 fingers of 15 um by 4 um each, as 4 Mps1, 8 Mps2, 4 Mps1 |
-| shared bias | Mad with Mbn, Mcm, Mcr, Mrep with Mbp (two fingers of 4 um), then Rcr as four 42.5 um rppd segments in series |
+| shared bias | Mad with Mbn, Mcm, Mcr, Mrep with Mbp (two fingers of 4 um) at the left edge, and Rcr beside them as four 42.5 um rppd segments in series |
 
-Each half, from the bottom, holds M4c, M5c, Ma, Mi, Mpl, M2c, M3c, M6c and Mpsc, one row each,
-and above them RL, Rb and Cc. The rows sit at the edge of the part that faces the spines, so
+Each half, from the bottom, holds M4c, M3c, M5c, M6c, Mpsc, Mpl and Ma, one row each, then RL,
+Rb and Cc, then Mi and M2c. The rows sit at the edge of the part that faces the spines, so
 their tracks run straight out. M6c sits in the half whose mirror feeds it but drains into the
-other half's z, which is why z1 and z2 have spines on both edges.
+other half's z, which is why z1 and z2 have spines on both edges. Rcr has both ends at its
+bottom, below the bias rows, so its two tracks reach the spines under them.
 
-Every size and unit count is a variable at the top of `layout/cccs.tcl`. The mirror rows take
-their finger order from the unit counts, so a change of units in the schematic needs only the
+Every size and unit count is a variable at the top of `layout/cccs.tcl`: the unit sizes
+(`pmos_unit`, `nmos_unit`), the source resistor (`source_resistor`, rppd width and length) and
+the bypass capacitor (`bypass`, the side of the MIM). The mirror groups take their unit order,
+their width and their capacitor arrays from these, so a change in the schematic needs only the
 variable.
 
-### Mirror rows
+### Mirror groups
 
-The units of a mirror share their source, so `lay::interleave` puts them in pairs that share a
-drain, with vdd (or vss) columns between pairs. A device with an odd number of units puts its
-odd finger at an end of the row. The pairs are dealt out in turn and then swapped, singly or
-together with their mirror images, while the centroids move towards the middle and every
-device stays spread over the row. For the pMOS mirror this gives
+Every mirror unit has a source resistor and a bypass capacitor of its own, so the units share no
+source and each one is a single-finger device in a diffusion of its own. Both mirrors are
+drawn the same way, each as a part of its own:
+
+| item | pMOS group | nMOS group |
+|---|---|---|
+| units | 30, W 10 um, L 1 um | 22, W 5 um, L 2 um |
+| dummy units | one at each end, every terminal on vdd | one at each end, every terminal on vss |
+| unit pitch | 4.8 um | 4.8 um |
+| unit tie | an ntap under each unit, in its n-well, tied to its source | one substrate tie strip under the row |
+| source resistors | rppd 2 um by 61.6 um under every unit and dummy | the same |
+| resistor rail | Metal1 across the bottom ends (vdd) | Metal1 on a substrate tie strip (vss) |
+| bypass capacitors | 30 MIM of 18 um in 5 by 7 places, 1.2 um apart | 22 MIM of 18 um in 5 by 5 places, 2.4 um apart |
+| size of the group | 157.6 by 105.0 um | 118.0 by 110.8 um |
+
+`lay::units` draws the row: drain tracks on Metal2 under the units, gate tracks on Metal3 above
+them, and each source brought down on Metal3, across the drain tracks, to the top end of its
+own resistor straight below. Each gate and drain track runs out only to the edge of its own
+half's spines, so p1 ends at its last unit on the right and p2 at its last unit on the left.
+The dummy units tie their gates to their sources with a Metal2 bend. The generator's unit is
+drawn once and copied, so that every unit, the dummies too, has exactly the same geometry.
+
+Each pMOS unit sits in the generator's n-well, 2.92 um wide, which is extended over an ntap
+between the unit and the drain tracks, as wide as the active (NW.e1, 0.62 um). The ntap is tied to the unit's source on Metal1.
+The wells are 1.88 um apart, just over the 1.8 um of PWell that NW.b1 asks between wells of
+different nets, and this sets the unit pitch. The nMOS units use the same pitch, so both groups
+have the same unit spacing around each device.
+
+The units are ordered by `lay::interleave` as before. The pairs of one device no longer share
+a drain, but they stay side by side, and the pMOS order is
 
 ```
 61 62 62 31 31 32 32 61 61 22 22 21 21 62 62 61 61 21 21 22 22 62 62 32 32 31 31 61 61 62
 ```
 
-(61 is a unit of M61, and so on). The script prints each device's centroid against the middle
-of its row:
+(61 is a unit of M61, and so on). The resistors follow the units one for one, so every
+device's resistors have the same centroid as its units. The script prints each device's
+centroid against the middle of its row:
 
 | row | devices on the middle | off the middle |
 |---|---|---|
-| pMOS mirror | M21, M22, M31, M32 | M61 -0.099 um, M62 +0.099 um |
-| nMOS mirror | M41, M42 | M51 -0.241 um, M52 +0.241 um |
+| pMOS units | M21, M22, M31, M32 | M61 -0.343 um, M62 +0.343 um |
+| nMOS units | M41, M42 | M51 -0.343 um, M52 +0.343 um |
 | sources | Mps1, Mps2 | |
 | split cascodes | Mcmc1, Mcmc2 | |
 
-Seven units cannot be centred in one row when both halves need the one odd place, because
-the odd finger must take an end. The two 7-unit mirrors are therefore off by a tenth (pMOS) and
-a quarter (nMOS) of a micron, in opposite directions.
+Seven units cannot be centred in one row when both halves need the one odd place, because the
+odd unit must take an end. The two 7-unit mirrors are therefore off by 1/14 of the unit pitch,
+in opposite directions.
+
+### Bypass arrays
+
+`lay::centroid` fills each array so that every device's capacitors are centred exactly on its
+middle, and the array is centred on the group. The odd M61 (M51) takes the middle place, and
+M62 (M52) takes three places centred on it and leaves their mirror images empty. As placed in
+the block, with a for M21, b for M22, c for M31, d for M32, e for M61 and f for M62 (and a to d
+for M41, M42, M51, M52 in the nMOS array):
+
+```
+pMOS              nMOS
+baffe..           dc.da
+cbafedc           bcdab
+.deeedf           .cccd
+cdefabc           badcb
+.fef.ab           addc.
+```
+
+The script takes the number of columns from the width of the group and adds rows until the
+placement is centred. Each device's units and capacitors are paired in order from the west.
+Each capacitor reaches its unit on a Metal4 line of a height of its own, inside its own row of
+the array and below the gates, and the unit's source Metal3 runs on past its resistor to meet
+it. The lines of one row of the array are spread over its height, at least 1 um apart.
+
+The pMOS capacitors have vdd on their top plates, which are strapped in TopMetal1 and taken out
+to both ends of the group halfway up the resistors. Their bottom plates (the sources) are
+reached from below in the 1.2 um gap on their left. The nMOS capacitors have the source on the
+top plate, so `lay::lead` takes each one on TopMetal1 into the 2.4 um gap on its right, down to
+Metal4 through a Metal5 island of its own. Their bottom plates (vss) are joined by a Metal5
+strip down every column and a bar under the array.
+
+The arrays lie over the units, their drain tracks and the resistors, and stop under the gate
+tracks, so that no plate lies over p or q. The pMOS array reaches 19 um and the nMOS array 30 um
+past the resistor rail. The groups were also drawn, with Magic's DRC clean, with resistors of
+40 and 90 um, capacitors of 14 and 24 um, nMOS units of L 1, 3, 4 and 6 um and pMOS units of
+L 2 um. The kit's deck passed one of these (24 um capacitors, 40 um resistors, nMOS L 3 um),
+and none was compared with a schematic. A unit that does not fit the pitch gets a wider one
+(5.7 um for the nMOS unit of L 4 um).
+
+### Diode nodes
+
+The capacitance at p1, p2 (the gates of the pMOS units and the drains of Mi and M2c) and q1, q2
+(the gates of the nMOS units and the drains of M3c and M4c) costs the stopband about 0.25 dB per
+50 fF at each node. The rows on q (M4c and M3c) are therefore at the bottom of each half, next to
+the nMOS group, and those on p (Mi and M2c) at the top, next to the pMOS group. The p and q
+spines sit side by side between spines that run elsewhere (q beside n2, p beside n4). These
+spines, the Metal3 wires that reach them and the gate tracks of the mirror groups are 0.3 um
+wide, and the two gate tracks of each group are 3 um apart. Wiring capacitance from the
+extracted netlists, in fF, total and to vss (which includes the substrate):
+
+| node | previous layout, total | previous layout, to vss | this layout, total | this layout, to vss |
+|---|---|---|---|---|
+| p1 | 91.1 | 13.5 | 76.1 | 14.7 |
+| p2 | 95.7 | 14.1 | 77.7 | 18.8 |
+| q1 | 66.2 | 38.2 | 54.2 | 29.4 |
+| q2 | 70.6 | 42.9 | 54.2 | 29.8 |
+
+The previous layout is the revision before the degeneration, matched with its own schematic.
+In this layout the largest parts of p1 are its own Mi and M2c (12.3 fF to x1, 8.8 fF to n21)
+and about 1.5 fF to the source of each of its 15 units. That last part went to vdd before, when
+every unit sat in the vdd well. p1 and p2 couple by 2.9 fF, and q1 and q2 by 2.2 fF.
 
 ### Coupling capacitors
 
@@ -336,51 +428,49 @@ From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted lay
 
 | item | result |
 |---|---|
-| Magic DRC, as drawn | 0 errors |
-| kit DRC (KLayout deck) | no violation, 12 to 21 s |
-| LVS | 87 devices and 10 ports match, 1.5 s |
-| extraction (capacitance only) | 1758 fF of wiring, 1.5 s |
-| area | 74,678 um2 |
+| Magic DRC, as drawn | 0 errors, 5.5 s with extblock.py and kitrules.py |
+| kit DRC (KLayout deck) | no violation, 16 to 24 s |
+| LVS | 191 devices and 10 ports match, 3 s |
+| extraction (capacitance only) | 3583 fF of wiring, 1767 fF of it on the 52 source nodes, 2 to 3 s |
+| area | 136,436 um2 (74,678 um2 before the degeneration) |
 | LU.b, N+ to substrate tie | 17.38 um at worst, in the split cascode row (12 um fingers) |
-| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um); the other wide-metal rules find no neighbour within their search distance |
-| planted fault (the odd M61 unit drawn as an M62 unit) | caught by lvs: M61 60 um and M62 80 um against 70 um each |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.40 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um), M5.f 1.20 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
+| planted fault (the odd M61 unit drawn as an M62 unit, with its resistor and capacitor) | caught by lvs: p1, p2 and n61 unmatched |
+
+Each source node has its own 0.49 pF bypass, so the wiring on it does not matter. The rest is
+1816 fF, against 1758 fF in the previous layout.
 
 The block row is `k`, the differential current gain from x1, x2 to b1, b2 at 1 MHz with b1 and
 b2 held at vdd/2, vcm at 0.82 V, 100 uA into each x, 20 uA into ibias, and vcp and vcn from
-ideal sources (vdd - 1.7 V and 1.75 V, near what the bias block gives). It is 3.5 by unit
-count, and the row holds it within 3.4 to 3.6 (benches/block_cccs_gain.sp). The bench prints K
-at 10 MHz too, where the wiring shows. From `signoff sim signoff/cccs.toml block_cccs_gain
---corner CORNER` with and without `--schematic`, no mismatch samples:
+ideal sources (benches/block_cccs_gain.sp). The bias block moves vcp down and vcn up by the
+drop of one unit's 25 uA across its source resistor, so the bench sets vcp to vdd - 1.7 V and
+vcn to 1.75 V, each moved by 25 uA times `rs_unit` (8 kohm, the unit resistor at the typical
+sheet, so 0.2 V). K is 3.5 by unit count, and the row holds it within 3.4 to 3.6. The bench
+prints K at 10 MHz too, where the wiring shows. From `signoff sim signoff/cccs.toml
+block_cccs_gain --corner CORNER` with and without `--schematic`, no mismatch samples:
 
 | corner | k schematic | k extracted | K at 10 MHz, schematic | K at 10 MHz, extracted |
 |---|---|---|---|---|
-| tt | 3.4998 | 3.4998 | 3.4825, -7.71 deg | 3.4817, -7.69 deg |
-| ss_hot | 3.5000 | 3.5000 | 3.4776, -8.70 deg | 3.4764, -8.73 deg |
-| ff_cold | 3.4994 | 3.4995 | 3.4861, -6.79 deg | 3.4857, -6.74 deg |
+| tt | 3.4983 | 3.4983 | 3.4644, -7.80 deg | 3.4589, -7.91 deg |
+| ss_hot | 3.4975 | 3.4974 | 3.4509, -8.92 deg | 3.4437, -9.05 deg |
+| ff_cold | 3.4981 | 3.4980 | 3.4728, -6.89 deg | 3.4687, -6.97 deg |
 
-The extracted block differs from the schematic by less than 0.05% in K and 0.05 deg in phase
-at 10 MHz. The largest extracted capacitances are on the supplies (vss 773 fF, vdd 543 fF), vcp
-(155 fF), z1 and z2 (139 fF each) and vcn (132 fF).
+The extracted block differs from the schematic by at most 0.21% in K and 0.13 deg in phase at
+10 MHz. The largest extracted capacitances on signal and bias nets are vcp (172 fF), vcn
+(147 fF), z1 and z2 (113 fF each).
 
-The tuned filter with rcnet and cccs extracted and the other blocks as schematics, from
-`signoff sim signoff/biquad.toml tune --corner CORNER --samples 0` and the same for rgc, beside
-the same runs with `--schematic` (every block as schematic, with none of the wiring estimates
-that the two extractions replace):
+The tuned filter at tt with rcnet, cmfb and cccs extracted and vtoi and bias as schematics, from
+`signoff sim signoff/biquad.toml tune --corner tt --samples 0` and the same for rgc, beside the
+same runs with `--schematic` (every block as schematic, with none of the wiring estimates that
+the extractions replace):
 
-| corner | f0 | Q | vtune | reach | input loop margin | Q, vtune with `--schematic` |
+| netlists | f0 | Q | vtune | reach | stopband (60 MHz) | input loop margin |
 |---|---|---|---|---|---|---|
-| tt | 10.001 MHz | 2.74 | 0.412 V | 15.6 MHz | 97.4 deg | 2.88, 0.425 V |
-| ss_cold | 10.000 MHz | 2.78 | 0.178 V | 12.8 MHz | 99.6 deg | 2.92, 0.191 V |
+| rcnet, cmfb, cccs extracted | 9.9996 MHz | 2.61 | 0.407 V | 15.5 MHz | 31.05 dB | 97.4 deg |
+| every block schematic | 10.000 MHz | 2.74 | 0.418 V | 15.8 MHz | 31.39 dB | 97.2 deg |
 
-The tt row is from the layout as committed. The ss_cold row, and the block row's table above,
-come from the revision before, where Cc was one 31.6 um unit (the same area, half the
-perimeter); at tt that change moved Q from 2.735 to 2.736 and left f0, vtune and the margin
-as they were.
-
-The input loop margin with `--schematic` was 97.1 deg (tt) and 104.0 deg (ss_cold) on the
-revision before the nMOS mirror went to L 3u; it was not run again. Together the two
-extractions lower Q by about 5%, and the Q row (2.4 to 3.6 with 3 sigma of mismatch) has not
-been run on them.
+The extractions together lower Q by about 5%, as they did before the degeneration. Other
+corners, and the Q row (2.4 to 3.6 with 3 sigma of mismatch), have not been run on this layout.
 
 ## Shared procedures
 
@@ -398,7 +488,9 @@ rest of the script connects those names, so a script holds no coordinates of dev
 | `lay::comb NAME VERTICAL HORIZONTAL Y WIDTH POINTS` | one track joined to every point by a drop and a via | `NAME.w/e` |
 | `lay::tie NAME ptap\|ntap X1 Y1 X2 Y2` | a contacted strip on Metal1 | `NAME`, `NAME.w/e` or `NAME.s/n` |
 | `lay::resistor NAME rppd\|rhigh X Y W L` | a straight poly resistor with 'bar 0' and no Via1 pads | `NAME.r1` (top), `NAME.r2` |
-| `lay::mim NAME X Y W L PATTERN NETS` | unit MIM capacitors, one letter of PATTERN a unit and `.` an empty place, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom) | `NAME.ROW.COLUMN` (unit centres), `NAME.ROW.COLUMN.bottom` (where a via stack reaches the bottom plate) |
+| `lay::units NAME MODEL X Y W L ORDER NETS DUMMY ?options?` | single-finger units in the order given, each in a diffusion of its own, a dummy unit at each end, drain tracks on Metal2 below, gate tracks on Metal3 above; `tie ntap` gives every unit an n-well and an ntap tied to its source, `tie ptap` one substrate tie strip; `reach` sends a net's track to one end only | `NAME.s.K` (each source, brought down on Metal3 to the bottom of the row), `NAME.x.K`, `NAME.gate.NET.w/e`, `NAME.sd.NET.w/e` |
+| `lay::mim NAME X Y W L PATTERN NETS ?options?` | unit MIM capacitors, one letter of PATTERN a unit and `.` an empty place, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom); `tops none` or `bottoms none` leaves that plate unstrapped | `NAME.ROW.COLUMN` (unit centres), `NAME.ROW.COLUMN.bottom` (where a via stack reaches the bottom plate) |
+| `lay::lead NAME ROW COLUMN Y` | a TopMetal1 lead from one unit's top plate into the gap on its right (2.4 um at least) and a via stack down to Metal4 on a Metal5 island | `NAME.ROW.COLUMN.top` |
 | `lay::centroid PATTERN COUNTS` | | a pattern whose free places (`?`) are filled so that every letter is centred on the middle |
 | `lay::part NAME` .. `lay::endpart` | draws into a cell of its own, for example one half | |
 | `lay::place INSTANCE PART X Y ?FLIP?` | a copy of the part, mirrored left to right with `x` (or 1), upside down with `y`, turned half round with `xy` | `INSTANCE.POINT` for every point of the part |
@@ -421,8 +513,9 @@ Neighbouring fingers share a column, so two fingers that share a drain must belo
 device. `lay::row` works the column nets out from whichever end of the first finger lets every
 finger fit, and stops with a message where the order breaks this.
 
-`tests/layout/parts.tcl` draws two mirrored mirror pairs and an interleaved 2 by 2 MIM array,
-and `tests/test_layout_parts.py` checks that Magic finds no DRC error in it and that
+`tests/layout/parts.tcl` draws two mirrored mirror pairs, an interleaved 2 by 2 MIM array, a
+row of four pMOS units in wells of their own and two capacitors whose top plates leave on
+`lay::lead`, and `tests/test_layout_parts.py` checks that Magic finds no DRC error in it and that
 `signoff extract` matches it with `tests/layout/parts.spice`. `tests/test_layout_centroid.py`
 checks the centroid placement, including rcnet's, and `tests/test_extblock.py` the layers that
 `extblock.py` adds.
@@ -477,6 +570,15 @@ and the stack's Metal5 pad bridges back to the plate. This needs the 1.2 um gap 
 
 **TopMetal1 spacing.** TopMetal1 lines must be 1.64 um apart (TM1.b), so two 2 um bends that
 land on neighbouring resistors need about 4 um between the resistors.
+
+**MIM plates in LVS.** The comparison keeps a MIM's plates in order (top first), so a capacitor
+drawn upside down does not match. A top plate of its own inside an array cannot pass over its
+neighbours (MIM.e) and must keep 1.64 um from their top plates, which is why `lay::lead` needs
+a 2.4 um gap.
+
+**Notches between vias.** A via pad is 0.38 um wide. Where a 0.3 um wire joins two pads less
+than 0.21 um apart it leaves notches that break the metal spacing, so the wires that carry
+several via stacks in the mirror groups are 0.38 um wide.
 
 **Extracted devices in benches.** The extraction names devices X0, X1 and so on, and every
 finger is a device of its own, so a bench that edits a drawn block's netlist finds a device by
