@@ -4,13 +4,14 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 lay::begin cccs
 
 # sizes from the schematic: finger width, length and fingers; mirrors in units of one finger
-set pmos_unit {10 1}
+set pmos_unit {24 0.7}
 set pmos_units {M2 4 M3 4 M6 7}
-set nmos_unit {5 2}
+set nmos_unit {12 1.4}
 set nmos_units {M4 4 M5 7}
 # every mirror unit's source resistor (rppd width and length) and bypass capacitor (MIM side)
-set source_resistor {2 61.6}
-set bypass 18
+set source_resistor {2 123.3}
+set bypass 9
+set bypassed {M3 M5 M6}
 set source_pair {15 4 8}
 set split_pair {12 4 2}
 set input {10 0.5 8}
@@ -126,7 +127,7 @@ proc unit_counts {units} {
 # in one array over the resistors, each device's capacitors centred on the array.  The units'
 # tracks and the rails reach the ends of the group; returns {net point} for every end.
 proc mirror_group {name model unit order units input rail tie} {
-    global source_resistor bypass unit_pitch
+    global source_resistor bypass bypassed unit_pitch
     lassign $unit finger length
     set nets {}
     set reach [dict create $rail {w e}]
@@ -181,7 +182,8 @@ proc mirror_group {name model unit order units input rail tie} {
     # nMOS capacitors' top plates are the sources, and their leads need 2.4 um gaps.
     set letters {}
     set counts {}
-    foreach device [lsort -unique $order] letter [split abcdefghijklmn ""] {
+    set copies [lmap device [lsort -unique $order] {expr {[string range $device 0 1] in $bypassed ? $device : [continue]}}]
+    foreach device $copies letter [split abcdefghijklmn ""] {
         if {$device ne ""} {
             dict set letters $device $letter
             dict set counts $letter [llength [lsearch -all -exact $order $device]]
@@ -192,6 +194,9 @@ proc mirror_group {name model unit order units input rail tie} {
     set gap [expr {$tie eq "ptap" ? 2.4 : 1.2}]
     set step [expr {$bypass + 1.2 + $gap}]
     set columns [expr {int(($right - $left + $gap) / $step)}]
+    # no more capacitors in a row than Metal4 lines 1 um apart fit across its height
+    set inset [expr {$tie eq "ptap" ? 1.7 : 0.6}]
+    set columns [expr {min($columns, int($bypass + 1.2 - 2 * $inset) + 1)}]
     set columns [expr {$columns - 1 + $columns % 2}]
     for {set rows 1} {1} {incr rows 2} {
         if {![catch {lay::centroid [lrepeat $rows [string repeat ? $columns]] $counts} pattern]} {
@@ -234,7 +239,6 @@ proc mirror_group {name model unit order units input rail tie} {
     # Each capacitor reaches its unit on a Metal4 line of its own height, which lies in its own
     # row of the array and below the units' gates; the source's Metal3 runs on to meet it.
     set highest [expr {$device_top - 1.0}]
-    set inset [expr {$tie eq "ptap" ? 1.7 : 0.6}]
     for {set r 0} {$r < $rows} {incr r} {
         set row {}
         for {set c 0} {$c < $columns} {incr c} {
@@ -272,16 +276,15 @@ proc mirror_group {name model unit order units input rail tie} {
     set side [expr {$bypass + 1.2}]
     if {$tie eq "ntap"} {
         set middle [expr {$low + $length / 2.0}]
-        set nearest {}
-        for {set r 0} {$r < $rows} {incr r} {
-            set y [expr {$array_y + ($rows - 1 - $r) * $step + $side / 2.0}]
-            if {[string index [lindex $pattern $r] 0] ne "." && [string index [lindex $pattern $r] $last] ne "." &&
-                ($nearest eq "" || abs($y - $middle) < abs($at_y - $middle))} {
-                set nearest $r
-                set at_y $y
-            }
-        }
         foreach end {w e} c [list 0 $last] at [list [expr {$left - 1.0}] [expr {$right + 1.0}]] {
+            set nearest {}
+            for {set r 0} {$r < $rows} {incr r} {
+                set y [expr {$array_y + ($rows - 1 - $r) * $step + $side / 2.0}]
+                if {[string index [lindex $pattern $r] $c] ne "." && ($nearest eq "" || abs($y - $middle) < abs($at_y - $middle))} {
+                    set nearest $r
+                    set at_y $y
+                }
+            }
             lay::point $name.plates.$end $at $at_y
             lay::wire metal6 2.0 ${name}_c.$nearest.$c $name.plates.$end
             lay::via metal6 metal3 $name.plates.$end

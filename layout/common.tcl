@@ -441,7 +441,8 @@ proc lay::row {name model x y w l order nets dummy args} {
 # NAME.gate.NET.w/e and NAME.sd.NET.w/e.
 proc lay::units {name model x y w l order nets dummy args} {
     variable bbox
-    set options [dict merge {pitch 4.8 tie ptap track 0.3 spacing 0.8 gate_track 0.3 gate_spacing 2.0 reach {}} $args]
+    set options [dict merge {pitch 4.8 tie ptap track 0.3 spacing 0.8 gate_track 0.3 gate_spacing 2.0 reach {}
+        tie_reach 18.0} $args]
     dict with options {}
     set count [expr {[llength $order] + 2}]
     set devices [concat [list {}] $order [list {}]]
@@ -474,6 +475,8 @@ proc lay::units {name model x y w l order nets dummy args} {
     set column_y [lindex $at(D) 1]
     set low [expr {$column_y - $w / 2.0 + 0.45}]
     set high [expr {$column_y + $w / 2.0 - 0.4}]
+    set top_tie [expr {$tie eq "ntap" && $uy2 - $tie_y > $tie_reach}]
+    set top_y [expr {$uy2 + 0.4}]
 
     set left $x
     set right [expr {$x + $count * $pitch}]
@@ -508,13 +511,21 @@ proc lay::units {name model x y w l order nets dummy args} {
             dict lappend gates [lindex [dict get $nets $device] 1] [list $lx(G) [lindex $at(G) 1]]
         }
 
-        # the tie as wide as the active, which the generator's well encloses by 0.62 um (NW.e1)
+        # the tie as wide as the active, which the generator's well encloses by 0.62 um (NW.e1);
+        # a unit wider than LU.a allows from one tie gets a second one above its gate contact
         if {$tie eq "ntap"} {
             set half [expr {$width / 2.0 - 0.62}]
             set middle [expr {$place + $width / 2.0}]
             tie $name.tie.$k ntap [expr {$middle - $half}] $tie_y [expr {$middle + $half}] [expr {$tie_y + 0.5}]
             wire metal1 0.3 [list $lx(S) [expr {$low - 0.15}]] [list $lx(S) [expr {$tie_y + 0.25}]]
-            well $place [expr {$tie_y - 0.62}] [expr {$place + $width}] [expr {$uy1 + 0.1}]
+            set well_top [expr {$uy1 + 0.1}]
+            if {$top_tie} {
+                tie $name.top.$k ntap [expr {$middle - $half}] $top_y [expr {$middle + $half}] [expr {$top_y + 0.5}]
+                wire metal3 $track [list $lx(S) $low] [list $lx(S) [expr {$top_y + 0.25}]]
+                via metal1 metal3 [list $lx(S) [expr {$top_y + 0.25}]]
+                set well_top [expr {$top_y + 0.5 + 0.62}]
+            }
+            well $place [expr {$tie_y - 0.62}] [expr {$place + $width}] $well_top
         }
     }
     if {$tie eq "ptap"} {
@@ -537,7 +548,7 @@ proc lay::units {name model x y w l order nets dummy args} {
         }
         track_ends $name.sd.$net metal2 $track $height($net) $xs $ends $left $right
     }
-    set level [expr {$uy2 + 1.0}]
+    set level [expr {$top_tie ? $top_y + 0.5 + 0.62 + 1.0 : $uy2 + 1.0}]
     foreach net [lsort [dict keys $gates]] {
         comb $name.gate.$net metal2 metal3 $level $gate_track [dict get $gates $net]
         set ends [expr {[dict exists $reach $net] ? [dict get $reach $net] : {w e}}]
