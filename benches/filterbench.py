@@ -20,15 +20,18 @@ from measure.noise import integrated_rms, snr_db  # noqa: E402
 from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_pair  # noqa: E402
 from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean  # noqa: E402
 from measure.table import read_table  # noqa: E402
-from measure.tuning import Bisection, headroom  # noqa: E402
+from measure.tuning import RegulaFalsi, headroom  # noqa: E402
 from measure.worst import least  # noqa: E402
 
-TUNE_STEPS = 14
+TUNE_STEPS = 10
+TUNE_PRECISION = 5e-4
 TUNE_TOP_BELOW_AGND = 0.3
 # the loops are checked where the resistors conduct at every corner
 LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
+# the search reads only the pole fit and the falling crossing, both near f0
+SEARCH_SWEEP = "ac dec 20 1e6 1e8"
 # the regulated inputs are AC-coupled, and their loop gain rises through unity below 100 kHz
 # at the slow corners
 RGC_SWEEP = "ac dec 20 1e3 3e8"
@@ -235,13 +238,21 @@ def pole_frequency(f, h):
         return None
 
 
-def tune(spice, workdir, vdd):
-    top = vdd / 2 - TUNE_TOP_BELOW_AGND
-    search = Bisection(0.0, top, steps=TUNE_STEPS)
+def tuning_search(spice, workdir, vdd):
+    """The finished search of vtune for 10 MHz.
+
+    The first probe, at vtune = 0, is swept in full, so that it gives the reach as well.
+    """
+    search = RegulaFalsi(0.0, vdd / 2 - TUNE_TOP_BELOW_AGND, steps=TUNE_STEPS, precision=TUNE_PRECISION)
     while not search.done:
         vtune = search.next_probe()
-        f, h = response(spice, workdir, vtune, vdd)
-        search.update(vtune, pole_frequency(f, h))
+        sweep = AC_SWEEP if not search.probes else SEARCH_SWEEP
+        search.update(vtune, pole_frequency(*response(spice, workdir, vtune, vdd, sweep=sweep)))
+    return search
+
+
+def tune(spice, workdir, vdd):
+    search = tuning_search(spice, workdir, vdd)
     vtune, f0 = search.result()
     return vtune, f0, search.within()
 
@@ -251,15 +262,20 @@ def report(**figures):
         print(f"{name} = {value:.6g}")
 
 
-def tuned_or_report(spice, workdir, vdd):
-    """Tune, and return the tuning voltage, or None after printing f0 alone."""
-    vtune, f0, within = tune(spice, workdir, vdd)
-    if not within:
+def tuned(search):
+    """The tuned vtune, or None after printing f0 alone when the search ended outside 10 MHz +/- 1%."""
+    vtune, f0 = search.result()
+    if not search.within():
         if f0 is not None:
             report(f0_mhz=f0 / 1e6)
         print(f"# tuning ended outside 10 MHz +/- 1% (best vtune {vtune})", file=sys.stderr)
         return None
     return vtune
+
+
+def tuned_or_report(spice, workdir, vdd):
+    """Tune, and return the tuning voltage, or None after printing f0 alone."""
+    return tuned(tuning_search(spice, workdir, vdd))
 
 
 # benches
@@ -268,19 +284,16 @@ def tuned_response(workdir):
     """Tune, then return the figures of the tune bench and the tuned response (None if untuned)."""
     vdd = supply()
     spice = Spice(write_deck(workdir, "tune", AC_SOURCES), workdir)
-    vtune = tuned_or_report(spice, workdir, vdd)
+    search = tuning_search(spice, workdir, vdd)
+    vtune = tuned(search)
     if vtune is None:
         return None, None, None
-    # reach: the pole frequency with the resistors fully on
-    reach = pole_frequency(*response(spice, workdir, 0.0, vdd))
-    if reach is None:
-        raise NotWorking("no pole pair with the resistors fully on")
     f, h = response(spice, workdir, vtune, vdd)
     spice.close()
     f0, q = pole_pair(f, h)
     figures = dict(f0_mhz=f0 / 1e6, vtune_v=vtune, vtune_headroom_v=headroom(vtune, 0.0, vdd), q=q,
                    gain_dc_db=dc_gain_db(f, h), atten60_db=attenuation_db(f, h, at=60e6),
-                   f90_mhz=falling_crossing(f, h) / 1e6, reach_mhz=reach / 1e6)
+                   f90_mhz=falling_crossing(f, h) / 1e6, reach_mhz=search.reach() / 1e6)
     return figures, f, h
 
 
