@@ -36,8 +36,13 @@ SEARCH_SWEEP = "ac dec 20 1e6 1e8"
 # at the slow corners
 RGC_SWEEP = "ac dec 20 1e3 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
-THD_TONE_ON = 10e-6
-THD_START = 12e-6
+# transient windows open at the start-up limit of the startup row
+STARTUP_LIMIT = 10e-6
+MAIN_WINDOW = (STARTUP_LIMIT, STARTUP_LIMIT + 2e-6)
+# The thd tone starts 2 us ahead of its window, the time the slow common-mode loops take to
+# settle on the tone, so the no-signal levels are read from 7 to 8 us.
+THD_TONE_ON = STARTUP_LIMIT - 2e-6
+THD_START = STARTUP_LIMIT
 THD_PERIODS = 8
 SUPPRESSION_BAND = (0.1e6, 4e6)
 MAX_CM_ERROR = 0.05
@@ -343,10 +348,10 @@ def tuned_transient(workdir, name, tones, stop, nodes=("v(outp)", "v(outn)"), de
 
 def bench_main(workdir):
     # equal tones, 0.1 V differential peak each, well inside full scale together
-    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], "16u")
+    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], f"{MAIN_WINDOW[1]:g}")
     if data is not None:
         output = data["v(outp)"] - data["v(outn)"]
-        report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
+        report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=MAIN_WINDOW))
 
 
 def thd_window(tone):
@@ -361,8 +366,8 @@ def thd_window(tone):
 
 
 def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
-    # the tone starts at the start-up limit; the harmonics are read over 8 periods once the
-    # slow loops have taken up the tone, and the no-signal levels just before it starts
+    # harmonics, ripple and shift over 8 periods from the start-up limit, and the no-signal
+    # levels in the microsecond before the tone
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
     window, stop = thd_window(tone)
     data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], stop,

@@ -20,7 +20,7 @@ from measure.spectrum import harmonics_db, thd_db, window_mean  # noqa: E402
 
 TONE = 2e6
 RIPPLE = 2 * TONE
-WINDOW = (fb.THD_START, fb.THD_START + fb.THD_PERIODS / TONE)
+WINDOW, STOP = fb.thd_window(TONE)
 POINTS_PER_PERIOD = 64
 
 # pins of the blocks in the top level
@@ -184,7 +184,7 @@ def main():
                 probes.setdefault(net, f"v(xdut.xrcnet.{net})")
         probes.update({f"i_{pin}": f"v.xdut.vpr{pin}#branch" for pin in CCCS_PINS})
         probes.update({f"i_{device}": f"v.xdut.xrcnet.vpr{device}#branch" for device in CHAIN_ENDS})
-        data = fb.transient(spice, workdir, f"{WINDOW[1]:g}", "0.5n", list(probes.values()))
+        data = fb.transient(spice, workdir, STOP, "0.5n", list(probes.values()))
         spice.close()
     except (fb.SimulationError, MeasureError) as error:
         print(f"thd_probe: {error}", file=sys.stderr)

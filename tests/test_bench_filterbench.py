@@ -95,3 +95,23 @@ def test_untuned_search_prints_f0_alone(filterbench, monkeypatch, capsys):
     assert out.out == "f0_mhz = 9\n"
     assert "outside 10 MHz" in out.err
 
+
+@pytest.mark.parametrize("tone", [0.1e6, 0.25e6, 0.5e6, 1e6, 2e6, 4e6, 6e6, 8e6])
+def test_thd_window_opens_at_the_startup_limit(filterbench, tone):
+    window, stop = filterbench.thd_window(tone)
+    assert window[0] == filterbench.STARTUP_LIMIT == 10e-6
+    assert (window[1] - window[0]) * tone == pytest.approx(8)
+    # the tone has started, and the quiet microsecond before it lies after the supply ramp
+    assert 1e-6 < filterbench.THD_TONE_ON - 1e-6 < filterbench.THD_TONE_ON < window[0]
+    # wrdata writes time with nine digits, and the record must reach the window's end within
+    # the slack that the spectrum allows
+    assert float(f"{float(stop):.8e}") >= window[1] * (1 - 1e-9)
+    assert float(stop) - window[1] < 1e-9
+
+
+def test_main_window_opens_at_the_startup_limit(filterbench):
+    start, stop = filterbench.MAIN_WINDOW
+    assert start == filterbench.STARTUP_LIMIT
+    for tone in (1e6, 60e6):
+        periods = (stop - start) * tone
+        assert periods == pytest.approx(round(periods)) and round(periods) >= 2
