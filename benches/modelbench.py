@@ -197,7 +197,11 @@ def characterise_cccs(workdir, point, ixq):
 
 
 def cccs_distortion(workdir, point, ixq, kgain, rin, half):
-    """Series terms of the CCCS with the filter's full-scale X current and B swing at the tone."""
+    """Distortion terms of the CCCS with the filter's full-scale X current and B swing at the tone.
+
+    The output gives the static terms m2, m3 and the derivative terms n2, n3, and the input
+    voltage of half 1 gives e2, e3 against its current.
+    """
     a, b, x, current = half
     body = BIAS + diode("ivtoi") + diode("icmfb") + f"""
 xdut vdd vss x1 x2 b1 b2 vcm vcp vcn icccs cccs
