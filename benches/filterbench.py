@@ -20,21 +20,29 @@ from measure.noise import integrated_rms, snr_db  # noqa: E402
 from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_pair  # noqa: E402
 from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean  # noqa: E402
 from measure.table import read_table  # noqa: E402
-from measure.tuning import Bisection, headroom  # noqa: E402
+from measure.tuning import RegulaFalsi, headroom  # noqa: E402
 from measure.worst import least  # noqa: E402
 
-TUNE_STEPS = 14
+TUNE_STEPS = 10
+TUNE_PRECISION = 5e-4
 TUNE_TOP_BELOW_AGND = 0.3
 # the loops are checked where the resistors conduct at every corner
 LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
+# the search reads only the pole fit and the falling crossing, both near f0
+SEARCH_SWEEP = "ac dec 20 1e6 1e8"
 # the regulated inputs are AC-coupled, and their loop gain rises through unity below 100 kHz
 # at the slow corners
 RGC_SWEEP = "ac dec 20 1e3 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
-THD_TONE_ON = 10e-6
-THD_START = 12e-6
+# transient windows open at the start-up limit of the startup row
+STARTUP_LIMIT = 10e-6
+MAIN_WINDOW = (STARTUP_LIMIT, STARTUP_LIMIT + 2e-6)
+# The thd tone starts 2 us ahead of its window, the time the slow common-mode loops take to
+# settle on the tone, so the no-signal levels are read from 7 to 8 us.
+THD_TONE_ON = STARTUP_LIMIT - 2e-6
+THD_START = STARTUP_LIMIT
 THD_PERIODS = 8
 SUPPRESSION_BAND = (0.1e6, 4e6)
 MAX_CM_ERROR = 0.05
@@ -235,13 +243,21 @@ def pole_frequency(f, h):
         return None
 
 
-def tune(spice, workdir, vdd):
-    top = vdd / 2 - TUNE_TOP_BELOW_AGND
-    search = Bisection(0.0, top, steps=TUNE_STEPS)
+def tuning_search(spice, workdir, vdd):
+    """The finished search of vtune for 10 MHz.
+
+    The first probe, at vtune = 0, is swept in full, so that it gives the reach as well.
+    """
+    search = RegulaFalsi(0.0, vdd / 2 - TUNE_TOP_BELOW_AGND, steps=TUNE_STEPS, precision=TUNE_PRECISION)
     while not search.done:
         vtune = search.next_probe()
-        f, h = response(spice, workdir, vtune, vdd)
-        search.update(vtune, pole_frequency(f, h))
+        sweep = AC_SWEEP if not search.probes else SEARCH_SWEEP
+        search.update(vtune, pole_frequency(*response(spice, workdir, vtune, vdd, sweep=sweep)))
+    return search
+
+
+def tune(spice, workdir, vdd):
+    search = tuning_search(spice, workdir, vdd)
     vtune, f0 = search.result()
     return vtune, f0, search.within()
 
@@ -251,15 +267,20 @@ def report(**figures):
         print(f"{name} = {value:.6g}")
 
 
-def tuned_or_report(spice, workdir, vdd):
-    """Tune, and return the tuning voltage, or None after printing f0 alone."""
-    vtune, f0, within = tune(spice, workdir, vdd)
-    if not within:
+def tuned(search):
+    """The tuned vtune, or None after printing f0 alone when the search ended outside 10 MHz +/- 1%."""
+    vtune, f0 = search.result()
+    if not search.within():
         if f0 is not None:
             report(f0_mhz=f0 / 1e6)
         print(f"# tuning ended outside 10 MHz +/- 1% (best vtune {vtune})", file=sys.stderr)
         return None
     return vtune
+
+
+def tuned_or_report(spice, workdir, vdd):
+    """Tune, and return the tuning voltage, or None after printing f0 alone."""
+    return tuned(tuning_search(spice, workdir, vdd))
 
 
 # benches
@@ -268,19 +289,16 @@ def tuned_response(workdir):
     """Tune, then return the figures of the tune bench and the tuned response (None if untuned)."""
     vdd = supply()
     spice = Spice(write_deck(workdir, "tune", AC_SOURCES), workdir)
-    vtune = tuned_or_report(spice, workdir, vdd)
+    search = tuning_search(spice, workdir, vdd)
+    vtune = tuned(search)
     if vtune is None:
         return None, None, None
-    # reach: the pole frequency with the resistors fully on
-    reach = pole_frequency(*response(spice, workdir, 0.0, vdd))
-    if reach is None:
-        raise NotWorking("no pole pair with the resistors fully on")
     f, h = response(spice, workdir, vtune, vdd)
     spice.close()
     f0, q = pole_pair(f, h)
     figures = dict(f0_mhz=f0 / 1e6, vtune_v=vtune, vtune_headroom_v=headroom(vtune, 0.0, vdd), q=q,
                    gain_dc_db=dc_gain_db(f, h), atten60_db=attenuation_db(f, h, at=60e6),
-                   f90_mhz=falling_crossing(f, h) / 1e6, reach_mhz=reach / 1e6)
+                   f90_mhz=falling_crossing(f, h) / 1e6, reach_mhz=search.reach() / 1e6)
     return figures, f, h
 
 
@@ -330,10 +348,10 @@ def tuned_transient(workdir, name, tones, stop, nodes=("v(outp)", "v(outn)"), de
 
 def bench_main(workdir):
     # equal tones, 0.1 V differential peak each, well inside full scale together
-    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], "16u")
+    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], f"{MAIN_WINDOW[1]:g}")
     if data is not None:
         output = data["v(outp)"] - data["v(outn)"]
-        report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=(14e-6, 16e-6)))
+        report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=MAIN_WINDOW))
 
 
 def thd_window(tone):
@@ -348,8 +366,8 @@ def thd_window(tone):
 
 
 def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
-    # the tone starts at the start-up limit; the harmonics are read over 8 periods once the
-    # slow loops have taken up the tone, and the no-signal levels just before it starts
+    # harmonics, ripple and shift over 8 periods from the start-up limit, and the no-signal
+    # levels in the microsecond before the tone
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
     window, stop = thd_window(tone)
     data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], stop,
