@@ -4,12 +4,12 @@ xdut vdd vss x1 x2 b1 b2 vcm vcp vcn ibias cccs
 
 * supply, and the bias block's outputs as ideal sources near their typical levels; the bias block
 * moves vcp down and vcn up by the drop of a mirror unit's 25 uA across its source resistor
-.param rs_unit = 16k
+.param rs_unit = 10k
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 ibias vdd ibias 20u
-vvcp vcp 0 {vdd - 1.49 - 25u * rs_unit}
-vvcn vcn 0 {1.36 + 25u * rs_unit}
+vvcp vcp 0 {vdd - 1.65 - 25u * rs_unit}
+vvcn vcn 0 {1.51 + 25u * rs_unit}
 
 * the vtoi's quiescent drain current at X, with a differential test current
 ix1 x1 0 dc 100u ac 1

@@ -73,19 +73,37 @@ def degenerated(cccs, bias, resistance, width):
     return cccs, "\n".join(lines) + "\n"
 
 
-def sized(cccs, pmos, nmos):
-    """Mirror units resized, given as W/L in um."""
+# the cascode gate replicas and the mirrors on vcnt in bias, as fractions of a 25 uA unit
+PMOS_REPLICAS = {"MRP": 0.4}
+NMOS_REPLICAS = {"MRN": 1.0, "MRN2": 0.4, "MT": 0.2, "MOS": 0.2}
+
+
+def resize(line, width, length):
+    line = re.sub(r"\bw=\S+", f"w={width:.4g}u", line)
+    return re.sub(r"\bl=\S+", f"l={length:.4g}u", line)
+
+
+def sized(cccs, bias, pmos, nmos):
+    """Mirror units resized (W/L in um), with bias's replicas at the units' current density."""
+    sizes = {kind: tuple(float(value) for value in size.split("/")) for kind, size in (("p", pmos), ("n", nmos)) if size}
     lines = []
     for line in cccs.splitlines():
         match = re.match(r"^XM([2-6])[12]\[", line)
-        if match:
-            size = pmos if match.group(1) in "236" else nmos
-            if size:
-                width, length = size.split("/")
-                line = re.sub(r"\bw=\S+", f"w={width}u", line)
-                line = re.sub(r"\bl=\S+", f"l={length}u", line)
+        kind = match and ("p" if match.group(1) in "236" else "n")
+        if kind in sizes:
+            line = resize(line, *sizes[kind])
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    cccs = "\n".join(lines) + "\n"
+
+    lines = []
+    for line in bias.splitlines():
+        name = line.split()[0][1:] if line.startswith("X") else ""
+        for kind, replicas in (("p", PMOS_REPLICAS), ("n", NMOS_REPLICAS)):
+            if name in replicas and kind in sizes:
+                width, length = sizes[kind]
+                line = resize(line, width * replicas[name], length)
+        lines.append(line)
+    return cccs, "\n".join(lines) + "\n"
 
 
 def bypassed(cccs, side):
@@ -133,7 +151,8 @@ def point(label, resistance, width, pmos, nmos, bypass, corners, samples, jobs):
     folder.mkdir(parents=True, exist_ok=True)
     base = {cell: (ROOT / "build" / "xschem" / f"{cell}.spice").read_text() for cell in CELLS}
     cccs, bias = degenerated(base["cccs"], base["bias"], resistance, width)
-    netlists = dict(base, cccs=bypassed(sized(cccs, pmos, nmos), bypass), bias=bias)
+    cccs, bias = sized(cccs, bias, pmos, nmos)
+    netlists = dict(base, cccs=bypassed(cccs, bypass), bias=bias)
     project = make_copy(folder, netlists)
 
     simulate(project, folder / "dc", "dc", ",".join(corners), samples, jobs)

@@ -9,8 +9,8 @@ set pmos_units {M2 4 M3 4 M6 7}
 set nmos_unit {12 1.4}
 set nmos_units {M4 4 M5 7}
 # every mirror unit's source resistor (rppd width and length) and bypass capacitor (MIM side)
-set source_resistor {2 123.3}
-set bypass 9
+set source_resistor {2 77.02}
+set bypass 9.8
 set bypassed {M3 M5 M6}
 set source_pair {15 4 8}
 set split_pair {12 4 2}
@@ -280,13 +280,16 @@ proc mirror_group {name model unit order units input rail tie} {
             set nearest {}
             for {set r 0} {$r < $rows} {incr r} {
                 set y [expr {$array_y + ($rows - 1 - $r) * $step + $side / 2.0}]
-                if {[string index [lindex $pattern $r] $c] ne "." && ($nearest eq "" || abs($y - $middle) < abs($at_y - $middle))} {
+                if {[string index [lindex $pattern $r] $c] ne "." &&
+                    ($nearest eq "" || abs($y - $middle) < abs($at_y - $middle))} {
                     set nearest $r
                     set at_y $y
                 }
             }
-            lay::point $name.plates.$end $at $at_y
-            lay::wire metal6 2.0 ${name}_c.$nearest.$c $name.plates.$end
+            # TopMetal1 out past the row's end and down below the units' tracks, so the plates'
+            # Metal3 to the spines crosses none of them
+            lay::point $name.plates.$end $at [expr {$bottom - 2.0}]
+            lay::bend metal6 2.0 [list [lay::x ${name}_c.$nearest.$c] $at_y] $name.plates.$end
             lay::via metal6 metal3 $name.plates.$end
             lappend ends $rail $name.plates.$end
         }

@@ -69,7 +69,7 @@ C {lab_pin.sym} 500 220 0 1 {name=l31 lab=ibias}
 C {lab_pin.sym} 500 280 0 1 {name=l32 lab=ga1}
 T {about 130 kohm DC feed of the Ma gate; the loop recovers from a step in (1 + A) Rb Cc, about 2 us, which sets the start-up time} 530 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M21[3:0] l=0.7u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 980 -300 0 0 {name=Rs21[3:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 -300 0 0 {name=Rs21[3:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 -330 0 1 {name=l501 lab=vdd}
 C {lab_pin.sym} 980 -270 0 1 {name=l502 lab=s21[3:0]}
 C {lab_pin.sym} 780 -300 0 0 {name=l33 lab=p1}
@@ -84,8 +84,8 @@ C {lab_pin.sym} 820 -120 0 1 {name=l39 lab=p1}
 C {lab_pin.sym} 820 -150 0 1 {name=l40 lab=vdd}
 T {cascode at minimum length, matching does not matter here} 850 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M31[3:0] l=0.7u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1380 -300 0 0 {name=Rs31[3:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1480 -300 0 0 {name=Cs31[3:0] model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1380 -300 0 0 {name=Rs31[3:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1480 -300 0 0 {name=Cs31[3:0] model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 -330 0 1 {name=l603 lab=vdd}
 C {lab_pin.sym} 1480 -270 0 1 {name=l604 lab=s31[3:0]}
 C {lab_pin.sym} 1380 -330 0 1 {name=l503 lab=vdd}
@@ -101,8 +101,8 @@ C {lab_pin.sym} 1220 -180 0 1 {name=l46 lab=n31}
 C {lab_pin.sym} 1220 -120 0 1 {name=l47 lab=q1}
 C {lab_pin.sym} 1220 -150 0 1 {name=l48 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=M61[6:0] l=0.7u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1780 -300 0 0 {name=Rs61[6:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1880 -300 0 0 {name=Cs61[6:0] model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1780 -300 0 0 {name=Rs61[6:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1880 -300 0 0 {name=Cs61[6:0] model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 -330 0 1 {name=l605 lab=vdd}
 C {lab_pin.sym} 1880 -270 0 1 {name=l606 lab=s61[6:0]}
 C {lab_pin.sym} 1780 -330 0 1 {name=l505 lab=vdd}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1220 270 0 1 {name=l58 lab=q1}
 C {lab_pin.sym} 1220 330 0 1 {name=l59 lab=n41}
 C {lab_pin.sym} 1220 300 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 450 0 0 {name=M41[3:0] l=1.4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1380 450 0 0 {name=Rs41[3:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 450 0 0 {name=Rs41[3:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 420 0 1 {name=l507 lab=s41[3:0]}
 C {lab_pin.sym} 1380 480 0 1 {name=l508 lab=vss}
 C {lab_pin.sym} 1180 450 0 0 {name=l61 lab=q1}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 1620 270 0 1 {name=l66 lab=z1}
 C {lab_pin.sym} 1620 330 0 1 {name=l67 lab=n51}
 C {lab_pin.sym} 1620 300 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 450 0 0 {name=M51[6:0] l=1.4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1780 450 0 0 {name=Rs51[6:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1880 450 0 0 {name=Cs51[6:0] model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1780 450 0 0 {name=Rs51[6:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1880 450 0 0 {name=Cs51[6:0] model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 420 0 1 {name=l609 lab=s51[6:0]}
 C {lab_pin.sym} 1880 480 0 1 {name=l610 lab=vss}
 C {lab_pin.sym} 1780 420 0 1 {name=l509 lab=s51[6:0]}
@@ -191,7 +191,7 @@ C {sg13g2_pr/rhigh.sym} 500 1250 0 0 {name=Rb2 w=0.5e-6 l=40e-6 model=rhigh body
 C {lab_pin.sym} 500 1220 0 1 {name=l131 lab=ibias}
 C {lab_pin.sym} 500 1280 0 1 {name=l132 lab=ga2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 700 0 0 {name=M22[3:0] l=0.7u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 980 700 0 0 {name=Rs22[3:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 700 0 0 {name=Rs22[3:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 670 0 1 {name=l511 lab=vdd}
 C {lab_pin.sym} 980 730 0 1 {name=l512 lab=s22[3:0]}
 C {lab_pin.sym} 780 700 0 0 {name=l133 lab=p2}
@@ -204,8 +204,8 @@ C {lab_pin.sym} 820 820 0 1 {name=l138 lab=n22}
 C {lab_pin.sym} 820 880 0 1 {name=l139 lab=p2}
 C {lab_pin.sym} 820 850 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 700 0 0 {name=M32[3:0] l=0.7u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1380 700 0 0 {name=Rs32[3:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1480 700 0 0 {name=Cs32[3:0] model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1380 700 0 0 {name=Rs32[3:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1480 700 0 0 {name=Cs32[3:0] model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1480 670 0 1 {name=l613 lab=vdd}
 C {lab_pin.sym} 1480 730 0 1 {name=l614 lab=s32[3:0]}
 C {lab_pin.sym} 1380 670 0 1 {name=l513 lab=vdd}
@@ -220,8 +220,8 @@ C {lab_pin.sym} 1220 820 0 1 {name=l146 lab=n32}
 C {lab_pin.sym} 1220 880 0 1 {name=l147 lab=q2}
 C {lab_pin.sym} 1220 850 0 1 {name=l148 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 700 0 0 {name=M62[6:0] l=0.7u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1780 700 0 0 {name=Rs62[6:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1880 700 0 0 {name=Cs62[6:0] model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1780 700 0 0 {name=Rs62[6:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1880 700 0 0 {name=Cs62[6:0] model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 670 0 1 {name=l615 lab=vdd}
 C {lab_pin.sym} 1880 730 0 1 {name=l616 lab=s62[6:0]}
 C {lab_pin.sym} 1780 670 0 1 {name=l515 lab=vdd}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 1220 1270 0 1 {name=l158 lab=q2}
 C {lab_pin.sym} 1220 1330 0 1 {name=l159 lab=n42}
 C {lab_pin.sym} 1220 1300 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1450 0 0 {name=M42[3:0] l=1.4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1380 1450 0 0 {name=Rs42[3:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1380 1450 0 0 {name=Rs42[3:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1380 1420 0 1 {name=l517 lab=s42[3:0]}
 C {lab_pin.sym} 1380 1480 0 1 {name=l518 lab=vss}
 C {lab_pin.sym} 1180 1450 0 0 {name=l161 lab=q2}
@@ -254,8 +254,8 @@ C {lab_pin.sym} 1620 1270 0 1 {name=l166 lab=z2}
 C {lab_pin.sym} 1620 1330 0 1 {name=l167 lab=n52}
 C {lab_pin.sym} 1620 1300 0 1 {name=l168 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1450 0 0 {name=M52[6:0] l=1.4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1780 1450 0 0 {name=Rs52[6:0] w=2e-6 l=123.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1880 1450 0 0 {name=Cs52[6:0] model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1780 1450 0 0 {name=Rs52[6:0] w=2e-6 l=77.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1880 1450 0 0 {name=Cs52[6:0] model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1880 1420 0 1 {name=l619 lab=s52[6:0]}
 C {lab_pin.sym} 1880 1480 0 1 {name=l620 lab=vss}
 C {lab_pin.sym} 1780 1420 0 1 {name=l519 lab=s52[6:0]}
