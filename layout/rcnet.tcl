@@ -11,7 +11,7 @@ set rows 15
 set columns 17
 set decoupling 20
 set big 25.7
-set finger 12
+set finger 10.715
 set length 1
 set fingers 14
 set gate_segment 169

@@ -6,7 +6,7 @@ S {}
 E {}
 T {MOSFET-C feedback network: R1 from A to the common return ar, R2 from A to B, C1 from A to X, C2 from B to vss, C3 from A to ar} -100 -420 0 0 0.4 0.4 {}
 T {capacitors are counted in units of 0.25 pF (12.9 um square): C2 60, C1 95, C3 85, so (C1 + C3)/C2 = 3 and C1/(C1 + C3) = 0.528} -100 -380 0 0 0.25 0.25 {}
-T {resistor units are W/L 168 pMOS in triode with wells at vwell; R2 is two units in series; each unit has a gate line of its own, fed from vtune through 1 Mohm} -100 -350 0 0 0.25 0.25 {}
+T {resistor units are W/L 150 pMOS in triode with wells at vwell; R2 is two units in series; each unit has a gate line of its own, fed from vtune through 1 Mohm} -100 -350 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=a1}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=a2}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=b1}
@@ -20,19 +20,19 @@ C {iopin.sym} -300 -30 0 0 {name=p10 lab=vss}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=agnd}
 
 T {half 1} 100 -300 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=MR11 l=1u w=168u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -150 0 0 {name=MR11 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -150 0 0 {name=l1 lab=gr11}
 C {lab_pin.sym} 220 -180 0 1 {name=l2 lab=a1}
 C {lab_pin.sym} 220 -120 0 1 {name=l3 lab=ar}
 C {lab_pin.sym} 220 -150 0 1 {name=l4 lab=vwell}
-T {R1, about 350 ohm when tuned; W/L 168 reaches 10 MHz at ss_hot with vtune at vss; L 1u keeps its gate capacitance near 0.7 pF} 250 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MR21 l=1u w=168u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {R1; W/L 150 reaches 10.66 MHz at ss_hot with vtune at vss (schematic) and leaves more overdrive once tuned, for HD3 at ff_cold, than 168 did; L 1u keeps its gate capacitance small} 250 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MR21 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l5 lab=gr21}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=a1}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=m1}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vwell}
 T {R2, first unit} 250 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=MR22 l=1u w=168u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 150 0 0 {name=MR22 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 150 0 0 {name=l9 lab=gr22}
 C {lab_pin.sym} 220 120 0 1 {name=l10 lab=m1}
 C {lab_pin.sym} 220 180 0 1 {name=l11 lab=b1}
@@ -52,17 +52,17 @@ C {lab_pin.sym} 700 180 0 1 {name=l18 lab=ar}
 T {C3, 85 units, 21.25 pF, for the stopband; returned to ar, which carries no differential current, so the A loop holds A through it above R1's corner} 730 150 0 0 0.2 0.2 {}
 
 T {half 2} 100 400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 550 0 0 {name=MR12 l=1u w=168u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 550 0 0 {name=MR12 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 550 0 0 {name=l21 lab=gr12}
 C {lab_pin.sym} 220 520 0 1 {name=l22 lab=a2}
 C {lab_pin.sym} 220 580 0 1 {name=l23 lab=ar}
 C {lab_pin.sym} 220 550 0 1 {name=l24 lab=vwell}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MR23 l=1u w=168u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 700 0 0 {name=MR23 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 700 0 0 {name=l25 lab=gr23}
 C {lab_pin.sym} 220 670 0 1 {name=l26 lab=a2}
 C {lab_pin.sym} 220 730 0 1 {name=l27 lab=m2}
 C {lab_pin.sym} 220 700 0 1 {name=l28 lab=vwell}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 850 0 0 {name=MR24 l=1u w=168u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 850 0 0 {name=MR24 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 850 0 0 {name=l29 lab=gr24}
 C {lab_pin.sym} 220 820 0 1 {name=l30 lab=m2}
 C {lab_pin.sym} 220 880 0 1 {name=l31 lab=b2}
