@@ -14,7 +14,7 @@ VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists layout model pictures plots main test pytest signoff thd-tones compression-transistors crossings \
-	model-records model-plot hd3-budget offset-breakdown clean
+	model-records model-plot hd3-budget offset-breakdown degeneration-sweep clean
 
 all: main
 
@@ -161,6 +161,15 @@ hd3-budget: venv netlists layout
 offset-breakdown: venv netlists
 	python3 benches/offset_breakdown.py parts --corner ss_cold --samples 16
 	python3 benches/offset_breakdown.py parts --corner tt --samples 16
+
+# the CCCS mirror degeneration against unit size: offset at ss_cold and ss_hot (30 samples),
+# reach and stopband at ss_hot, THD at ff_cold, on copies of the schematic netlists; about
+# 20 minutes on six cores, outside CI
+degeneration-sweep: venv netlists
+	@mkdir -p build/sweep
+	python3 benches/degeneration_sweep.py --rs 6000 8000 10000 12000 16000 -j 3 > build/sweep/units_drawn.txt && cat build/sweep/units_drawn.txt
+	python3 benches/degeneration_sweep.py --rs 8000 16000 --pmos 10/1 --nmos 5/2 --tag _small -j 2 > build/sweep/units_small.txt && cat build/sweep/units_small.txt
+	python3 benches/degeneration_sweep.py --rs 10000 --pmos 34/1 --nmos 17/2 --tag _large -j 1 > build/sweep/units_large.txt && cat build/sweep/units_large.txt
 
 clean:
 	rm -rf build

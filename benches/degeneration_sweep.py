@@ -27,6 +27,8 @@ UNIT_CURRENT = 25e-6
 
 OFFSET_CORNERS = ["ss_cold", "ss_hot"]
 TUNE_CORNER = "ss_hot"
+# the corner where the drop's swing costs most THD
+THD_CORNER = "ff_cold"
 
 
 def rppd_length(resistance, width):
@@ -140,6 +142,8 @@ def simulate(project, out, bench, corners, samples, jobs):
 def figures(out, bench, corner, sample_pattern="*"):
     values = {}
     for log in sorted((out / "spec" / bench).glob(f"{corner}{sample_pattern}/*.log")):
+        if log.name == "ngspice.log":
+            continue
         for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M):
             values.setdefault(name, []).append(float(value))
     return values
@@ -157,6 +161,7 @@ def point(label, resistance, width, pmos, nmos, bypass, corners, samples, jobs):
 
     simulate(project, folder / "dc", "dc", ",".join(corners), samples, jobs)
     simulate(project, folder / "tune", "tune", TUNE_CORNER, 0, 1)
+    simulate(project, folder / "thd", "thd", THD_CORNER, 0, 1)
     row = {"label": label, "rs_p_ohm": resistance["p"], "rs_n_ohm": resistance["n"], "w_um": width * 1e6, "pmos": pmos, "nmos": nmos,
            "bypass_um": bypass}
     row["samples"] = samples
@@ -166,9 +171,11 @@ def point(label, resistance, width, pmos, nmos, bypass, corners, samples, jobs):
             sys.exit(f"{label}: {len(offsets)} offsets at {corner}, see {folder / 'dc.log'}")
         row[f"offset_{corner}_mv"] = abs(np.mean(offsets)) + 3 * np.std(offsets, ddof=1)
         row[f"sigma_{corner}_mv"] = np.std(offsets, ddof=1)
-    tuned = figures(folder / "tune", "tune", TUNE_CORNER)
-    for name in ("reach_mhz", "atten60_db", "q", "f0_mhz", "vtune_v"):
-        row[name] = tuned.get(name, [float("nan")])[0]
+    found = dict(figures(folder / "tune", "tune", TUNE_CORNER), **figures(folder / "thd", "thd", THD_CORNER))
+    for name in ("reach_mhz", "atten60_db", "q", "f0_mhz", "vtune_v", "thd_db"):
+        if len(found.get(name, [])) != 1:
+            sys.exit(f"{label}: no single {name}, see {folder}")
+        row[name] = found[name][0]
     (folder / "row.json").write_text(json.dumps(row, indent=1))
     shutil.rmtree(project)
     return row
@@ -197,14 +204,15 @@ def main():
     corners = args.corners.split(",")
     offsets = " | ".join(f"offset {corner}, sigma" for corner in corners)
     print(f"| R_s pMOS | R_s nMOS | rppd w | pMOS unit | nMOS unit | bypass | {offsets} | reach {TUNE_CORNER} "
-          f"| stopband {TUNE_CORNER} | Q {TUNE_CORNER} |")
-    print("|---" * (9 + len(corners)) + "|")
+          f"| stopband {TUNE_CORNER} | Q {TUNE_CORNER} | THD {THD_CORNER} |")
+    print("|---" * (10 + len(corners)) + "|")
     for row in rows:
         offsets = " | ".join(f"{row[f'offset_{corner}_mv']:.2f} mV, {row[f'sigma_{corner}_mv']:.2f} mV"
                              for corner in corners)
         print(f"| {row['rs_p_ohm'] / 1e3:g} kohm | {row['rs_n_ohm'] / 1e3:g} kohm | {row['w_um']:g} um "
               f"| {row['pmos'] or 'as drawn'} | {row['nmos'] or 'as drawn'} | {row['bypass_um'] or 'as drawn'} "
-              f"| {offsets} | {row['reach_mhz']:.2f} MHz | {row['atten60_db']:.2f} dB | {row['q']:.3f} |")
+              f"| {offsets} | {row['reach_mhz']:.2f} MHz | {row['atten60_db']:.2f} dB | {row['q']:.3f} "
+              f"| {row['thd_db']:.1f} dBc |")
 
 if __name__ == "__main__":
     main()

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 lay::begin rcnet
 
 # sizes from the schematic
-set units {1 95 3 85}
+set units {1 96 3 84}
 set c2units 60
 set unit 12.9
 set rows 15

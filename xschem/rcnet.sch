@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {MOSFET-C feedback network: R1 from A to the common return ar, R2 from A to B, C1 from A to X, C2 from B to vss, C3 from A to ar} -100 -420 0 0 0.4 0.4 {}
-T {capacitors are counted in units of 0.25 pF (12.9 um square): C2 60, C1 95, C3 85, so (C1 + C3)/C2 = 3 and C1/(C1 + C3) = 0.528} -100 -380 0 0 0.25 0.25 {}
+T {capacitors are counted in units of 0.25 pF (12.9 um square): C2 60, C1 96, C3 84, so (C1 + C3)/C2 = 3 and C1/(C1 + C3) = 0.533} -100 -380 0 0 0.25 0.25 {}
 T {resistor units are W/L 150 pMOS in triode with wells at vwell; R2 is two units in series; each unit has a gate line of its own, fed from vtune through 1 Mohm} -100 -350 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=a1}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=a2}
@@ -38,18 +38,18 @@ C {lab_pin.sym} 220 120 0 1 {name=l10 lab=m1}
 C {lab_pin.sym} 220 180 0 1 {name=l11 lab=b1}
 C {lab_pin.sym} 220 150 0 1 {name=l12 lab=vwell}
 T {R2, second unit: rho = R1/R2 = 0.5 by unit count} 250 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=C11 model=cap_cmim w=12.9e-6 l=12.9e-6 m=95 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -150 0 0 {name=C11 model=cap_cmim w=12.9e-6 l=12.9e-6 m=96 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 1 {name=l13 lab=a1}
 C {lab_pin.sym} 700 -120 0 1 {name=l14 lab=x1}
-T {C1, 95 units, 23.75 pF; its ratio to C3 sets K' = 1.85, centred for Q = 3 with the real CCCS} 730 -150 0 0 0.2 0.2 {}
+T {C1, 96 units, 24 pF; its ratio to C3 sets K' = 1.87, centred for Q = 3 with the real CCCS} 730 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C21 model=cap_cmim w=12.9e-6 l=12.9e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l15 lab=b1}
 C {lab_pin.sym} 700 30 0 1 {name=l16 lab=vss}
 T {C2, 60 units, 15 pF} 730 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=C31 model=cap_cmim w=12.9e-6 l=12.9e-6 m=85 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=C31 model=cap_cmim w=12.9e-6 l=12.9e-6 m=84 spiceprefix=X}
 C {lab_pin.sym} 700 120 0 1 {name=l17 lab=a1}
 C {lab_pin.sym} 700 180 0 1 {name=l18 lab=ar}
-T {C3, 85 units, 21.25 pF, for the stopband; returned to ar, which carries no differential current, so the A loop holds A through it above R1's corner} 730 150 0 0 0.2 0.2 {}
+T {C3, 84 units, 21 pF, for the stopband; returned to ar, which carries no differential current, so the A loop holds A through it above R1's corner} 730 150 0 0 0.2 0.2 {}
 
 T {half 2} 100 400 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 550 0 0 {name=MR12 l=1u w=150u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -67,13 +67,13 @@ C {lab_pin.sym} 180 850 0 0 {name=l29 lab=gr24}
 C {lab_pin.sym} 220 820 0 1 {name=l30 lab=m2}
 C {lab_pin.sym} 220 880 0 1 {name=l31 lab=b2}
 C {lab_pin.sym} 220 850 0 1 {name=l32 lab=vwell}
-C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C12 model=cap_cmim w=12.9e-6 l=12.9e-6 m=95 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 550 0 0 {name=C12 model=cap_cmim w=12.9e-6 l=12.9e-6 m=96 spiceprefix=X}
 C {lab_pin.sym} 700 520 0 1 {name=l33 lab=a2}
 C {lab_pin.sym} 700 580 0 1 {name=l34 lab=x2}
 C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C22 model=cap_cmim w=12.9e-6 l=12.9e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 1 {name=l35 lab=b2}
 C {lab_pin.sym} 700 730 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=C32 model=cap_cmim w=12.9e-6 l=12.9e-6 m=85 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=C32 model=cap_cmim w=12.9e-6 l=12.9e-6 m=84 spiceprefix=X}
 C {lab_pin.sym} 700 820 0 1 {name=l37 lab=a2}
 C {lab_pin.sym} 700 880 0 1 {name=l38 lab=ar}
 
