@@ -275,7 +275,7 @@ N 800 2070 800 2100 {lab=vcpx}
 C {lab_pin.sym} 800 2100 0 1 {name=l113 lab=vcpx}
 N 800 2040 880 2040 {lab=vdd}
 C {lab_pin.sym} 880 2040 0 1 {name=l114 lab=vdd}
-T {amplifier pMOS main, 10u scaled to 10 uA} 940 2080 0 0 0.2 0.2 {}
+T {a CCCS pMOS unit (24u/0.7u at 25 uA) scaled to 10 uA} 940 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2310 0 0 {name=MPCN l=1u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2310 0 0 {name=l115 lab=pc}
 N 320 2280 320 2250 {lab=pdn}
@@ -299,13 +299,13 @@ N 300 2550 300 2520 {lab=vcn}
 C {lab_pin.sym} 300 2520 0 1 {name=l123 lab=vcn}
 N 300 2610 300 2640 {lab=vcnt}
 C {lab_pin.sym} 300 2640 0 1 {name=l124 lab=vcnt}
-T {23.6k: main Vds about Vov + 0.15 V for the L 3u units of the CCCS, which sit 0.09 V above this 2u replica} 460 2620 0 0 0.2 0.2 {}
+T {36k: unit Vds about Vov + 0.15 V above the 0.25 V drop of its 10 kohm source resistor, and 0.15 V more for the drop's swing with signal} 460 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 2580 0 0 {name=RVCP w=1e-6 l=398.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 780 2550 780 2520 {lab=vcpt}
 C {lab_pin.sym} 780 2520 0 1 {name=l125 lab=vcpt}
 N 780 2610 780 2640 {lab=vcp}
 C {lab_pin.sym} 780 2640 0 1 {name=l126 lab=vcp}
-T {63k: main Vsd about Vov + 0.19 V} 940 2620 0 0 0.2 0.2 {}
+T {103k: unit Vsd about Vov + 0.19 V above the 0.25 V drop, and 0.15 V more for its swing} 940 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2850 0 0 {name=MCN l=0.5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2850 0 0 {name=l127 lab=vcn}
 N 320 2820 320 2790 {lab=vcnt}
@@ -332,7 +332,7 @@ N 320 3150 320 3180 {lab=vss}
 C {lab_pin.sym} 320 3180 0 1 {name=l137 lab=vss}
 N 320 3120 400 3120 {lab=vss}
 C {lab_pin.sym} 400 3120 0 1 {name=l138 lab=vss}
-T {amplifier nMOS main finger} 460 3160 0 0 0.2 0.2 {}
+T {a CCCS nMOS unit, 12u/1.4u at 25 uA} 460 3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 3120 0 0 {name=MRN2 l=1.4u w=4.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 3120 0 0 {name=l139 lab=vcnt}
 N 800 3090 800 3060 {lab=vcpy}

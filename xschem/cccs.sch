@@ -35,7 +35,7 @@ C {lab_pin.sym} -220 450 0 0 {name=l11 lab=vbpc}
 C {lab_pin.sym} -180 420 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} -180 480 0 1 {name=l13 lab=vbpc}
 C {lab_pin.sym} -180 450 0 1 {name=l14 lab=vdd}
-T {pMOS diode at the mirror density, 25 uA per 10 um} -150 460 0 0 0.2 0.2 {}
+T {pMOS diode for the local bias, 20 uA} -150 460 0 0 0.2 0.2 {}
 
 T {half 1} 100 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mi1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -76,7 +76,10 @@ C {lab_pin.sym} 780 -300 0 0 {name=l33 lab=p1}
 C {lab_pin.sym} 820 -330 0 1 {name=l34 lab=s21[3:0]}
 C {lab_pin.sym} 820 -270 0 1 {name=l35 lab=n21}
 C {lab_pin.sym} 820 -300 0 1 {name=l36 lab=s21[3:0]}
-T {input mirror, 4 units W 10u L 1u, Vov 0.45 V at 100 uA; units are separate instances because the kit draws a length mismatch per instance that does not shrink with area} 850 -290 0 0 0.2 0.2 {}
+T {input mirror, 4 units W 24u L 0.7u at 25 uA; units are separate instances because the kit draws a length mismatch per instance that does not shrink with area} 850 -290 0 0 0.2 0.2 {}
+T {each pMOS unit sits in a well tied to its own source, so its gate-to-well capacitance is bootstrapped and the body effect stays out of the diode's impedance} 850 -400 0 0 0.2 0.2 {}
+T {10 kohm rppd in every unit's source: a unit's error goes as sigma(Vt) / (Vov/2 + 0.25 V); more resistance costs THD at 2 MHz} 1000 -250 0 0 0.2 0.2 {}
+T {copies only: 0.14 pF across the source resistor puts a zero on the diode node's pole, so K stays flat to 10 MHz over the corners; the diodes have none} 1400 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -150 0 0 {name=M21c l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -150 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 820 -180 0 1 {name=l38 lab=n21}
@@ -130,7 +133,7 @@ C {lab_pin.sym} 1180 450 0 0 {name=l61 lab=q1}
 C {lab_pin.sym} 1220 420 0 1 {name=l62 lab=n41}
 C {lab_pin.sym} 1220 480 0 1 {name=l63 lab=s41[3:0]}
 C {lab_pin.sym} 1220 450 0 1 {name=l64 lab=vss}
-T {nMOS mirror input, 4 units W 5u L 3u at Vov 0.48 V for less offset than L 2u; L 4u took the B loop of cmfb below 55 deg at ff_hot} 1250 460 0 0 0.2 0.2 {}
+T {nMOS mirror input, 4 units W 12u L 1.4u, each over its own 10 kohm; wide for a low Vgs, so the drop fits the headroom} 1250 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M51c l=0.5u w=35u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l65 lab=vcn}
 C {lab_pin.sym} 1620 270 0 1 {name=l66 lab=z1}
