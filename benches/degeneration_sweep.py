@@ -171,11 +171,20 @@ def point(label, resistance, width, pmos, nmos, bypass, corners, samples, jobs):
             sys.exit(f"{label}: {len(offsets)} offsets at {corner}, see {folder / 'dc.log'}")
         row[f"offset_{corner}_mv"] = abs(np.mean(offsets)) + 3 * np.std(offsets, ddof=1)
         row[f"sigma_{corner}_mv"] = np.std(offsets, ddof=1)
-    found = dict(figures(folder / "tune", "tune", TUNE_CORNER), **figures(folder / "thd", "thd", THD_CORNER))
-    for name in ("reach_mhz", "atten60_db", "q", "f0_mhz", "vtune_v", "thd_db"):
-        if len(found.get(name, [])) != 1:
+    tuned = figures(folder / "tune", "tune", TUNE_CORNER)
+    # a point that does not tune prints f0 alone, and is a result too
+    row["tuned"] = not (set(tuned) == {"f0_mhz"} and len(tuned["f0_mhz"]) == 1)
+    for name in ("reach_mhz", "atten60_db", "q", "f0_mhz", "vtune_v"):
+        if not row["tuned"]:
+            row[name] = tuned.get(name, [None])[0]
+        elif len(tuned.get(name, [])) != 1:
             sys.exit(f"{label}: no single {name}, see {folder}")
-        row[name] = found[name][0]
+        else:
+            row[name] = tuned[name][0]
+    distortion = figures(folder / "thd", "thd", THD_CORNER).get("thd_db", [])
+    if len(distortion) != 1:
+        sys.exit(f"{label}: no single thd_db at {THD_CORNER}, see {folder}")
+    row["thd_db"] = distortion[0]
     (folder / "row.json").write_text(json.dumps(row, indent=1))
     shutil.rmtree(project)
     return row
@@ -209,10 +218,14 @@ def main():
     for row in rows:
         offsets = " | ".join(f"{row[f'offset_{corner}_mv']:.2f} mV, {row[f'sigma_{corner}_mv']:.2f} mV"
                              for corner in corners)
+        if row["tuned"]:
+            tuned = f"{row['reach_mhz']:.2f} MHz | {row['atten60_db']:.2f} dB | {row['q']:.3f}"
+        else:
+            tuned = f"does not tune, f0 {row['f0_mhz']:.2f} MHz at vss | |"
+        tuned += f" | {row['thd_db']:.1f} dBc"
         print(f"| {row['rs_p_ohm'] / 1e3:g} kohm | {row['rs_n_ohm'] / 1e3:g} kohm | {row['w_um']:g} um "
               f"| {row['pmos'] or 'as drawn'} | {row['nmos'] or 'as drawn'} | {row['bypass_um'] or 'as drawn'} "
-              f"| {offsets} | {row['reach_mhz']:.2f} MHz | {row['atten60_db']:.2f} dB | {row['q']:.3f} "
-              f"| {row['thd_db']:.1f} dBc |")
+              f"| {offsets} | {tuned} |")
 
 if __name__ == "__main__":
     main()

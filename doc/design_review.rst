@@ -42,8 +42,9 @@ test or run that now covers it. Figures quoted in the last column come from the 
      - A search that starts at vtune = agnd leaves the resistors off, finds no -90 degree
        crossing, or reads a rising crossing as a high f0.
      - serious
-     - Bisection over vss to agnd - 0.3 V in 14 steps, falling crossings only, no crossing
-       read as f0 too low, f0 printed alone when the search ends outside 1 %. The upper part
+     - A search over vss to agnd - 0.3 V (bisection in 14 steps at first, now regula falsi
+       with the Illinois step to 0.05 %), falling crossings only, no crossing read as f0 too
+       low, f0 printed alone when the search ends outside 1 %. The upper part
        of that range still turns the resistors off in this kit, so rcnet carries 250 kohm DC
        keepers that hold A and B when they are off.
      - tests/test_measure_tuning.py and tests/test_measure_response.py (no crossing, rising
@@ -55,8 +56,10 @@ test or run that now covers it. Figures quoted in the last column come from the 
        as unit instances, one vtoi tail with split degeneration, and a single common-mode
        return driver. The first cut gives 11.3 mV at 3 sigma (ss_cold) against 6 mV; the
        mirrors give most of it. After three recorded attempts (design note on the offset of
-       the CCCS mirrors) the sign-off inside .ci/run gives 8.5 mV at ss_hot, extracted, and
-       the row stays pending as out of reach, with that figure.
+       the CCCS mirrors) the sign-off inside .ci/run gave 8.5 mV at ss_hot, extracted.
+       Closed since by degenerated mirror units (finding 22 below and the same design note):
+       4.3 mV at ff_hot, extracted, 30 samples (`signoff sim signoff/biquad.toml dc` at the
+       five corners on commit "rcnet: resistor units at W/L 150").
      - offset row, 30 samples at every corner
    * - R5
      - Q and a model's f0 that ignore Rin, the node capacitance and the CCCS lag are wrong by
@@ -153,8 +156,8 @@ what was done and the row or run that now covers it. Figures are from the schema
    * - 12
      - The THD window starts inside the start-up.
      - moderate
-     - The tone starts at 10 us and the harmonics are read over 8 periods from 12 us, after
-       the 10 us start-up limit.
+     - The tone starts at 8 us and the harmonics are read over 8 periods from 10 us, the
+       start-up limit.
      - thd bench
    * - 13
      - Unpinned packages, and a system Python that refuses pip.
@@ -251,7 +254,7 @@ row that answers each case on the design itself (schematic unless stated).
      - The startup bench does not see the gate lines settle.
      - moderate
      - Not changed. The main bench tunes the filter from power-up and reads its 1 MHz and
-       60 MHz tones from 14 us, so a gate line far from its level then would show there, but
+       60 MHz tones from 10 us, so a gate line far from its level then would show there, but
        no run has tested that case. A start-up check on the gate lines is not built.
      - main row at every corner (indirect)
    * - F6
@@ -288,3 +291,49 @@ row that answers each case on the design itself (schematic unless stated).
      - minor
      - Power is 7.9 mW at tt. The loops work at ss_cold and ss_hot at 3.0 V.
      - power row; cmfb bench at ss_cold and ss_hot
+
+Fourth round: degenerated mirrors and CI time
+---------------------------------------------
+
+The plan was revised for degenerated CCCS mirrors, a faster sign-off and an on-chip tuning
+loop, and reviewed again by a reviewer who had no part in it and ran nothing (findings 19 to
+30 of the design review of the architecture). The rows below are the findings that the
+degenerated mirrors and the CI time answer; the others belong to the tuning loop and the
+remaining layouts, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - Wider resistor units and a lower vwell cannot buy back the stopband that degeneration
+       costs, and half-area mirror units hand the offset back.
+     - serious
+     - Confirmed on a trial with 6 kohm (stopband 25.8 dB at ss_hot against 28.4 dB). A split
+       by part put the loss in the pMOS diode node, whose gate-to-well capacitance and body
+       effect degeneration multiplies: the pMOS units now sit in wells tied to their own
+       sources, and the copy units carry a bypass capacitor whose zero cancels the diode
+       node's pole. R_s and the unit size come from one recorded sweep (make
+       degeneration-sweep). Stopband 30.9 dB and reach 10.67 MHz at ss_hot, extracted.
+     - stopband and offset rows at every corner, extracted; the sweep in the design note on
+       the offset of the CCCS mirrors
+   * - 28
+     - The degeneration drop takes headroom from Mi, and moving vcp cuts B's room above agnd.
+     - moderate
+     - The drop comes out of Mi, whose Vds at ss_cold falls from 0.56 to 0.47 V (Vdsat
+       0.12 V) at 10 kohm. The wider units need 0.18 V less Vsg, so B keeps 0.69 V of room
+       above agnd at ss_cold. The drop's swing with signal needs 0.15 V more on the cascode
+       gates (design note on THD of the degenerated mirrors).
+     - thd row at every corner; the operating points in the offset design note
+   * - 29
+     - The secant search alone does not bring the sign-off within its CPU budget.
+     - moderate
+     - Regula falsi with the Illinois step in place of the bisection, the search's sweeps
+       narrowed, the transients' windows moved to the start-up limit, and the faults on the
+       shortest bench that shows them. The whole .ci/run is timed in the README.
+     - tests/test_measure_tuning.py; .ci/run timed on a clean clone

@@ -146,7 +146,7 @@ Further figures of the same sign-off run at tt:
 
 ## Model against the transistors
 
-The model bench tunes the transistor filter and then the model, each with the 14-step search
+The model bench tunes the transistor filter and then the model, each with the search
 of the tune bench, in the same fixture. Its figures at each corner, from the runs of the
 model column above:
 

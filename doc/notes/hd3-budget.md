@@ -70,7 +70,7 @@ antiphase AC test current placed across the part, scaled by the cube of the part
 fundamental current against that of A.
 
 The ripple terms use a second copy of the filter with ideal common-mode holds of A and B (the
-study patch `benches/budget/hold.patch`, 1 S per node). The holds take over at 9 us, and up to
+study patch `benches/budget/hold.patch`, 1 S per node). The holds take over 1 us before the tone starts, and up to
 then their references track the nodes, so the real loops keep their own operating point. A
 4 MHz ripple is then injected at one node at a time, at two amplitudes each:
 

@@ -36,3 +36,24 @@ With these, the thd bench gives (schematic, samples 0, `signoff sim signoff/biqu
 
 The thd row is met at every corner with about 3.7 dB of margin. The stretch row (-60 dBc) is
 met only at ff_hot. The HD3 budget by part in the datasheet shows which term sets the floor.
+
+## The -53 dBc budget line with degenerated mirrors
+
+The plan asks for at most -53 dBc at 2 MHz and full scale at every corner, 3 dB inside the
+row. With the degenerated mirrors the worst corner is ss_cold at -52.5 dBc, with ff_cold at
+-52.8 dBc (thd bench, rcnet, cmfb and cccs extracted, samples 0, `signoff sim
+signoff/biquad.toml thd --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on commit "rcnet: resistor
+units at W/L 150"). Before the degeneration ss_cold was the worst corner too, at -52.2 dBc in
+the sign-off of CI. The line is missed after three recorded attempts, each in the design note
+on THD of the degenerated mirrors:
+
+1. 10 kohm per mirror unit in place of 16 kohm, with the cascode gates 0.15 V out: ss_cold
+   from -44.4 to -52.7 dBc (schematic).
+2. Resistor units at W/L 150 in place of 168, for more overdrive once tuned: ff_cold from
+   -50.5 to -53.4 dBc, ss_cold -52.8 dBc (schematic).
+3. vtoi's G_m 0.5 dB lower: -54.5 dBc at ss_cold and -53.7 dBc at ff_cold (schematic), but
+   7 % more input-referred offset, against a 5 mV budget line that has 14 % to spare, so it
+   was not kept.
+
+Best figure: -52.5 dBc at ss_cold, extracted. The row itself (-50 dBc) is met with 2.5 dB to
+spare.

@@ -22,7 +22,7 @@ derivative terms n2, n3. The supply current is the transistor filter's.
 
 The bench then puts the model into the filter's own fixture (source impedances, the next
 section's vtoi as load), reads the model's f0 at the transistors' tuned vtune, tunes the
-model with the same 14-step search, and takes its Q, gain, offset and a 2 MHz full-scale THD
+model with the same search as the tune bench, and takes its Q, gain, offset and a 2 MHz full-scale THD
 run as the thd bench does. f0_error_pct is the model's f0 at the transistors' tuned vtune
 against the transistors' f0 there, as a magnitude.
 
