@@ -31,11 +31,14 @@ LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
 # the search reads only the pole fit and the falling crossing, both near f0
-SEARCH_SWEEP = "ac dec 20 1e6 1e8"
+SEARCH_BAND = (1e6, 1e8)
 # the regulated inputs are AC-coupled, and their loop gain rises through unity below 100 kHz
 # at the slow corners
 RGC_SWEEP = "ac dec 20 1e3 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
+# keepopinfo: every ac sweep leaves the operating point it solved in a plot of its own, so the
+# check reads it there rather than solving it a second time with an op
+DECK_OPTIONS = ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 keepopinfo"
 # transient windows open at the start-up limit of the startup row
 STARTUP_LIMIT = 10e-6
 MAIN_WINDOW = (STARTUP_LIMIT, STARTUP_LIMIT + 2e-6)
@@ -186,7 +189,7 @@ def write_deck(workdir, name, body, netlist=None, top=None):
         ".include top.sp",
         ".param tramp=1u vt=0.4",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
-        ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12",
+        DECK_OPTIONS,
         body,
         ".end",
         ""]))
@@ -205,26 +208,59 @@ def supply():
 
 # tuning
 
-def check_operating_point(spice, vdd):
-    current = -spice.value("i(vdd)")
-    common = spice.value("(v(outp)+v(outn))/2-v(agnd)")
+PLOT_LINE = re.compile(r"^\s*(Current\s+)?(\w+)\s+.*\(([^()]*)\)\s*$")
+
+
+def kept_operating_point(listing):
+    """The plot that holds the operating point of the current ac plot, from setplot's listing.
+
+    ngspice lists the plots newest first, and with keepopinfo it writes the operating point of
+    a sweep just ahead of the sweep itself, so it is the entry right after the current one.
+    """
+    plots = [PLOT_LINE.match(line) for line in listing.splitlines()]
+    plots = [(bool(match.group(1)), match.group(2), match.group(3)) for match in plots if match]
+    current = [index for index, (is_current, _, _) in enumerate(plots) if is_current]
+    if len(current) != 1 or plots[current[0]][2] != "AC Analysis":
+        raise SimulationError(f"the current plot is no ac sweep: {listing.strip()[-300:]}")
+    following = current[0] + 1
+    if following >= len(plots) or plots[following][2] != "AC Operating Point":
+        raise SimulationError(f"no operating point kept for {plots[current[0]][1]}; "
+                              f"is option keepopinfo set? {listing.strip()[-300:]}")
+    return plots[following][1]
+
+
+def check_operating_point(spice, vdd, plot):
+    current = -spice.value(f"{plot}.i(vdd)")
+    common = spice.value(f"({plot}.v(outp)+{plot}.v(outn))/2-{plot}.v(agnd)")
     if current < MIN_SUPPLY_CURRENT or abs(common) > MAX_CM_ERROR:
         raise NotWorking(
             f"operating point is not the working one: supply {current * 1e3:.3f} mA, "
             f"output common mode {common * 1e3:.1f} mV from agnd (vdd {vdd} V)")
 
 
-def response(spice, workdir, vtune, vdd, probe="v(outp)-v(outn)", reference=None, sweep=AC_SWEEP):
-    spice.run(f"alter vtune dc={vtune:.6f}", "op")
-    check_operating_point(spice, vdd)
-    spice.run(sweep)
+def checked_response(spice, workdir, vtune, vdd, probe="v(outp)-v(outn)", reference=None, sweep=AC_SWEEP):
+    """The response at vtune, and the name of the plot of its operating point, which is checked."""
+    spice.run(f"alter vtune dc={vtune:.6f}", sweep)
+    plot = kept_operating_point(spice.run("setplot"))
+    check_operating_point(spice, vdd, plot)
     ratio = probe if reference is None else f"({probe})/({reference})"
     path = workdir / "ac.txt"
     if path.exists():
         path.unlink()
     spice.run(f"let hr = real({ratio})", f"let hi = imag({ratio})", f"wrdata {path.name} hr hi")
     table = read_table(path, ["frequency", "hr", "hi"])
-    return table["frequency"], table["hr"] + 1j * table["hi"]
+    return table["frequency"], table["hr"] + 1j * table["hi"], plot
+
+
+def response(spice, workdir, vtune, vdd, probe="v(outp)-v(outn)", reference=None, sweep=AC_SWEEP):
+    f, h, _ = checked_response(spice, workdir, vtune, vdd, probe, reference, sweep)
+    return f, h
+
+
+def search_band(f, h):
+    """The points of a sweep inside SEARCH_BAND, with slack for the nine digits of wrdata."""
+    inside = (f >= SEARCH_BAND[0] * (1 - 1e-6)) & (f <= SEARCH_BAND[1] * (1 + 1e-6))
+    return f[inside], h[inside]
 
 
 def pole_frequency(f, h):
@@ -244,20 +280,24 @@ def pole_frequency(f, h):
 
 
 def tuning_search(spice, workdir, vdd):
-    """The finished search of vtune for 10 MHz.
+    """The finished search of vtune for 10 MHz, and each probe's checked response by vtune.
 
-    The first probe, at vtune = 0, is swept in full, so that it gives the reach as well.
+    Every probe is swept in full, so the tuned point, which is one of the probes, needs no
+    sweep of its own. The first probe, at vtune = 0, reads f0 from the whole sweep, so that it
+    gives the reach as well, and the others read it inside SEARCH_BAND.
     """
     search = RegulaFalsi(0.0, vdd / 2 - TUNE_TOP_BELOW_AGND, steps=TUNE_STEPS, precision=TUNE_PRECISION)
+    responses = {}
     while not search.done:
         vtune = search.next_probe()
-        sweep = AC_SWEEP if not search.probes else SEARCH_SWEEP
-        search.update(vtune, pole_frequency(*response(spice, workdir, vtune, vdd, sweep=sweep)))
-    return search
+        responses[vtune] = checked_response(spice, workdir, vtune, vdd)
+        f, h, _ = responses[vtune]
+        search.update(vtune, pole_frequency(*(search_band(f, h) if search.probes else (f, h))))
+    return search, responses
 
 
 def tune(spice, workdir, vdd):
-    search = tuning_search(spice, workdir, vdd)
+    search, _ = tuning_search(spice, workdir, vdd)
     vtune, f0 = search.result()
     return vtune, f0, search.within()
 
@@ -280,7 +320,8 @@ def tuned(search):
 
 def tuned_or_report(spice, workdir, vdd):
     """Tune, and return the tuning voltage, or None after printing f0 alone."""
-    return tuned(tuning_search(spice, workdir, vdd))
+    search, _ = tuning_search(spice, workdir, vdd)
+    return tuned(search)
 
 
 # benches
@@ -289,12 +330,12 @@ def tuned_response(workdir):
     """Tune, then return the figures of the tune bench and the tuned response (None if untuned)."""
     vdd = supply()
     spice = Spice(write_deck(workdir, "tune", AC_SOURCES), workdir)
-    search = tuning_search(spice, workdir, vdd)
+    search, responses = tuning_search(spice, workdir, vdd)
+    spice.close()
     vtune = tuned(search)
     if vtune is None:
         return None, None, None
-    f, h = response(spice, workdir, vtune, vdd)
-    spice.close()
+    f, h, _ = responses[vtune]
     f0, q = pole_pair(f, h)
     figures = dict(f0_mhz=f0 / 1e6, vtune_v=vtune, vtune_headroom_v=headroom(vtune, 0.0, vdd), q=q,
                    gain_dc_db=dc_gain_db(f, h), atten60_db=attenuation_db(f, h, at=60e6),
@@ -393,12 +434,14 @@ def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
 def bench_noise(workdir):
     vdd = supply()
     spice = Spice(write_deck(workdir, "noise", AC_SOURCES), workdir)
-    vtune = tuned_or_report(spice, workdir, vdd)
+    search, responses = tuning_search(spice, workdir, vdd)
+    vtune = tuned(search)
     if vtune is None:
         return
-    f, h = response(spice, workdir, vtune, vdd)
+    f, h, _ = responses[vtune]
     path = workdir / "noise.txt"
-    spice.run("noise v(outp,outn) vginp dec 20 1e5 2e7")
+    # the last probe need not be the tuned one
+    spice.run(f"alter vtune dc={vtune:.6f}", "noise v(outp,outn) vginp dec 20 1e5 2e7")
     plots = re.findall(r"^\s*(?:Current\s+)?(noise\d+)\s.*Noise Spectral Density",
                        spice.run("setplot"), re.MULTILINE)
     if len(plots) != 1:

@@ -108,22 +108,23 @@ def transistor_filter(workdir):
     vdd = fb.supply()
     workdir.mkdir(parents=True, exist_ok=True)
     spice = fb.Spice(fb.write_deck(workdir, "filter", fb.AC_SOURCES), workdir)
-    vtune, f0, within = fb.tune(spice, workdir, vdd)
+    search, responses = fb.tuning_search(spice, workdir, vdd)
+    vtune, _ = search.result()
     if vtune is None:
         raise fb.NotWorking("the transistor filter shows no pole pair anywhere in the tuning range")
-    f, h = fb.response(spice, workdir, vtune, vdd)
+    f, h, plot = responses[vtune]
     f0, q = pole_pair(f, h)
-    point = dict(vtune=vtune, within=within, f0=f0, q=q, gain_dc_db=dc_gain_db(f, h),
+    point = dict(vtune=vtune, within=search.within(), f0=f0, q=q, gain_dc_db=dc_gain_db(f, h),
                  atten60_db=attenuation_db(f, h, at=60e6))
-    spice.run("op")
+    # levels from the checked operating point of the tuned probe
     for node in ("x1", "x2", "b1", "b2", "ar", "vwell", "vcm"):
-        point[node] = spice.value(f"v(xdut.{node})")
+        point[node] = spice.value(f"{plot}.v(xdut.{node})")
     for node in ("agnd", "outp", "outn"):
-        point[node] = spice.value(f"v({node})")
+        point[node] = spice.value(f"{plot}.v({node})")
     point["a"] = (point["outp"] + point["outn"]) / 2
     point["b"] = (point["b1"] + point["b2"]) / 2
     point["x"] = (point["x1"] + point["x2"]) / 2
-    point["idd"] = -spice.value("i(vdd)")
+    point["idd"] = -spice.value(f"{plot}.i(vdd)")
     spice.close()
     return point
 

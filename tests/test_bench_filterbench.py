@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure import MeasureError
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "filterbench.py"
 F0 = 10e6
 FREQ = np.geomspace(1e5, 3e8, 111)
@@ -23,11 +25,11 @@ def lowpass(f0=F0, q=3.0, freq=FREQ):
 
 
 def sweep_points(sweep):
-    """The frequencies of an `ac dec` line as ngspice steps them."""
+    """The frequencies of an `ac dec` line as ngspice steps them, evenly in log from start to stop."""
     kind, scale, per_decade, start, stop = sweep.split()
     assert (kind, scale) == ("ac", "dec")
     count = int(np.floor(int(per_decade) * np.log10(float(stop) / float(start)) + 1e-9)) + 1
-    return float(start) * 10 ** (np.arange(count) / int(per_decade))
+    return np.geomspace(float(start), float(stop), count)
 
 
 @pytest.mark.parametrize("f0", [8e6, 12e6])
@@ -47,50 +49,76 @@ def test_no_pole_pair_reads_as_too_low(filterbench, capsys):
     assert "no pole pair" in capsys.readouterr().err
 
 
-def test_sweep_points_match_ngspice(filterbench):
-    # ngspice wrote 70 and 41 rows for these two sweeps
-    assert len(sweep_points(filterbench.AC_SWEEP)) == 70
-    assert len(sweep_points(filterbench.SEARCH_SWEEP)) == 41
+def test_search_band_of_the_full_sweep(filterbench):
+    freq = sweep_points(filterbench.AC_SWEEP)
+    band, _ = filterbench.search_band(freq, lowpass(freq=freq))
+    assert len(band) == 40
+    assert 1e6 < band[0] < 1.1e6 and 0.9e8 < band[-1] < 1e8
+
+
+def test_sweep_outside_the_search_band_fails(filterbench):
+    freq = np.geomspace(2e6, 5e7, 9)
+    band, h = filterbench.search_band(freq, lowpass(freq=freq))
+    assert len(band) == len(h) == 9
+    band, h = filterbench.search_band(freq * 100, lowpass(freq=freq))
+    assert len(band) == len(h) == 0
+    with pytest.raises(MeasureError):
+        filterbench.pole_frequency(band, h)
 
 
 @pytest.mark.parametrize("f0", [5e6, 10e6, 16e6, 24e6])
-def test_search_sweep_finds_the_pole_pair(filterbench, f0):
-    freq = sweep_points(filterbench.SEARCH_SWEEP)
-    assert filterbench.pole_frequency(freq, lowpass(f0, freq=freq)) == pytest.approx(f0, rel=1e-6)
+def test_search_band_finds_the_pole_pair(filterbench, f0):
+    freq = sweep_points(filterbench.AC_SWEEP)
+    band = filterbench.search_band(freq, lowpass(f0, freq=freq))
+    assert filterbench.pole_frequency(*band) == pytest.approx(f0, rel=1e-6)
 
 
-def test_search_sweep_reads_a_crossing_above_it_as_too_low(filterbench):
+def test_search_band_reads_a_crossing_above_it_as_too_low(filterbench):
     # with the resistors off, the only crossing sat at 236 MHz (ss_cold, sample 18)
-    freq = sweep_points(filterbench.SEARCH_SWEEP)
-    assert filterbench.pole_frequency(freq, lowpass(236e6, freq=freq)) is None
+    freq = sweep_points(filterbench.AC_SWEEP)
+    assert filterbench.pole_frequency(*filterbench.search_band(freq, lowpass(236e6, freq=freq))) is None
 
 
-def test_tuning_search_sweeps_the_bottom_in_full(filterbench, monkeypatch):
-    sweeps = []
+def probe_responses(filterbench, monkeypatch, law):
+    """checked_response replaced by a biquad whose f0 follows law(vtune), with op plots counted."""
+    plots = []
 
-    def response(spice, workdir, vtune, vdd, sweep=filterbench.AC_SWEEP):
-        sweeps.append(sweep)
-        freq = sweep_points(sweep)
-        # 16 MHz at vtune = 0, 10 MHz at 0.75 V
-        return freq, lowpass(16e6 - 8e6 * vtune, freq=freq)
+    def checked_response(spice, workdir, vtune, vdd):
+        plots.append(f"op{len(plots) + 1}")
+        freq = sweep_points(filterbench.AC_SWEEP)
+        return freq, lowpass(law(vtune), freq=freq), plots[-1]
 
-    monkeypatch.setattr(filterbench, "response", response)
-    search = filterbench.tuning_search(None, None, 3.3)
+    monkeypatch.setattr(filterbench, "checked_response", checked_response)
+    return plots
+
+
+def test_tuning_search_keeps_every_probes_response(filterbench, monkeypatch):
+    # 16 MHz at vtune = 0, 10 MHz at 0.75 V
+    plots = probe_responses(filterbench, monkeypatch, lambda vtune: 16e6 - 8e6 * vtune)
+    search, responses = filterbench.tuning_search(None, None, 3.3)
     assert [vtune for vtune, _ in search.probes] == pytest.approx([0.0, 0.675, 1.0125, 0.75], abs=1e-6)
-    assert sweeps == [filterbench.AC_SWEEP] + 3 * [filterbench.SEARCH_SWEEP]
+    assert list(responses) == [vtune for vtune, _ in search.probes]
+    assert [plot for _, _, plot in responses.values()] == plots == ["op1", "op2", "op3", "op4"]
     assert search.reach() == pytest.approx(16e6, rel=1e-6)
     vtune, f0 = search.result()
     assert f0 == pytest.approx(10e6, rel=5e-4)
     assert filterbench.tuned(search) == vtune
+    f, h, _ = responses[vtune]
+    assert filterbench.pole_pair(f, h)[0] == pytest.approx(f0, rel=1e-9)
+
+
+def test_tuning_search_reads_the_bottom_over_the_whole_sweep(filterbench, monkeypatch):
+    # the bottom's pole lies above the band, so only the whole sweep gives the reach
+    probe_responses(filterbench, monkeypatch, lambda vtune: 150e6 - 190e6 * vtune)
+    search, _ = filterbench.tuning_search(None, None, 3.3)
+    assert search.reach() == pytest.approx(150e6, rel=1e-6)
+    assert search.within()
 
 
 def test_untuned_search_prints_f0_alone(filterbench, monkeypatch, capsys):
-    def response(spice, workdir, vtune, vdd, sweep=filterbench.AC_SWEEP):
-        freq = sweep_points(sweep)
-        return freq, lowpass(9e6 - 4e6 * vtune, freq=freq)
-
-    monkeypatch.setattr(filterbench, "response", response)
-    assert filterbench.tuned(filterbench.tuning_search(None, None, 3.3)) is None
+    probe_responses(filterbench, monkeypatch, lambda vtune: 9e6 - 4e6 * vtune)
+    search, _ = filterbench.tuning_search(None, None, 3.3)
+    assert filterbench.tuned(search) is None
     out = capsys.readouterr()
     assert out.out == "f0_mhz = 9\n"
     assert "outside 10 MHz" in out.err
@@ -115,3 +143,103 @@ def test_main_window_opens_at_the_startup_limit(filterbench):
     for tone in (1e6, 60e6):
         periods = (stop - start) * tone
         assert periods == pytest.approx(round(periods)) and round(periods) >= 2
+
+
+# operating point kept by the ac sweep
+
+LISTING = """ngspice 10012 -> setplot
+List of plots available:
+
+Current ac2\t* skbiquad tune at tt (AC Analysis)
+\top2\t* skbiquad tune at tt (AC Operating Point)
+\tac1\t* skbiquad tune at tt (AC Analysis)
+\top1\t* skbiquad tune at tt (AC Operating Point)
+\tconst\tConstant values (constants)
+"""
+
+
+def test_kept_operating_point_is_the_current_sweeps(filterbench):
+    assert filterbench.kept_operating_point(LISTING) == "op2"
+
+
+@pytest.mark.parametrize("listing", [
+    "",
+    LISTING.replace("Current ac2", "\tac2"),
+    LISTING.replace("\top2", "Current op2").replace("Current ac2", "\tac2"),
+    LISTING.replace("\top2\t* skbiquad tune at tt (AC Operating Point)\n", ""),
+    "Current ac1\t* deck (AC Analysis)\n",
+    "Current tran1\t* deck (Transient Analysis)\n\top1\t* deck (AC Operating Point)\n",
+])
+def test_no_kept_operating_point_fails(filterbench, listing):
+    with pytest.raises(filterbench.SimulationError):
+        filterbench.kept_operating_point(listing)
+
+
+def small_deck(folder, options, supply_load="1k", common="0"):
+    """A first-order RC pair around agnd with the fixture's node names, for the checks alone."""
+    deck = folder / "check.sp"
+    deck.write_text("\n".join([
+        "* operating point check",
+        "vdd vdd 0 dc 3.3",
+        f"rload vdd 0 {supply_load}",
+        "ragnd1 vdd agnd 100k",
+        "ragnd2 agnd 0 100k",
+        "vtune vtune 0 dc 0",
+        f"vginp ginp agnd dc {common} ac 0.5",
+        f"vginn ginn agnd dc {common} ac -0.5",
+        "rp ginp outp 1k",
+        "rn ginn outn 1k",
+        "cp outp 0 16p",
+        "cn outn 0 16p",
+        options,
+        ".end",
+        ""]))
+    return deck
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    """A run folder whose .spiceinit is the benches' own, over an empty kit init."""
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    run = tmp_path / "run"
+    run.mkdir()
+    return run
+
+
+def run_response(filterbench, folder, deck, sweep="ac dec 10 1e6 1e8"):
+    filterbench.spice_init(folder)
+    spice = filterbench.Spice(deck, folder)
+    try:
+        return filterbench.response(spice, folder, 0.5, 3.3, sweep=sweep)
+    finally:
+        spice.close()
+
+
+def test_full_sweep_points_match_ngspice(filterbench, folder):
+    f, _ = run_response(filterbench, folder, small_deck(folder, filterbench.DECK_OPTIONS),
+                        sweep=filterbench.AC_SWEEP)
+    assert f == pytest.approx(sweep_points(filterbench.AC_SWEEP), rel=1e-8)
+
+
+def test_response_checks_the_sweeps_operating_point(filterbench, folder):
+    f, h = run_response(filterbench, folder, small_deck(folder, filterbench.DECK_OPTIONS))
+    assert len(f) == 21
+    # a 10 MHz pole
+    assert h[0] == pytest.approx(1 / (1 + 0.1j), rel=1e-3)
+
+
+@pytest.mark.parametrize("supply_load, common", [("100k", "0"), ("1k", "0.1")])
+def test_response_of_a_circuit_not_working_fails(filterbench, folder, supply_load, common):
+    # 0.05 mA of supply current, or the output common mode 100 mV off agnd
+    deck = small_deck(folder, filterbench.DECK_OPTIONS, supply_load, common)
+    with pytest.raises(filterbench.NotWorking):
+        run_response(filterbench, folder, deck)
+
+
+def test_response_without_a_kept_operating_point_fails(filterbench, folder):
+    deck = small_deck(folder, filterbench.DECK_OPTIONS.replace(" keepopinfo", ""))
+    with pytest.raises(filterbench.SimulationError):
+        run_response(filterbench, folder, deck)
