@@ -10,7 +10,9 @@ vginn ginn vmid dc 0 pwl(0 0 8u 0 8.01u -0.01)
 .option method=gear reltol=1e-4 trtol=1 rshunt=1e12
 .control
 save v(outp) v(outn) v(agnd) v(xdut.b1) v(xdut.b2)
-tran 5n 10u 0 20n
+* The truncation error sets the step after power-up, so the limit is 100 ns. A 20 ns limit
+* gave the same vos and cm within 1 uV over 30 samples at ss_cold.
+tran 5n 10u 0 100n
 let vdiff = v(outp)-v(outn)
 let acmv = (v(outp)+v(outn))/2-v(agnd)
 let bcmv = (v(xdut.b1)+v(xdut.b2))/2-v(agnd)

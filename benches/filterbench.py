@@ -47,6 +47,13 @@ MAIN_WINDOW = (STARTUP_LIMIT, STARTUP_LIMIT + 2e-6)
 THD_TONE_ON = STARTUP_LIMIT - 2e-6
 THD_START = STARTUP_LIMIT
 THD_PERIODS = 8
+# Transient steps. main keeps 0.5 ns, as a step of 1 ns moved its figure by 0.06 dB and saved
+# under 10 %, because the 60 MHz tone holds the step near 0.7 ns anyway. A tone record takes
+# 250 steps per period of its tone: at 2 MHz, 2 ns against 0.5 ns moved THD and HD3 by at
+# most 0.04 dB and the ripple by 0.07 %, at full scale and at a third of it.
+MAIN_STEP = 0.5e-9
+TONE_STEPS_PER_PERIOD = 250
+TONE_STEP_RANGE = (0.5e-9, 2e-9)
 SUPPRESSION_BAND = (0.1e6, 4e6)
 MAX_CM_ERROR = 0.05
 
@@ -374,7 +381,14 @@ def tone_sources(tones, delay=0):
     return "\n".join(lines) + "\n"
 
 
-def tuned_transient(workdir, name, tones, stop, nodes=("v(outp)", "v(outn)"), delay=0):
+def tone_step(tone):
+    """Transient step for a record of one tone, TONE_STEPS_PER_PERIOD to a period, within TONE_STEP_RANGE."""
+    if not tone > 0 or tone == float("inf"):
+        raise MeasureError(f"tone must be a positive frequency, got {tone!r}")
+    return min(max(1 / (TONE_STEPS_PER_PERIOD * tone), TONE_STEP_RANGE[0]), TONE_STEP_RANGE[1])
+
+
+def tuned_transient(workdir, name, tones, stop, step, nodes=("v(outp)", "v(outn)"), delay=0):
     """Tune, then run a transient from power-up; the table of `nodes`, or None if untuned."""
     vdd = supply()
     spice = Spice(write_deck(workdir, name, tone_sources(tones, delay)), workdir)
@@ -382,14 +396,15 @@ def tuned_transient(workdir, name, tones, stop, nodes=("v(outp)", "v(outn)"), de
     if vtune is None:
         return None
     spice.run(f"alter vtune dc={vtune:.6f}")
-    data = transient(spice, workdir, stop, "0.5n", list(nodes))
+    data = transient(spice, workdir, stop, f"{step:g}", list(nodes))
     spice.close()
     return data
 
 
 def bench_main(workdir):
     # equal tones, 0.1 V differential peak each, well inside full scale together
-    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], f"{MAIN_WINDOW[1]:g}")
+    data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], f"{MAIN_WINDOW[1]:g}",
+                           MAIN_STEP)
     if data is not None:
         output = data["v(outp)"] - data["v(outn)"]
         report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=MAIN_WINDOW))
@@ -399,7 +414,7 @@ def thd_window(tone):
     """Whole periods of the tone after the start-up limit, and the transient's stop time as text.
 
     A stop time that six digits cannot hold ended the record just short of the window (6 MHz),
-    so such a window gets one more step.
+    so such a window runs half a nanosecond longer.
     """
     window = (THD_START, THD_START + THD_PERIODS / tone)
     stop = window[1] if abs(float(f"{window[1]:g}") / window[1] - 1) < 1e-12 else window[1] + 0.5e-9
@@ -411,7 +426,7 @@ def bench_thd(workdir, tone=2e6, amplitude=FULL_SCALE_DIFF):
     # levels in the microsecond before the tone
     nodes = ["v(outp)", "v(outn)", "v(xdut.b1)", "v(xdut.b2)", "v(agnd)"]
     window, stop = thd_window(tone)
-    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], stop,
+    data = tuned_transient(workdir, "thd", [(amplitude / 2, f"{tone:g}")], stop, tone_step(tone),
                            nodes=nodes, delay=THD_TONE_ON)
     if data is None:
         return

@@ -96,7 +96,7 @@ def single_ac(spice, frequency):
 def tone_record(spice, workdir, nodes, settle=SETTLE):
     """Transient of one settle time and eight periods of the tone; phasors 1 to 3 of each node."""
     stop = settle + PERIODS / TONE
-    data = fb.transient(spice, workdir, f"{stop:g}", "0.5n", nodes)
+    data = fb.transient(spice, workdir, f"{stop:g}", f"{fb.tone_step(TONE):g}", nodes)
     window = (settle, stop)
     return {node: phasors(data["time"], data[node], TONE, [1, 2, 3], window) for node in nodes}
 

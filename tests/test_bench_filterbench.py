@@ -243,3 +243,21 @@ def test_response_without_a_kept_operating_point_fails(filterbench, folder):
     deck = small_deck(folder, filterbench.DECK_OPTIONS.replace(" keepopinfo", ""))
     with pytest.raises(filterbench.SimulationError):
         run_response(filterbench, folder, deck)
+
+
+# transient steps
+
+@pytest.mark.parametrize("tone, step", [(2e6, 2e-9), (4e6, 1e-9), (8e6, 0.5e-9), (20e6, 0.5e-9), (1e5, 2e-9)])
+def test_tone_step(filterbench, tone, step):
+    assert filterbench.tone_step(tone) == pytest.approx(step, rel=1e-12)
+
+
+@pytest.mark.parametrize("tone", [0.0, -2e6, float("nan"), float("inf")])
+def test_tone_step_of_no_tone_fails(filterbench, tone):
+    with pytest.raises(MeasureError):
+        filterbench.tone_step(tone)
+
+
+def test_main_step_resolves_its_upper_tone(filterbench):
+    # 60 MHz, with about 33 steps to a period
+    assert 30 < 1 / (60e6 * filterbench.MAIN_STEP) < 40
