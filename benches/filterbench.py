@@ -37,8 +37,11 @@ SEARCH_BAND = (1e6, 1e8)
 RGC_SWEEP = "ac dec 20 1e3 3e8"
 MIN_SUPPLY_CURRENT = 1.0e-3
 # keepopinfo: every ac sweep leaves the operating point it solved in a plot of its own, so the
-# check reads it there rather than solving it a second time with an op
-DECK_OPTIONS = ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 keepopinfo"
+# check reads it there rather than solving it a second time with an op.
+# noopiter: the direct Newton solve of the operating point never converged on this filter and
+# every op went on to gmin stepping, so it is skipped. Do not raise the gmin steps as well:
+# with gminfactor=3 one cmfb sweep at tt landed in the zero-current state.
+DECK_OPTIONS = ".option method=gear reltol=1e-4 trtol=1 rshunt=1e12 keepopinfo noopiter"
 # transient windows open at the start-up limit of the startup row
 STARTUP_LIMIT = 10e-6
 MAIN_WINDOW = (STARTUP_LIMIT, STARTUP_LIMIT + 2e-6)
