@@ -50,11 +50,14 @@ MAIN_WINDOW = (STARTUP_LIMIT, STARTUP_LIMIT + 2e-6)
 THD_TONE_ON = STARTUP_LIMIT - 2e-6
 THD_START = STARTUP_LIMIT
 THD_PERIODS = 8
-# Transient steps. main keeps 0.5 ns, as a step of 1 ns moved its figure by 0.06 dB and saved
-# under 10 %, because the 60 MHz tone holds the step near 0.7 ns anyway. A tone record takes
+# main's tones start 2 us ahead of its window as the thd tone does. Before them the power-up
+# runs at the 2 ns limit, and once they are on the truncation-error control (trtol=1) holds the
+# step near 0.7 ns for the 60 MHz tone: against 0.5 ns from power-up, rejection_db moved by
+# 0.07 dB at tt, ss_hot and ss_cold and the run took half the time. A tone record takes
 # 250 steps per period of its tone: at 2 MHz, 2 ns against 0.5 ns moved THD and HD3 by at
 # most 0.04 dB and the ripple by 0.07 %, at full scale and at a third of it.
-MAIN_STEP = 0.5e-9
+MAIN_TONE_ON = STARTUP_LIMIT - 2e-6
+MAIN_STEP = 2e-9
 TONE_STEPS_PER_PERIOD = 250
 TONE_STEP_RANGE = (0.5e-9, 2e-9)
 SUPPRESSION_BAND = (0.1e6, 4e6)
@@ -407,7 +410,7 @@ def tuned_transient(workdir, name, tones, stop, step, nodes=("v(outp)", "v(outn)
 def bench_main(workdir):
     # equal tones, 0.1 V differential peak each, well inside full scale together
     data = tuned_transient(workdir, "main", [(0.05, "1meg"), (0.05, "60meg")], f"{MAIN_WINDOW[1]:g}",
-                           MAIN_STEP)
+                           MAIN_STEP, delay=MAIN_TONE_ON)
     if data is not None:
         output = data["v(outp)"] - data["v(outn)"]
         report(rejection_db=rejection_db(data["time"], output, 1e6, 60e6, window=MAIN_WINDOW))

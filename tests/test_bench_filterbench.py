@@ -258,6 +258,8 @@ def test_tone_step_of_no_tone_fails(filterbench, tone):
         filterbench.tone_step(tone)
 
 
-def test_main_step_resolves_its_upper_tone(filterbench):
-    # 60 MHz, with about 33 steps to a period
-    assert 30 < 1 / (60e6 * filterbench.MAIN_STEP) < 40
+def test_main_tones_start_ahead_of_their_window(filterbench):
+    # two periods of the 1 MHz tone before the window, as long as the thd tone gets
+    lead = filterbench.MAIN_WINDOW[0] - filterbench.MAIN_TONE_ON
+    assert lead == pytest.approx(2e-6)
+    assert lead == pytest.approx(filterbench.THD_START - filterbench.THD_TONE_ON)
