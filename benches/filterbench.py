@@ -160,6 +160,105 @@ class GateNet:
         return f"MOS with its gate on {self.net}"
 
 
+# ideal stand-ins for parts of the B common-mode loop
+
+# henry and farad that keep a node's DC and open or short it for AC above 100 kHz
+AC_OPEN = "1e9"
+AC_SHORT = "1e3"
+
+
+def edit_subckt(text, subckt, edit, extra):
+    """Pass the lines of one subcircuit through edit(words), which returns new words, or None to
+    drop the line, and add `extra` lines at its end. At least one line must change."""
+    lines = text.splitlines()
+    inside = False
+    changed = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = True
+        elif inside and key.startswith(".ends"):
+            lines[index:index] = extra
+            break
+        elif inside:
+            new = edit(list(words))
+            if new != words:
+                lines[index] = None if new is None else " ".join(new)
+                changed += 1
+    if not changed:
+        raise SimulationError(f"nothing to change in subcircuit {subckt}")
+    return "\n".join(line for line in lines if line is not None) + "\n"
+
+
+def is_mos(words):
+    return len(words) > 5 and words[0].lower().startswith("x") and words[5].lower().endswith("mos")
+
+
+def channel_pin(words, net):
+    """Drain or source pin of a MOS on `net` (an extraction may swap the two), or None."""
+    for pin in (1, 3):
+        if words[pin].lower() == net:
+            return pin
+    return None
+
+
+def ac_coupled(name, node):
+    """A node that follows `node` for AC and sits at vss for DC, for an ideal source's output."""
+    return [f"l{name} {name} vss {AC_OPEN}", f"c{name} {name} {node} {AC_SHORT}"]
+
+
+def ideal_sink_gate(netlist):
+    # the sink's gate driven from vcm by a buffer, so vcm carries none of its capacitance
+    def edit(words):
+        if is_mos(words) and words[2].lower() == "vcm":
+            words[2] = "vcm_ideal"
+        return words
+    return edit_subckt(netlist, "cccs", edit, ["e_ideal_sink vcm_ideal vss vcm vss 1"])
+
+
+def ideal_vcm_wiring(netlist):
+    # every extracted wiring capacitance on vcm left out; a schematic has none
+    def edit(words):
+        plain = words[0].lower().startswith("c") and len(words) == 4
+        return None if plain and "vcm" in (word.lower() for word in words[1:3]) else words
+    for cell in ("cmfb", "cccs"):
+        try:
+            netlist = edit_subckt(netlist, cell, edit, [])
+        except SimulationError:
+            pass
+    return netlist
+
+
+def ideal_ota_mirror(netlist):
+    # the B amplifier's mirror gates driven from nb by a buffer, so its pole is left with the
+    # junctions and wiring of nb alone
+    def edit(words):
+        if is_mos(words) and words[2].lower() == "nb":
+            words[2] = "nb_ideal"
+        return words
+    return edit_subckt(netlist, "cmfb", edit, ["e_ideal_mirror nb_ideal vss nb vss 1"])
+
+
+def ideal_cascodes(netlist):
+    # the split cascodes as ideal current followers: ncm held still for AC, and half of the
+    # sink's AC current taken from each of z1 and z2
+    def edit(words):
+        if is_mos(words) and words[2].lower() in ("vcm", "vcm_ideal") and channel_pin(words, "ncm"):
+            words[channel_pin(words, "ncm")] = "ncm_ideal"
+        return words
+    extra = ["v_ideal_sink ncm ncm_ideal 0", f"c_ideal_ncm ncm vss {AC_SHORT}"]
+    for side in ("z1", "z2"):
+        extra += [f"f_ideal_{side} {side}_ideal vss v_ideal_sink 0.5", *ac_coupled(f"{side}_ideal", side)]
+    return edit_subckt(netlist, "cccs", edit, extra)
+
+
+IDEAL_PARTS = {"sink_gate": ideal_sink_gate, "vcm_wiring": ideal_vcm_wiring,
+               "ota_mirror": ideal_ota_mirror, "cascodes": ideal_cascodes}
+
+
 # decks
 
 def spice_init(workdir, *lines):
@@ -433,26 +532,30 @@ def bench_qsens(workdir):
 
 
 def loop_margins(spice, workdir, vdd, loops, margin=phase_margin, sweep=AC_SWEEP):
+    """The margin and the unity-gain frequency of each loop at both ends of the tuning range."""
     margins = {}
     for vtune in (0.0, vdd / 2 - LOOP_TOP_BELOW_AGND):
         for name, (param, back, forward) in loops.items():
             settings = [f"alterparam {p}={1 if p == param else 0}" for p, _, _ in loops.values()]
             spice.run(*settings, "reset")
             f, t = response(spice, workdir, vtune, vdd, probe=f"-{back}", reference=forward, sweep=sweep)
+            shutil.copy(workdir / "ac.txt", workdir / f"loop_{name}_{vtune:.2f}.txt")
             try:
-                margins[(name, vtune)] = margin(f, t)["pm_deg"]
+                result = margin(f, t)
+                margins[(name, vtune)] = (result["pm_deg"], result["f_unity"])
             except MeasureError as error:
                 raise NotWorking(f"{name} loop at vtune {vtune:.2f} V: {error}") from error
     return margins
 
 
-def bench_cmfb(workdir):
+def bench_cmfb(workdir, ideal=()):
     """Phase margin of each common-mode loop, and the common-mode suppression at A and at B.
 
     Each loop is broken at its driver input by a series test source for the margin. For the
     suppression, a common-mode current is injected at A or B and the response is taken with
     every loop closed and with every loop opened for AC (a large inductor in series with the
     driver and a large capacitor to vss behind it, which leave the operating point alone).
+    `ideal` names parts of the B loop to replace by ideal elements (IDEAL_PARTS).
     """
     vdd = supply()
     breaks = ["l{name} {drive} {name}o {{lopen}}", "c{name} {name}o vss {{copen}}",
@@ -463,6 +566,8 @@ def bench_cmfb(workdir):
                     "iinjb1 vss b1 dc 0 ac {injb}", "iinjb2 vss b2 dc 0 ac {injb}"])
     netlist = splice(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "cmfb", GateNet("vca"), 2,
                      "breakak", [line.format(name="breaka", drive="vca") for line in breaks])
+    for part in ideal:
+        netlist = IDEAL_PARTS[part](netlist)
     body = (".param breakb=0 breaka=0 inja=0 injb=0 lopen=1e-12 copen=1e-18\n"
             "vginp ginp vmid dc 0\nvginn ginn vmid dc 0\n")
     spice = Spice(write_deck(workdir, "cmfb", body, netlist=netlist, top=top), workdir)
@@ -482,13 +587,13 @@ def bench_cmfb(workdir):
             suppression[(node, vtune)] = suppression_db(f, responses["open"], responses["closed"],
                                                         SUPPRESSION_BAND)
     spice.close()
-    for (name, vtune), margin in sorted(margins.items()):
-        print(f"# {name} loop at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
+    for (name, vtune), (margin, f_unity) in sorted(margins.items()):
+        print(f"# {name} loop at vtune {vtune:.2f} V: {margin:.1f} deg at {f_unity / 1e6:.1f} MHz", file=sys.stderr)
     for (node, vtune), value in sorted(suppression.items()):
         print(f"# {node} suppression at vtune {vtune:.2f} V: {value:.1f} dB", file=sys.stderr)
-    report(pm_deg=least(margins.values(), "pm_deg"),
-           pm_b_deg=least((m for (n, _), m in margins.items() if n == "b"), "pm_b_deg"),
-           pm_a_deg=least((m for (n, _), m in margins.items() if n == "a"), "pm_a_deg"),
+    report(pm_deg=least((m for m, _ in margins.values()), "pm_deg"),
+           pm_b_deg=least((m for (n, _), (m, _) in margins.items() if n == "b"), "pm_b_deg"),
+           pm_a_deg=least((m for (n, _), (m, _) in margins.items() if n == "a"), "pm_a_deg"),
            suppression_a_db=least((v for (n, _), v in suppression.items() if n == "a"), "suppression_a_db"),
            suppression_b_db=least((v for (n, _), v in suppression.items() if n == "b"), "suppression_b_db"))
 
@@ -505,13 +610,22 @@ def bench_rgc(workdir):
     # the regulation is AC-coupled through Cc, so the loop has a rising crossing as well
     margins = loop_margins(spice, workdir, vdd, loops, margin=band_phase_margin, sweep=RGC_SWEEP)
     spice.close()
-    for (name, vtune), margin in sorted(margins.items()):
-        print(f"# input loop {name} at vtune {vtune:.2f} V: {margin:.1f} deg", file=sys.stderr)
-    report(pm_deg=least(margins.values(), "pm_deg"))
+    for (name, vtune), (margin, f_unity) in sorted(margins.items()):
+        print(f"# input loop {name} at vtune {vtune:.2f} V: {margin:.1f} deg at {f_unity / 1e6:.1f} MHz",
+              file=sys.stderr)
+    report(pm_deg=least((m for m, _ in margins.values()), "pm_deg"))
 
 
 BENCHES = {"tune": bench_tune, "main": bench_main, "thd": bench_thd, "noise": bench_noise,
            "qsens": bench_qsens, "cmfb": bench_cmfb, "rgc": bench_rgc}
+
+
+def ideal_parts(text):
+    parts = [] if text == "none" else text.split(",")
+    unknown = [part for part in parts if part not in IDEAL_PARTS]
+    if unknown:
+        raise argparse.ArgumentTypeError(f"no such part: {', '.join(unknown)}")
+    return parts
 
 
 def main():
@@ -520,16 +634,23 @@ def main():
     parser.add_argument("--tone", type=float, help="tone frequency of the thd bench in Hz (2e6)")
     parser.add_argument("--amplitude", type=float,
                         help=f"differential peak input of the thd bench in V ({FULL_SCALE_DIFF}, full scale)")
+    parser.add_argument("--ideal", type=ideal_parts, default=[],
+                        help="cmfb bench: parts of the B loop to make ideal, with commas between them, "
+                             f"or none ({', '.join(IDEAL_PARTS)})")
     args = parser.parse_args()
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     if (args.tone is not None or args.amplitude is not None) and args.bench != "thd":
         parser.error("--tone and --amplitude apply to the thd bench only")
     if args.amplitude is not None and args.amplitude <= 0:
         parser.error("--amplitude must be positive")
+    if args.ideal and args.bench != "cmfb":
+        parser.error("--ideal applies to the cmfb bench only")
     try:
         if args.bench == "thd":
             options = dict(tone=args.tone, amplitude=args.amplitude)
             bench_thd(workdir, **{name: value for name, value in options.items() if value is not None})
+        elif args.bench == "cmfb":
+            bench_cmfb(workdir, ideal=args.ideal)
         else:
             BENCHES[args.bench](workdir)
     except NotWorking as error:

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -115,3 +116,88 @@ def test_main_window_opens_at_the_startup_limit(filterbench):
     for tone in (1e6, 60e6):
         periods = (stop - start) * tone
         assert periods == pytest.approx(round(periods)) and round(periods) >= 2
+
+
+# ideal parts of the B loop, on netlists as xschem writes them and as the extraction does
+
+SCHEMATIC = """.subckt cccs vdd vss x1 x2 z1 z2 vcm vcp vcn ibias
+XMcmc1 z1 vcnc ncm vss sg13_hv_nmos w=12u l=2u ng=2 m=1
+XMcmc2 z2 vcnc ncm vss sg13_hv_nmos w=12u l=2u ng=2 m=1
+XMcm ncm vcm vss vss sg13_hv_nmos w=40u l=0.5u ng=4 m=1
+.ends
+.subckt cmfb vdd vss agnd a1 a2 b1 b2 vcm ar ibias
+XMb1 nb bs tb vdd sg13_hv_pmos w=80u l=0.5u ng=8 m=1
+XMlb nb nb vss vss sg13_hv_nmos w=60u l=1u ng=12 m=1
+XMlo vcm nb vss vss sg13_hv_nmos w=60u l=1u ng=12 m=1
+XRzb vcm vcmz vss rppd w=1e-6 l=26e-6 m=1 b=0
+.ends
+"""
+
+EXTRACTED = """.subckt cccs vdd vss x1 x2 z1 z2 vcm vcp vcn ibias
+X1 vss vcm ncm vss sg13_hv_nmos w=10u l=0.5u
+X2 ncm vcm vss vss sg13_hv_nmos w=10u l=0.5u
+X3 ncm vcnc z1 vss sg13_hv_nmos w=6u l=2u
+Cw1 vcm vss 6.6e-15
+.ends
+.subckt cmfb vdd vss agnd a1 a2 b1 b2 vcm ar ibias
+X4 tb bs nb vdd sg13_hv_pmos w=10u l=0.5u
+X5 vss nb vcm vss sg13_hv_nmos w=5u l=1u
+X6 nb nb vss vss sg13_hv_nmos w=5u l=1u
+X7 vcmz vcm vss rppd l=26u w=1u
+Cw2 tb vcm 1.4e-14
+Cw3 vcmz vss 2.2e-14
+.ends
+"""
+
+
+def cell_lines(netlist, cell):
+    lines = netlist.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {cell} ")))
+    end = lines.index(".ends", start)
+    return [line.split() for line in lines[start + 1:end]]
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED])
+def test_ideal_sink_gate_buffers_every_sink_finger(filterbench, netlist):
+    edited = cell_lines(filterbench.ideal_sink_gate(netlist), "cccs")
+    sinks = [words for words in edited if words[0].startswith("X") and "ncm" in (words[1], words[3])
+             and words[5] == "sg13_hv_nmos" and words[2] != "vcnc"]
+    assert sinks and all(words[2] == "vcm_ideal" for words in sinks)
+    assert ["e_ideal_sink", "vcm_ideal", "vss", "vcm", "vss", "1"] in edited
+
+
+def test_ideal_vcm_wiring_drops_only_wiring_on_vcm(filterbench):
+    edited = filterbench.ideal_vcm_wiring(EXTRACTED)
+    assert "Cw1" not in edited and "Cw2" not in edited and "Cw3" in edited
+    assert "X7 vcmz vcm" in edited
+    assert filterbench.ideal_vcm_wiring(SCHEMATIC) == SCHEMATIC
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED])
+def test_ideal_ota_mirror_buffers_the_mirror_gates(filterbench, netlist):
+    edited = cell_lines(filterbench.ideal_ota_mirror(netlist), "cmfb")
+    gates = [words[2] for words in edited if words[0].startswith("X") and words[5] == "sg13_hv_nmos"]
+    assert gates and set(gates) == {"nb_ideal"}
+    assert ["e_ideal_mirror", "nb_ideal", "vss", "nb", "vss", "1"] in edited
+
+
+@pytest.mark.parametrize("netlist", [SCHEMATIC, EXTRACTED])
+def test_ideal_cascodes_move_the_sink_drain_only(filterbench, netlist):
+    edited = cell_lines(filterbench.ideal_cascodes(filterbench.ideal_sink_gate(netlist)), "cccs")
+    on_ncm_ideal = [words for words in edited if "ncm_ideal" in words[1:4] and words[0].startswith("X")]
+    assert on_ncm_ideal and all(words[2] == "vcm_ideal" for words in on_ncm_ideal)
+    cascodes = [words for words in edited if words[0].startswith("X") and words[2] == "vcnc"]
+    assert cascodes and all("ncm" in words[1:4] for words in cascodes)
+    assert ["f_ideal_z1", "z1_ideal", "vss", "v_ideal_sink", "0.5"] in edited
+
+
+def test_ideal_part_needs_its_net(filterbench):
+    with pytest.raises(filterbench.SimulationError):
+        filterbench.ideal_ota_mirror(re.sub(r"\bnb\b", "nx", SCHEMATIC))
+
+
+def test_ideal_parts_option(filterbench):
+    assert filterbench.ideal_parts("none") == []
+    assert filterbench.ideal_parts("cascodes,vcm_wiring") == ["cascodes", "vcm_wiring"]
+    with pytest.raises(Exception, match="no such part"):
+        filterbench.ideal_parts("cascode")
