@@ -13,7 +13,7 @@ set source_resistor {2 77.02}
 set bypass 9.8
 set bypassed {M3 M5 M6}
 set source_pair {15 4 8}
-set split_pair {12 4 2}
+set split_pair {6 2 2}
 set input {10 0.5 8}
 set amplifier {5 1 12}
 set load {8 1 3}

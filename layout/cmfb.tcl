@@ -84,7 +84,7 @@ foreach {name model length row net} [list Rzb rppd [lindex $zero_b 1] load_b vcm
 lassign $zero_b unit_b
 lassign $zero_a unit_a
 set cap_x [expr {$zero_x + 1}]
-lay::mim ccb $cap_x 0 $unit_b $unit_b {BB BB B. B.} {B {vcmz vss}}
+lay::mim ccb $cap_x 0 $unit_b $unit_b {BB BB} {B {vcmz vss}}
 lassign [lay::bbox ccb] bx1 by1 bx2 by2
 lay::mim cca $cap_x [expr {$by2 + 3}] $unit_a $unit_a {AA AA} {A {vcaz vss}}
 lassign [lay::bbox cca] ax1 ay1 ax2 ay2
@@ -94,7 +94,7 @@ if {$ay2 > [lindex [lay::bbox tail.row] 1] - 3} {
     error "Cca reaches the tail row"
 }
 lay::rect metal5 $bx1 $by2 [lindex [lay::bbox ccb.0.1] 2] $ay1
-set vss_bottom [lay::y ccb.3.0]
+set vss_bottom [lay::y ccb.1.0]
 lay::wire metal5 2 [list [dict get $spines vss] $vss_bottom] [list [expr {$bx1 + 0.5}] $vss_bottom]
 lay::via metal4 metal5 [list [dict get $spines vss] $vss_bottom]
 

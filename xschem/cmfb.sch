@@ -84,11 +84,11 @@ T {mirror load, L 1u keeps its pole far above the loop} 1150 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 100 0 0 {name=Rzb w=1e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 70 0 1 {name=l41 lab=vcm}
 C {lab_pin.sym} 1400 130 0 1 {name=l42 lab=vcmz}
-T {about 6.9 kohm: sets the gain at 4 MHz; longer gives more suppression at ss_hot but less phase margin at ss_cold with the resistors off} 1430 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Ccb model=cap_cmim w=16e-6 l=16e-6 m=6 spiceprefix=X}
+T {about 6.9 kohm: sets the gain above the zero, near the crossover; at 4 MHz Ccb carries most of the gain, so a longer Rzb buys little suppression (34u: 0.2 dB at ss_hot for 2 deg)} 1430 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 250 0 0 {name=Ccb model=cap_cmim w=16e-6 l=16e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1400 220 0 1 {name=l43 lab=vcmz}
 C {lab_pin.sym} 1400 280 0 1 {name=l44 lab=vss}
-T {integral part, about 2.3 pF (six units): zero near 10 MHz, below the crossover; seven units cost 0.8 dB of suppression at ss_hot for 1.3 deg of margin at ss_cold} 1430 250 0 0 0.2 0.2 {}
+T {integral part, about 1.5 pF (four units), zero near 15 MHz: it carries most of the gain at 4 MHz, so four units give 2 dB more suppression at ss_hot than six, for about 4 deg of margin at ss_cold} 1430 250 0 0 0.2 0.2 {}
 
 T {A loop} 100 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 200 650 0 0 {name=Rsa1 w=1e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
