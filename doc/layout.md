@@ -283,7 +283,7 @@ wider block.
 | rows, bottom to top | contents |
 |---|---|
 | nMOS mirror | M41, M42, M51, M52: 22 units of 5 um by 2 um with their source resistors and bypass capacitors (see Mirror groups) |
-| split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 12 um by 4 um fingers |
+| split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 6 um by 2 um fingers |
 | halves | a part drawn once and placed twice, the right copy mirrored, so the halves are mirror images about the vertical axis |
 | pMOS mirror | M21, M22, M31, M32, M61, M62: 30 units of 10 um by 1 um, each in an n-well of its own, with their source resistors and bypass capacitors, upside down so that the gates face the halves |
 | sources | Mps1, Mps2, 8 fingers of 15 um by 4 um each, as 4 Mps1, 8 Mps2, 4 Mps1 |
@@ -432,8 +432,8 @@ From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted lay
 | kit DRC (KLayout deck) | no violation, 16 to 24 s |
 | LVS | 191 devices and 10 ports match, 3 s |
 | extraction (capacitance only) | 3583 fF of wiring, 1767 fF of it on the 52 source nodes, 2 to 3 s |
-| area | 136,436 um2 (74,678 um2 before the degeneration) |
-| LU.b, N+ to substrate tie | 17.38 um at worst, in the split cascode row (12 um fingers) |
+| area | 136,045 um2 (74,678 um2 before the degeneration) |
+| LU.b, N+ to substrate tie | 14.38 um at worst (17.38 um in the split cascode row while its fingers were 12 um wide) |
 | wide metal, smallest space beside a wide line (rule) | M3.e 0.40 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um), M5.f 1.20 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
 | planted fault (the odd M61 unit drawn as an M62 unit, with its resistor and capacitor) | caught by lvs: p1, p2 and n61 unmatched |
 

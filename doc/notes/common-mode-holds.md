@@ -55,3 +55,132 @@ With cccs drawn as well, the sign-off inside `.ci/run` on commit "startup bench:
 line at half of this revision's 2.4 mA" (rcnet, cmfb and cccs extracted, samples 0 for these
 rows) gave 56.6 degrees of B margin at ss_cold and 20.7 dB of B suppression at ss_hot, both
 still met, with 1.6 degrees and 0.7 dB to spare.
+
+## Margin for the budget
+
+The budget of the holds is tighter than their rows: at least 60 degrees for both loops, and at
+least 22 dB of suppression of A and of B from 0.1 to 4 MHz, at every corner and at both ends
+of vtune. On commit "rcnet: resistor units at W/L 150", just after the CCCS mirrors were
+degenerated, the B loop missed both lines. Each line below is `signoff sim
+signoff/biquad.toml cmfb --corner CORNER --samples 0`, with rcnet, cmfb and cccs extracted:
+
+| corner | B margin | A margin | A suppression | B suppression |
+|---|---|---|---|---|
+| tt | 57.8 deg | 104.1 deg | 25.6 dB | 23.8 dB |
+| ss_cold | 55.1 deg | 115.3 deg | 25.6 dB | 22.5 dB |
+| ss_hot | 59.7 deg | 105.9 deg | 22.3 dB | 20.8 dB |
+| ff_cold | 56.0 deg | 101.3 deg | 29.0 dB | 27.3 dB |
+| ff_hot | 58.8 deg | 91.6 deg | 25.6 dB | 25.3 dB |
+
+### Split by part
+
+We replaced one part of the B loop at a time by ideal elements, with the bench's `--ideal`
+option, so each line is `signoff sim signoff/biquad.toml cmfb_split -D ideal=PART --corner
+ss_cold --samples 0` on the same extracted netlists. The parts are:
+
+| part | ideal element |
+|---|---|
+| sink_gate | Mcm's gates driven from vcm by a unity buffer, so vcm carries none of its capacitance |
+| vcm_wiring | every extracted wiring capacitance on vcm, in cmfb and in cccs, left out |
+| ota_mirror | the gates of Mlb and Mlo driven from nb by a unity buffer, which leaves the mirror pole with the junctions and the wiring of nb |
+| cascodes | ncm held still for AC, and half of the sink's AC current taken from each of z1 and z2 by current-controlled sources |
+
+The B loop at ss_cold with vtune at agnd - 1.0 V, where its margin is least:
+
+| ideal part | B margin | unity gain | B suppression |
+|---|---|---|---|
+| none | 55.1 deg | 43.2 MHz | 22.5 dB |
+| sink_gate | 54.2 deg | 49.0 MHz | 22.7 dB |
+| vcm_wiring | 58.7 deg | 44.5 MHz | 22.6 dB |
+| ota_mirror | 57.7 deg | 43.4 MHz | 22.5 dB |
+| cascodes | 72.3 deg | 55.7 MHz | 22.9 dB |
+| all four | 79.9 deg | 57.5 MHz | 23.1 dB |
+
+The split cascodes cost 17 degrees, far more than the rest. At L 4u each of Mcmc1 and Mcmc2 puts
+about 250 fF of gate capacitance on ncm against 0.42 mS of gm and gmb (the kit's model at
+their bias, ss_cold, 75 uA each). With the 70 fF of wiring on ncm, the pole sits near 200 MHz and takes 11 degrees at the crossover directly, and more as
+the crossover moves up. The sink's gate, the lever named above, gives nothing: without it the
+crossover moves from 43 to 49 MHz, closer to the ncm pole, and the margin falls by 0.9 degrees.
+None of the parts moves the suppression by more than 0.6 dB, because that is set by the gain at
+4 MHz and not by the poles above the crossover.
+
+### Design
+
+The pole at ncm goes with the square of the cascodes' length at the same W/L, so Mcmc1 and
+Mcmc2 go from 24u/4u to 12u/2u. W/L stays at 6, the current density of the replica Mcr, which
+therefore keeps ncm where it was. The phase bought pays for Ccb at four units (1.5 pF), because
+at 4 MHz Ccb carries most of the loop gain and a longer Rzb buys little there. Before drawing,
+we estimated the choices on the extracted netlists of the lines above, with the Mcmc fingers
+and the Ccb units edited in them, by running the bench directly on the model header and
+netlist that signoff had written for those lines:
+
+| Mcmc | Rzb | Ccb | B margin, ss_cold | B margin, ss_hot | B suppression, ss_hot |
+|---|---|---|---|---|---|
+| 24u/4u | 26u | six units | 55.1 deg | 59.7 deg | 20.8 dB |
+| 12u/2u | 26u | six units | 65.9 deg | 69.0 deg | 20.9 dB |
+| 12u/2u | 34u | six units | | 67.1 deg | 21.2 dB |
+| 12u/2u | 26u | five units | 64.3 deg | 67.0 deg | 21.9 dB |
+| 12u/2u | 26u | four units | 62.0 deg | 64.2 deg | 23.1 dB |
+
+The cost is the offset of the split. At the same W/L its mismatch current goes with 1/L, so
+shortening the cascodes by half doubles it. The offset rows are given with the attempt below.
+
+### Attempt 1
+
+Mcmc1 and Mcmc2 at 12u/2u (two 6 um fingers each, drawn as before), Ccb four units, both in
+the schematics and in the layout scripts. Both blocks gave SIGNOFF PASS in `signoff run
+signoff/cmfb.toml -j 2` and `signoff run signoff/cccs.toml -j 2` (hold_gain_b 27.7 dB at ss_hot,
+K 3.498). The cmfb bench on the extracted netlists, same command as above:
+
+| corner | B margin | A margin | A suppression | B suppression |
+|---|---|---|---|---|
+| tt | 63.1 deg | 104.4 deg | 25.6 dB | 26.0 dB |
+| ss_cold | 61.8 deg | 116.1 deg | 25.6 dB | 24.7 dB |
+| ss_hot | 64.0 deg | 106.2 deg | 22.3 dB | 23.1 dB |
+| ff_cold | 62.4 deg | 101.8 deg | 29.0 dB | 29.3 dB |
+| ff_hot | 63.0 deg | 92.2 deg | 25.5 dB | 27.4 dB |
+
+Every budget line is met. The thinnest are the B margin at ss_cold (1.8 degrees over 60) and
+the A suppression at ss_hot (0.26 dB over 22), which the change did not move.
+
+The other rows, each `signoff sim signoff/biquad.toml BENCH --corner CORNER --samples 0` on
+the extracted netlists, before (commit "rcnet: resistor units at W/L 150") and after:
+
+| row | limit | before | after |
+|---|---|---|---|
+| thd, ff_cold | at most -50 dBc | -52.81 dBc | -53.43 dBc |
+| thd, ss_cold | at most -50 dBc | -52.52 dBc | -52.81 dBc |
+| ripple_a, ff_cold | at most 0.95 mV | 0.616 mV | 0.623 mV |
+| ripple_a, ss_cold | at most 0.95 mV | 0.301 mV | 0.308 mV |
+| ripple_b, ff_cold | at most 1.1 mV | 1.133 mV | 0.895 mV |
+| ripple_b, ss_cold | at most 1.1 mV | 0.540 mV | 0.417 mV |
+| input_loop_phase_margin (rgc), ss_cold | at least 55 deg | | 97.2 deg |
+| input_loop_phase_margin (rgc), ff_cold | at least 55 deg | | 96.9 deg |
+| startup, ss_cold, 1 us and 100 us ramps | at most 10 us | | 4.57 us |
+
+ripple_b at ff_cold missed its row before the change, and meets it now. ripple_a is 7 uV
+higher at both corners, well inside its row.
+
+The margin is paid for in offset. From `signoff sim signoff/biquad.toml dc --corner CORNER
+--samples 30` on the extracted netlists (fixed seeds), offset and network_cm at 3 sigma:
+
+| corner | offset, before | offset, after | offset sigma, after | network_cm, after |
+|---|---|---|---|---|
+| tt | | 5.85 mV | 1.78 mV | -7.8 mV |
+| ss_cold | | 5.87 mV | 1.78 mV | -7.3 mV |
+| ss_hot | 4.26 mV | 5.96 mV | 1.81 mV | -7.5 mV |
+| ff_cold | | 5.78 mV | 1.76 mV | -8.1 mV |
+| ff_hot | | 5.88 mV | 1.79 mV | -8.4 mV |
+
+At ss_hot the sigma went from 1.35 to 1.81 mV. If the split alone moved it, it gave about
+0.7 mV at L 4u on this revision and 1.4 mV at L 2u, twice what the older breakdown found
+(0.37 mV, ss_cold, schematic). The offset row still holds at every corner, but with 0.04 to
+0.22 mV to spare. Only ss_hot was run before the change. The split cascodes are the part to
+trade if the offset needs its margin back, because their length sets both: the offset goes
+with 1/L and the pole at ncm with 1/L squared.
+
+The planted fault `tests/faults/cmfb_swapped_inputs.patch` still applies to the schematic and
+the layout script. On a patched copy, rebuilt as its `[[fault]]` entry says (`make netlists &&
+rm -f build/layout/cmfb.gds && make layout`), the extracted cmfb matches its schematic, and
+the cmfb bench at ss_cold finds no working operating point (output common mode 240 mV below
+agnd), so cmfb_phase_margin is not measured and fails.
