@@ -14,7 +14,7 @@ VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists layout model pictures plots main test pytest signoff thd-tones compression-transistors crossings \
-	model-records model-plot hd3-budget offset-breakdown degeneration-sweep clean
+	model-records model-plot hd3-budget offset-breakdown degeneration-sweep rppd-noise clean
 
 all: main
 
@@ -170,6 +170,10 @@ degeneration-sweep: venv netlists
 	python3 benches/degeneration_sweep.py --rs 6000 8000 10000 12000 16000 -j 3 > build/sweep/units_drawn.txt && cat build/sweep/units_drawn.txt
 	python3 benches/degeneration_sweep.py --rs 8000 16000 --pmos 10/1 --nmos 5/2 --tag _small -j 2 > build/sweep/units_small.txt && cat build/sweep/units_small.txt
 	python3 benches/degeneration_sweep.py --rs 10000 --pmos 34/1 --nmos 17/2 --tag _large -j 1 > build/sweep/units_large.txt && cat build/sweep/units_large.txt
+
+# one CCCS source resistor's noise density in .noise against sqrt(4kTR), outside CI
+rppd-noise: venv
+	python3 benches/rppd_noise.py
 
 clean:
 	rm -rf build

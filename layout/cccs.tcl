@@ -13,7 +13,7 @@ set source_resistor {2 77.02}
 set bypass 9.8
 set bypassed {M3 M5 M6}
 set source_pair {15 4 8}
-set split_pair {6 2 2}
+set split_pair {1.5 2.83 4}
 set input {10 0.5 8}
 set amplifier {5 1 12}
 set load {8 1 3}
@@ -21,7 +21,7 @@ set cascodes_p {10 0.5 {M2c 4 M3c 4 M6c 7 Mpsc 2}}
 set cascodes_n {5 0.5 {M4c 4 M5c 7}}
 set bias_n {10 1}
 set sink {10 0.5 4}
-set replica {3.2 4}
+set replica {1.13 4}
 set bias_p {4 1 2}
 set rl {1 30}
 set rb {0.5 40}

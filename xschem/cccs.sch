@@ -162,7 +162,7 @@ C {lab_pin.sym} 1980 -150 0 0 {name=l77 lab=vcp}
 C {lab_pin.sym} 2020 -180 0 1 {name=l78 lab=nps1}
 C {lab_pin.sym} 2020 -120 0 1 {name=l79 lab=z1}
 C {lab_pin.sym} 2020 -150 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=Mcmc1 l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=Mcmc1 l=2.83u w=6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 300 0 0 {name=l81 lab=vcnc}
 C {lab_pin.sym} 2020 270 0 1 {name=l82 lab=z1}
 C {lab_pin.sym} 2020 330 0 1 {name=l83 lab=ncm}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 1980 850 0 0 {name=l177 lab=vcp}
 C {lab_pin.sym} 2020 820 0 1 {name=l178 lab=nps2}
 C {lab_pin.sym} 2020 880 0 1 {name=l179 lab=z2}
 C {lab_pin.sym} 2020 850 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1300 0 0 {name=Mcmc2 l=2u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1300 0 0 {name=Mcmc2 l=2.83u w=6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1300 0 0 {name=l181 lab=vcnc}
 C {lab_pin.sym} 2020 1270 0 1 {name=l182 lab=z2}
 C {lab_pin.sym} 2020 1330 0 1 {name=l183 lab=ncm}
@@ -291,14 +291,14 @@ C {lab_pin.sym} 2620 -130 0 1 {name=l302 lab=ncm}
 C {lab_pin.sym} 2620 -70 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 2620 -100 0 1 {name=l304 lab=vss}
 T {150 uA at balance; gm near 1.5 mS with little gate capacitance, for the B loop's speed} 2650 -90 0 0 0.2 0.2 {}
-T {Mcmc1 and Mcmc2: W/L 6 at 75 uA, the density of the replica Mcr, for about 0.5 V of overdrive. L 2u, because their gates on ncm set the B loop's worst high pole (17 deg of its margin at L 4u, ss_cold); the split's mismatch current doubles, to near 0.6 uA} 2500 -220 0 0 0.2 0.2 {}
+T {Mcmc1 and Mcmc2: W/L 2.1 at 75 uA, the density of the replica Mcr, in four fingers of 1.5u each. Their source node ncm sets the B loop's worst high pole (17 deg of its margin at 24u/4u, ss_cold), which goes with sqrt(W/L)/area, while the split's mismatch current goes with sqrt(W/L/area): a small area at low W/L buys both, 60.1 deg at ss_cold and 4.7 mV of offset at 3 sigma. The cost is room: Vdsat 0.50 V, so B keeps 0.52 V below agnd at ss_cold} 2500 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 100 0 0 {name=Mrep l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 100 0 0 {name=l305 lab=vbpc}
 C {lab_pin.sym} 2620 70 0 1 {name=l306 lab=vdd}
 C {lab_pin.sym} 2620 130 0 1 {name=l307 lab=vcnc}
 C {lab_pin.sym} 2620 100 0 1 {name=l308 lab=vdd}
 T {10 uA into the cascode gate replica} 2650 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=Mcr l=4u w=3.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 250 0 0 {name=Mcr l=4u w=1.13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2580 250 0 0 {name=l309 lab=vcnc}
 C {lab_pin.sym} 2620 220 0 1 {name=l310 lab=vcnc}
 C {lab_pin.sym} 2620 280 0 1 {name=l311 lab=ncr}

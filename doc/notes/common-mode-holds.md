@@ -179,6 +179,40 @@ At ss_hot the sigma went from 1.35 to 1.81 mV. If the split alone moved it, it g
 trade if the offset needs its margin back, because their length sets both: the offset goes
 with 1/L and the pole at ncm with 1/L squared.
 
+### Offset back within 5 mV: attempts 2 to 4
+
+Attempt 1 met the budget but took the offset to 5.8 to 6.0 mV, above the 5 mV that the
+degeneration of the CCCS mirrors was made for (offset design note). Each Mcmc gives ncm about
+its gate area in capacitance against its gm, so the pole at ncm goes as sqrt(W/L) / (W L) at a
+fixed current, while the split's mismatch current goes as gm sigma(Vt), that is as sqrt(W/L) /
+sqrt(W L). At a fixed pole, a smaller area at a lower W/L therefore gives less mismatch
+current. The replica Mcr follows Mcmc's current density in each attempt, so ncm stays near
+0.47 V. Each line is the cmfb bench as above and `signoff sim signoff/biquad.toml dc --corner
+CORNER --samples 30`, extracted, with Ccb at four units:
+
+| attempt | Mcmc (fingers) | Mcr | B margin, worst corner | A and B suppression, ss_hot | offset at 3 sigma, worst corner |
+|---|---|---|---|---|---|
+| 1 | 12u/2u (2) | 3.2u/4u | 61.8 deg (ss_cold) | 22.3 dB, 23.1 dB | 5.96 mV (ss_hot) |
+| 2 | 12u/4u (2) | 1.6u/4u | 54.8 deg (ss_cold), misses the row | 22.2 dB, 22.8 dB | not run |
+| 3 | 8.5u/2.83u (4) | 1.6u/4u | 59.5 deg (ss_cold) | 22.2 dB, 22.8 dB | 4.88 mV (ff_hot), sigma 1.61 mV |
+| 4 | 6u/2.83u (4) | 1.13u/4u | 60.1 deg (ss_cold) | 22.2 dB, 22.7 dB | 4.66 mV (ff_hot), sigma 1.50 mV |
+
+Attempt 2 kept the area of attempt 1 at half the W/L and doubled the length, which lowered
+the pole and missed even the row. Attempt 3 kept the area of attempt 1 at half the W/L: the
+offset came back, and the margin fell by 2.3 degrees. Attempt 4 cut the area to 17 um2 at W/L
+2.1 and meets both. Attempt 3 was run at the offset's corners ss_hot, ff_hot and ss_cold and
+the cmfb bench at all five; attempt 4 at the five corners of the cmfb bench (B margin 60.1,
+62.2, 61.3, 60.8 and 60.8 deg at ss_cold, ss_hot, tt, ff_cold and ff_hot), the dc bench at
+ss_hot and ff_hot (offset 4.66 mV at both, mean plus 3 sigma; network_cm -10.6 mV at ff_hot), and at ss_cold the
+thd bench (-52.76 dBc, ripple_b 0.43 mV), rgc (97.2 deg) and startup (4.57 us), with ff_cold's
+thd (-53.74 dBc, ripple_b 0.91 mV). The CI run of this revision gives every corner; its
+figures are in the README.
+
+The cost of attempt 4 is room at B. At W/L 2.1 Mcmc needs 0.50 V of Vdsat at ss_cold (an
+operating point of the start-up deck at vtune 0.4 V, Vds 1.03 V), so B can fall 0.52 V below
+agnd before the split leaves saturation, where the output cascode allowed 0.68 V. The thd
+bench's ripple and THD did not move by more than 0.1 dB, so full scale stays inside it.
+
 The planted fault `tests/faults/cmfb_swapped_inputs.patch` still applies to the schematic and
 the layout script. On a patched copy, rebuilt as its `[[fault]]` entry says (`make netlists &&
 rm -f build/layout/cmfb.gds && make layout`), the extracted cmfb matches its schematic, and
