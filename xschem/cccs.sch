@@ -30,7 +30,7 @@ C {lab_pin.sym} -180 270 0 1 {name=l8 lab=vbpc}
 C {lab_pin.sym} -180 330 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -180 300 0 1 {name=l10 lab=vss}
 T {20 uA copy for the pMOS diode} -150 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 450 0 0 {name=Mbp l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 450 0 0 {name=Mbp l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 450 0 0 {name=l11 lab=vbpc}
 C {lab_pin.sym} -180 420 0 1 {name=l12 lab=vdd}
 C {lab_pin.sym} -180 480 0 1 {name=l13 lab=vbpc}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1620 420 0 1 {name=l70 lab=n51}
 C {lab_pin.sym} 1620 480 0 1 {name=l71 lab=s51[6:0]}
 C {lab_pin.sym} 1620 450 0 1 {name=l72 lab=vss}
 T {7 units against 4, sinks from z1} 1650 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=Mps1 l=4u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=Mps1 l=4u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -300 0 0 {name=l73 lab=vbpc}
 C {lab_pin.sym} 2020 -330 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 2020 -270 0 1 {name=l75 lab=nps1}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 1580 1450 0 0 {name=l169 lab=q2}
 C {lab_pin.sym} 1620 1420 0 1 {name=l170 lab=n52}
 C {lab_pin.sym} 1620 1480 0 1 {name=l171 lab=s52[6:0]}
 C {lab_pin.sym} 1620 1450 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 700 0 0 {name=Mps2 l=4u w=120u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 700 0 0 {name=Mps2 l=4u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 700 0 0 {name=l173 lab=vbpc}
 C {lab_pin.sym} 2020 670 0 1 {name=l174 lab=vdd}
 C {lab_pin.sym} 2020 730 0 1 {name=l175 lab=nps2}
