@@ -57,9 +57,10 @@ test or run that now covers it. Figures quoted in the last column come from the 
        return driver. The first cut gives 11.3 mV at 3 sigma (ss_cold) against 6 mV; the
        mirrors give most of it. After three recorded attempts (design note on the offset of
        the CCCS mirrors) the sign-off inside .ci/run gave 8.5 mV at ss_hot, extracted.
-       Closed since by degenerated mirror units (finding 22 below and the same design note):
-       4.3 mV at ff_hot, extracted, 30 samples (`signoff sim signoff/biquad.toml dc` at the
-       five corners on commit "rcnet: resistor units at W/L 150").
+       Closed since by degenerated mirror units (finding 22 below and the same design note)
+       and small split cascodes (design note on the common-mode holds): 4.66 mV at ff_hot,
+       extracted, 30 samples, in the sign-off inside .ci/run on commit "cccs: split cascodes
+       Mcmc1, Mcmc2 at 6u/2.83u".
      - offset row, 30 samples at every corner
    * - R5
      - Q and a model's f0 that ignore Rin, the node capacitance and the CCCS lag are wrong by
@@ -328,7 +329,9 @@ remaining layouts, which are not built yet.
      - The drop comes out of Mi, whose Vds at ss_cold falls from 0.56 to 0.47 V (Vdsat
        0.12 V) at 10 kohm. The wider units need 0.18 V less Vsg, so B keeps 0.69 V of room
        above agnd at ss_cold. The drop's swing with signal needs 0.15 V more on the cascode
-       gates (design note on THD of the degenerated mirrors).
+       gates (design note on THD of the degenerated mirrors). Below agnd the split cascodes
+       now set B's room, 0.52 V at ss_cold, since they were made small at low W/L for the
+       B hold's margin and the offset (design note on the common-mode holds).
      - thd row at every corner; the operating points in the offset design note
    * - 29
      - The secant search alone does not bring the sign-off within its CPU budget.

@@ -38,60 +38,78 @@ configuration in `signoff/` is of a kind that runs them.
 ## Results
 
 Two runs of this revision give the table. The extracted column is the sign-off inside
-`.ci/run` (`make test`, which runs `signoff run signoff/biquad.toml`) on commit "startup
-bench: dead-circuit line at half of this revision's 2.4 mA", in a fresh clone with an empty
-HOME: rcnet, cmfb and cccs from their extracted layouts (`signoff extract`, with wiring
+`.ci/run` (`make test`, which runs `signoff run signoff/biquad.toml`) on commit "cccs: split
+cascodes Mcmc1, Mcmc2 at 6u/2.83u in four fingers", in a fresh clone with an empty HOME:
+rcnet, cmfb and cccs from their extracted layouts (`signoff extract`, with wiring
 capacitance), vtoi and bias from their schematics. signoff marks those rows "on the
-schematic" because vtoi and bias have no layout. The schematic column is `signoff sim
-signoff/biquad.toml tune main thd noise qsens cmfb rgc dc power startup --schematic` on the
-same commit, with every block from its schematic. Both use 30 fixed-seed mismatch samples
-where a row asks for them. "Worst" is the worst corner, or the worst end of the 3-sigma band;
-the status is that of the extracted run. Rows marked project are the project's own rows in
-`signoff/biquad.toml`.
+schematic" because vtoi and bias have no layout. The next commit gave Mps1, Mps2 and Mbp the
+finger counts that the layout draws, in the schematic only, which the extracted run does not
+simulate. The schematic column is `signoff sim signoff/biquad.toml tune main thd noise qsens
+cmfb rgc dc power startup --schematic` on that next commit, with every block from its
+schematic. Both use 30 fixed-seed mismatch samples where a row asks for them. "Worst" is the
+worst corner, or the worst end of the 3-sigma band; the status is that of the extracted run.
+Rows marked project are the project's own rows in `signoff/biquad.toml`.
 
 | row | limit | schematic, worst | extracted, worst | status |
 |---|---|---|---|---|
-| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 30.8 dB (tt) | 29.9 dB (tt) | met |
-| main: the same at every corner | at least 26 dB | 28.4 dB (ss_hot) | 27.3 dB (ss_hot) | met |
-| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 9.9996 to 10.0005 MHz | 9.9996 to 10.0007 MHz | met |
-| vtune_headroom | at least 0 V | 0.07 V (ss_hot) | 0.05 V (ss_hot) | met |
-| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.61 (ff_hot) to 3.17 (ff_cold) | 2.53 (ff_hot) to 2.94 (ff_cold) | met |
-| q_sensitivity to the mirror gain | at most 8 | 5.0 (ff_cold) | 4.6 (ff_cold) | met |
-| network_cm, 3 sigma | +/-15 mV | -12.5 mV (ff_hot) | -7.9 mV (ff_cold) | met |
-| offset, 3 sigma | +/-6 mV | 8.2 mV (ss_cold) | -8.5 mV (ss_hot) | not met, pending |
-| thd, 2 MHz full scale | at most -50 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | met |
-| thd_stretch | at most -60 dBc | -53.2 dBc (ss_cold) | -52.2 dBc (ss_cold) | stretch, not met |
-| stopband: DC gain minus 60 MHz gain | at least 26 dB | 28.4 dB (ss_hot) | 27.4 dB (ss_hot) | met |
+| main_tt: 1 MHz over 60 MHz output, tuned, from power-up | at least 26 dB | 32.6 dB (tt) | 33.0 dB (tt) | met |
+| main: the same at every corner | at least 26 dB | 30.5 dB (ss_hot) | 30.6 dB (ss_hot) | met |
+| f0: pole frequency after tuning | 9.9 to 10.1 MHz | 10.0002 to 10.0007 MHz | 10.0004 to 10.0009 MHz | met |
+| vtune_headroom | at least 0 V | 0.06 V (ss_hot) | 0.06 V (ss_hot) | met |
+| q: pole Q, 3 sigma | 2.4 to 3.6 | 2.77 (ff_hot) to 3.58 (ss_cold) | 2.69 (ff_hot) to 3.39 (ss_cold) | met |
+| q_sensitivity to the mirror gain | at most 8 | 6.1 (ss_cold) | 5.9 (ss_cold) | met |
+| network_cm, 3 sigma | +/-15 mV | -14.5 mV (ff_hot) | -10.8 mV (ff_cold) | met |
+| offset, 3 sigma | +/-6 mV | 4.22 mV (ss_hot) | 4.66 mV (ff_hot) | met |
+| thd, 2 MHz full scale | at most -50 dBc | -53.0 dBc (ss_cold) | -52.8 dBc (ss_cold) | met |
+| thd_stretch | at most -60 dBc | -53.0 dBc (ss_cold) | -52.8 dBc (ss_cold) | stretch, not met |
+| stopband: DC gain minus 60 MHz gain | at least 26 dB | 30.6 dB (ss_hot) | 30.8 dB (ss_hot) | met |
 | power at tt | at most 12 mW | 7.93 mW | 7.93 mW | met |
-| snr (stretch) | at least 60 dB | 58.1 dB (ss_hot) | 58.2 dB (ss_hot) | stretch, not met |
-| cmfb_phase_margin | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | met |
-| startup, 1 us and 100 us ramps | at most 10 us | 4.4 us (ss_cold) | 4.7 us (ss_cold) | met |
-| model_f0: the model's f0 against the transistors' (project's model bench) | at most 3 % | | 0.41 % (ff_hot), from the model | met |
-| input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold), rerun with the sweep from 1 kHz | met |
-| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.7 dB (ss_hot) | 22.2 dB (ss_hot) | met |
-| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 21.1 dB (ss_hot) | 20.7 dB (ss_hot) | met |
-| hold_phase_margin_a (project) | at least 55 deg | 92.6 deg (ff_hot) | 88.1 deg (ff_hot) | met |
-| hold_phase_margin_b (project) | at least 55 deg | 59.9 deg (ss_cold) | 56.6 deg (ss_cold) | met |
-| ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.55 mV (ff_cold) | 0.57 mV (ff_cold) | met |
-| ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.96 mV (ff_cold) | 1.03 mV (ff_cold) | met |
-| shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.21 mV (ff_cold) | met |
-| shift_b, mean at full scale (project) | +/-15 mV | -0.46 mV (ff_cold) | -0.48 mV (ff_cold) | met |
+| snr (stretch) | at least 60 dB | 58.0 dB (ss_hot) | 58.0 dB (ss_hot) | stretch, not met |
+| cmfb_phase_margin | at least 55 deg | not measured, see below | 60.1 deg (ss_cold) | met |
+| startup, 1 us and 100 us ramps | at most 10 us | 4.3 us (ss_cold) | 4.6 us (ss_cold) | met |
+| model_f0: the model's f0 against the transistors' (project's model bench) | at most 3 % | | 0.50 % (ff_hot), from the model | met |
+| input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | met |
+| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | not measured | 22.2 dB (ss_hot) | met |
+| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | not measured | 22.7 dB (ss_hot) | met |
+| hold_phase_margin_a (project) | at least 55 deg | not measured | 91.9 deg (ff_hot) | met |
+| hold_phase_margin_b (project) | at least 55 deg | not measured, see below | 60.1 deg (ss_cold) | met |
+| ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.56 mV (ff_cold) | 0.62 mV (ff_cold) | met |
+| ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.81 mV (ff_cold) | 0.91 mV (ff_cold) | met |
+| shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.22 mV (ff_cold) | met |
+| shift_b, mean at full scale (project) | +/-15 mV | -0.48 mV (ff_cold) | -0.53 mV (ff_cold) | met |
 
-In the extracted run signoff applied each planted fault to a copy and each was caught: the cmfb error amplifier
-inputs swapped (`tests/faults/cmfb_swapped_inputs.patch`, schematic and layout) fails
-cmfb_phase_margin, the bias start-up device removed (`bias_no_startup.patch`) fails startup,
-and the B hold sensing one side only (`hold_senses_one_side.patch`) fails thd. The fourth
-circuit fault, the vtoi's degeneration resistors at half length
-(`vtoi_short_degeneration.patch`), was added with the model: it moves the model's DC gain
-from -11.1 to -6.3 dB and its HD3 from -58.8 to -42.5 dBc at tt (`signoff sim
-signoff/biquad.toml model --corner tt` on a patched copy with the model of commit "Model: the
-CCCS's quadrature third order and its nonlinear input"), and fails thd at ss_cold with -36.9 dBc (`signoff sim
-signoff/biquad.toml thd --corner ss_cold` on a patched copy of the circuit). The layout
-faults of rcnet, cmfb and cccs are in their own configurations, `signoff/rcnet.toml`,
-`signoff/cmfb.toml` and `signoff/cccs.toml`, which gave SIGNOFF PASS in the same run of
-`.ci/run`.
+The cmfb bench gives no figure on the schematic. There the B loop's gain falls through unity
+between 33 and 42 MHz and comes back above it between 240 and 270 MHz, with +52 to +55 deg of
+phase, at every corner but ff_cold, where the A loop does the same near 170 MHz (+21 deg).
+The bench refuses a sweep that ends above unity, so the schematic rows are not measured. A
+copy of the bench swept to 10 GHz finds the same return near 1 GHz on the extracted netlists
+(design note on the common-mode holds), far from -180 deg of phase. The
+schematic's Q reaches 3.58 at ss_cold, 5 % above the extracted 3.39, because the wiring
+capacitance at the CCCS nodes lowers Q.
 
-The rows that are not met stand in `signoff/pending` with their reasons. The design notes in
+That `.ci/run` took 23 min 24 s of wall time on 8 cores and 155.6 CPU-minutes (9185.7 s user
+and 152.4 s system, from `/usr/bin/time`). The tune bench dominates, about 44 CPU-minutes for
+its 30 mismatch samples at each corner, followed by dc (about 38) and main (13), as summed
+from the spans of their run folders. On 2 cores the same work needs about 78 minutes.
+
+In the extracted run signoff applied each planted fault to a copy and each was caught. The
+cmfb error amplifier's inputs swapped (`tests/faults/cmfb_swapped_inputs.patch`, schematic and
+layout) leave the cmfb bench without a margin at every corner, so cmfb_phase_margin fails. With
+the bias start-up device removed (`bias_no_startup.patch`) the startup bench finds no settling
+at any corner. The B hold sensing one side only (`hold_senses_one_side.patch`) fails thd with
+-6.6 dBc at ff_cold. A common-mode test cannot tell a hold that senses one side from one that
+senses both, so the cmfb bench reads the same margins with it, and thd is the shortest bench
+that shows it. The vtoi's degeneration resistors at half length
+(`vtoi_short_degeneration.patch`) fail thd with -27.2 dBc at ff_cold, and they move the
+model's figures too: the vtoi's G_m goes from 260 to 453 uS in the model's
+parameters, its DC gain from -10.3 to -5.5 dB and its HD3 from -58.7 to -43.3 dBc at tt
+(`signoff sim signoff/biquad.toml model --corner tt --samples 0` on a patched clone of commit
+"cccs schematic: Mps1, Mps2 in eight fingers", against the sign-off run above). The layout faults of rcnet, cmfb and cccs are in
+their own configurations, `signoff/rcnet.toml`, `signoff/cmfb.toml` and `signoff/cccs.toml`,
+which gave SIGNOFF PASS in the same run of `.ci/run`.
+
+Every row of the specification is met. `signoff/pending` holds what is still open, with its
+reason: the model's THD above 2 MHz. The design notes in
 `doc/notes/` record each design failure met on the way, and `doc/design_review.rst` keeps the
 findings of the design review.
 
@@ -120,7 +138,8 @@ parameter card into its run folder. Records too long for CI are make targets who
 go into `doc/records.md`, failures too: `make model-records` (THD against amplitude and
 frequency, the largest input and compression at 8 MHz, on the model), `make
 compression-transistors` (8 MHz compression on the transistors), `make thd-tones`, `make
-crossings`, `make hd3-budget`, `make offset-breakdown` and `make plots`.
+crossings`, `make hd3-budget`, `make offset-breakdown`, `make degeneration-sweep`, `make
+rppd-noise` and `make plots`.
 
 `make plots` redraws `doc/response_corners.png` and `doc/noise_density.png` from tune and
 noise runs in `build/plots`.

@@ -80,7 +80,7 @@ a Metal5 bus above the array.
 
 ### Resistor units and gate lines
 
-The six pMOS units of one half (W/L 168, 14 fingers of 12 um by 1 um each) sit in one
+The six pMOS units of one half (W/L 150, 14 fingers of 10.715 um by 1 um each) sit in one
 diffusion in the order R2b, R2a, R1, R1, R2a, R2b, seven fingers a group, so the three units
 share one centroid. A dummy of its own diffusion, with every terminal on vwell, closes each end,
 and an n-well tie strip runs both below and above the row so that no finger is more than 20 um
@@ -97,21 +97,23 @@ line crosses another on its way.
 
 ## Results
 
-From `make layout` and `signoff run signoff/rcnet.toml` (with `-j 1` and `-j 2`) on the
-extracted layout, run on this revision:
+From `make layout` and `signoff run signoff/rcnet.toml -j 2` on commit "cccs schematic:
+Mps1, Mps2 in eight fingers" (resistor units W/L 150, C1 96 and C3 84 units), except the
+timings, which are from an earlier revision:
 
 | item | result |
 |---|---|
 | Magic DRC, as drawn | 0 errors, whole script 1.8 s |
 | kit DRC (KLayout deck) | no violation, 15 to 25 s |
-| LVS | 24 devices and 11 ports match, 2.5 s |
-| extraction (capacitance only) | 5138 fF of wiring, 2.4 s |
+| LVS | 35 devices and 19 nets match uniquely (netgen), 2 s |
+| extraction (capacitance only) | 5106 fF of wiring, 2 s |
 | area | 203,700 um2 |
 | LU.b, N+ to substrate tie | nothing to measure: the only N+ diffusion is the n-well ties |
 | wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 1.00 um (0.24 um), M5.e 1.00 um (0.24 um), M5.f 1.00 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
 | planted fault (one C1 unit drawn as C3 in each half) | caught by lvs |
 
-The largest extracted capacitances are the bottom plates: ar to vss 0.98 pF (C3 of both
+On the earlier revision with C1 95 and C3 85 units, the largest extracted capacitances were
+the bottom plates: ar to vss 0.98 pF (C3 of both
 halves), x1 and x2 to vss 0.50 pF each (C1). The Metal3 lines under the arrays add 0.30 pF
 between x and ar in each half, where an ar line passes under C1 plates and an x line under C3
 plates. The rest is below 0.18 pF a net pair (a to x, a to ar, b to vss) and 0.08 pF between a
@@ -119,27 +121,19 @@ and b.
 
 The block row is `cap_ratio`, (C1 + C3)/C2 of one half as seen at its pins at 10 MHz with
 every resistor unit off (benches/block_rcnet.sp). It is 3 by unit count, and the row holds it
-to 2%. From `signoff sim signoff/rcnet.toml block_rcnet` with and without `--schematic`, no
-mismatch samples:
+to 2%. From `signoff sim signoff/rcnet.toml block_rcnet --corner tt,ss_hot,ff_cold` with and
+without `--schematic` on the same commit, no mismatch samples:
 
 | corner | C1, C2, C3 schematic (pF) | C1, C2, C3 extracted (pF) | cap_ratio schematic | cap_ratio extracted |
 |---|---|---|---|---|
-| tt | 23.91, 15.11, 21.40 | 24.09, 15.28, 21.57 | 2.999 | 2.988 |
-| ss_hot | 26.29, 16.61, 23.52 | 26.47, 16.78, 23.70 | 2.999 | 2.989 |
-| ff_cold | 21.53, 13.61, 19.27 | 21.71, 13.78, 19.45 | 2.999 | 2.987 |
+| tt | 24.16, 15.11, 21.14 | 24.35, 15.28, 21.33 | 2.999 | 2.990 |
+| ss_hot | 26.56, 16.61, 23.25 | 26.75, 16.78, 23.43 | 2.999 | 2.990 |
+| ff_cold | 21.76, 13.61, 19.04 | 21.95, 13.78, 19.23 | 2.999 | 2.988 |
 
-The tuned filter with the extracted rcnet and the other four blocks as schematics, from
-`signoff sim signoff/biquad.toml tune --corner CORNER --samples 0`:
-
-| corner | f0 | Q | vtune | f0 with vtune at vss |
-|---|---|---|---|---|
-| tt | 9.999 MHz | 3.07 | 0.434 V | 16.4 MHz |
-| ff_cold | 9.999 MHz | 3.12 | 0.729 V | 24.5 MHz |
-| ss_hot | 10.000 MHz | 2.95 | 0.089 V | 11.0 MHz |
-
-The same run at tt with `--schematic` (rcnet as schematic, and none of its estimated wiring)
-gives Q = 3.15, vtune = 0.441 V and 16.6 MHz, so the drawn network lowers Q by about 3% at
-typical. We have not yet split that shift by net.
+The whole filter's figures with rcnet, cmfb and cccs extracted are in the README's results
+table. An earlier run of the tune bench with only rcnet extracted found that the drawn network
+lowers Q by about 3 % at typical (Q 3.07 against 3.15, on the revision with W/L 168 units). We
+have not yet split that shift by net.
 
 ## cmfb
 
@@ -268,26 +262,25 @@ reference run of the whole specification had finished.
 
 ![cccs layout](cccs_layout.png)
 
-The block is 234.6 by 581.6 um. It is a stack of rows between two channels of Metal4 spines, one
-spine for every net. The left channel holds the nets of half 1 and the shared ones, and the
-right channel mirrors it with the nets of half 2. Every row draws its own Metal3 tracks (gates
-above, sources and drains below, a tie strip at the bottom), and each track runs out at its own
-height to the spine of its net. The nets that both channels hold (vdd, vss, vcp, vcn, vbpc,
-ibias, z1, z2) are joined by Metal5 crossings, z1 and z2 just under the halves, where their
-spines end, and the others above the stack. The z1 and z2 spines are kept apart by the vdd
-spine, because a capacitance between the two outputs counts twice on the differential B node.
-With vdd between them they couple by 21 fF (58 fF side by side). The two crossings are 4 um
-apart. Drawn 2 um apart above the halves, as before, they coupled z1 and z2 by 27 fF over the
-wider block.
+The block is 234.6 by 573.3 um (the GDS from `make layout`). It is a stack of rows between two
+channels of Metal4 spines, one spine for every net. The left channel holds the nets of half 1
+and the shared ones, and the right channel mirrors it with the nets of half 2. Every row draws
+its own Metal3 tracks (gates above, sources and drains below, a tie strip at the bottom), and
+each track runs out at its own height to the spine of its net. The nets that both channels hold
+(vdd, vss, vcp, vcn, vbpc, ibias, z1, z2) are joined by Metal5 crossings. The crossings of z1
+and z2 are 4 um apart just under the halves, where their spines end, and the others lie above
+the stack. The z1 and z2 spines are kept apart by the vdd spine, because a capacitance between
+the two outputs counts twice on the differential B node. With vdd between them they couple by
+20.6 fF in the extracted netlist of `signoff run signoff/cccs.toml -j 2`.
 
 | rows, bottom to top | contents |
 |---|---|
-| nMOS mirror | M41, M42, M51, M52: 22 units of 5 um by 2 um with their source resistors and bypass capacitors (see Mirror groups) |
-| split cascodes | Mcmc1, Mcmc2 as Mcmc1 Mcmc2 Mcmc2 Mcmc1, 6 um by 2 um fingers |
+| nMOS mirror | M41, M42, M51, M52: 22 units of 12 um by 1.4 um with their source resistors, and bypass capacitors on the M51 and M52 units (see Mirror groups) |
+| split cascodes | Mcmc1, Mcmc2, four fingers each of 1.5 um by 2.83 um, as 2 Mcmc1, 4 Mcmc2, 2 Mcmc1 |
 | halves | a part drawn once and placed twice, the right copy mirrored, so the halves are mirror images about the vertical axis |
-| pMOS mirror | M21, M22, M31, M32, M61, M62: 30 units of 10 um by 1 um, each in an n-well of its own, with their source resistors and bypass capacitors, upside down so that the gates face the halves |
-| sources | Mps1, Mps2, 8 fingers of 15 um by 4 um each, as 4 Mps1, 8 Mps2, 4 Mps1 |
-| shared bias | Mad with Mbn, Mcm, Mcr, Mrep with Mbp (two fingers of 4 um) at the left edge, and Rcr beside them as four 42.5 um rppd segments in series |
+| pMOS mirror | M21, M22, M31, M32, M61, M62: 30 units of 24 um by 0.7 um, each in an n-well of its own, with their source resistors, and bypass capacitors on the M31, M32, M61 and M62 units, upside down so that the gates face the halves |
+| sources | Mps1, Mps2, eight fingers each of 15 um by 4 um, as 4 Mps1, 8 Mps2, 4 Mps1 |
+| shared bias | Mad and Mbn (10 um by 1 um), Mcm (four fingers of 10 um by 0.5 um), Mcr (one finger of 1.13 um by 4 um), Mrep with Mbp (two fingers of 4 um by 1 um) at the left edge, and Rcr beside them as four 42.5 um rppd segments in series |
 
 Each half, from the bottom, holds M4c, M3c, M5c, M6c, Mpsc, Mpl and Ma, one row each, then RL,
 Rb and Cc, then Mi and M2c. The rows sit at the edge of the part that faces the spines, so
@@ -296,27 +289,31 @@ other half's z, which is why z1 and z2 have spines on both edges. Rcr has both e
 bottom, below the bias rows, so its two tracks reach the spines under them.
 
 Every size and unit count is a variable at the top of `layout/cccs.tcl`: the unit sizes
-(`pmos_unit`, `nmos_unit`), the source resistor (`source_resistor`, rppd width and length) and
-the bypass capacitor (`bypass`, the side of the MIM). The mirror groups take their unit order,
-their width and their capacitor arrays from these, so a change in the schematic needs only the
-variable.
+(`pmos_unit`, `nmos_unit`), the source resistor (`source_resistor`, rppd width and length), the
+bypass capacitor (`bypass`, the side of the MIM), the mirrors whose units get one (`bypassed`)
+and the finger width, length and count of each row (`split_pair`, `replica` and so on). The
+mirror groups take their unit order, their width and their capacitor arrays from these, so a
+change in the schematic needs only the variable.
 
 ### Mirror groups
 
-Every mirror unit has a source resistor and a bypass capacitor of its own, so the units share no
-source and each one is a single-finger device in a diffusion of its own. Both mirrors are
-drawn the same way, each as a part of its own:
+Every mirror unit has a source resistor of its own, so the units share no source and each one
+is a single-finger device in a diffusion of its own. Only the copy units (M31, M32, M51, M52,
+M61, M62) also get a bypass capacitor. Its zero cancels the pole of the diode node, which is
+why the diodes (M21, M22, M41, M42) have none (see `doc/notes/mirror-bypass.md`). Both mirrors
+are drawn the same way, each as a part of its own. The sizes are measured in the GDS from
+`make layout`:
 
 | item | pMOS group | nMOS group |
 |---|---|---|
-| units | 30, W 10 um, L 1 um | 22, W 5 um, L 2 um |
+| units | 30, W 24 um, L 0.7 um | 22, W 12 um, L 1.4 um |
 | dummy units | one at each end, every terminal on vdd | one at each end, every terminal on vss |
 | unit pitch | 4.8 um | 4.8 um |
-| unit tie | an ntap under each unit, in its n-well, tied to its source | one substrate tie strip under the row |
-| source resistors | rppd 2 um by 61.6 um under every unit and dummy | the same |
+| unit tie | two ntaps in the unit's n-well, one under the unit and one above its gate contact, both tied to its source | one substrate tie strip under the row |
+| source resistors | rppd 2 um by 77.02 um (10 kohm) under every unit and dummy | the same |
 | resistor rail | Metal1 across the bottom ends (vdd) | Metal1 on a substrate tie strip (vss) |
-| bypass capacitors | 30 MIM of 18 um in 5 by 7 places, 1.2 um apart | 22 MIM of 18 um in 5 by 5 places, 2.4 um apart |
-| size of the group | 157.6 by 105.0 um | 118.0 by 110.8 um |
+| bypass capacitors | 22 MIM of 9.8 um (M31, M32, M61, M62) in 3 by 9 places, 1.2 um apart | 14 MIM of 9.8 um (M51, M52) in 3 by 7 places, 2.4 um apart |
+| size of the group | 157.6 by 117.2 um | 118.0 by 102.9 um |
 
 `lay::units` draws the row: drain tracks on Metal2 under the units, gate tracks on Metal3 above
 them, and each source brought down on Metal3, across the drain tracks, to the top end of its
@@ -325,22 +322,33 @@ half's spines, so p1 ends at its last unit on the right and p2 at its last unit 
 The dummy units tie their gates to their sources with a Metal2 bend. The generator's unit is
 drawn once and copied, so that every unit, the dummies too, has exactly the same geometry.
 
-Each pMOS unit sits in the generator's n-well, 2.92 um wide, which is extended over an ntap
-between the unit and the drain tracks, as wide as the active (NW.e1, 0.62 um). The ntap is tied to the unit's source on Metal1.
-The wells are 1.88 um apart, just over the 1.8 um of PWell that NW.b1 asks between wells of
-different nets, and this sets the unit pitch. The nMOS units use the same pitch, so both groups
-have the same unit spacing around each device.
+Each pMOS unit sits in the generator's n-well, 2.62 um wide in the GDS, which is extended over
+an ntap between the unit and the drain tracks and over a second ntap above the gate contact.
+Both ntaps are as wide as the active, which the well encloses by 0.62 um (NW.e1). A 24 um unit
+is too long for LU.a from one tie, so `lay::units` adds the upper ntap to any unit taller than
+its `tie_reach` (18 um). The lower ntap is tied to the unit's source on Metal1 and the upper one
+through the source's Metal3. The wells are 2.18 um apart, more than the 1.8 um of PWell that
+NW.b1 asks between wells of different nets, so the pitch is the script's `unit_pitch` of
+4.8 um. The nMOS units use the same pitch, so both groups have the same unit spacing around
+each device.
 
-The units are ordered by `lay::interleave` as before. The pairs of one device no longer share
-a drain, but they stay side by side, and the pMOS order is
+The units are ordered by `lay::interleave`. The pairs of one device do not share a drain, but
+they stay side by side. Written with the device number only (61 is a unit of M61, and so on),
+the pMOS order, as `lay::interleave` returns it for the counts in the script, is
 
 ```
 61 62 62 31 31 32 32 61 61 22 22 21 21 62 62 61 61 21 21 22 22 62 62 32 32 31 31 61 61 62
 ```
 
-(61 is a unit of M61, and so on). The resistors follow the units one for one, so every
-device's resistors have the same centroid as its units. The script prints each device's
-centroid against the middle of its row:
+and the nMOS order is
+
+```
+51 41 41 52 52 42 42 51 51 52 52 51 51 52 52 42 42 51 51 41 41 52
+```
+
+The resistors follow the units one for one, so every device's resistors have the same centroid
+as its units. `make layout` prints each device's centroid against the middle of its row
+(`build/layout/cccs.log`):
 
 | row | devices on the middle | off the middle |
 |---|---|---|
@@ -358,61 +366,71 @@ in opposite directions.
 `lay::centroid` fills each array so that every device's capacitors are centred exactly on its
 middle, and the array is centred on the group. The odd M61 (M51) takes the middle place, and
 M62 (M52) takes three places centred on it and leaves their mirror images empty. As placed in
-the block, with a for M21, b for M22, c for M31, d for M32, e for M61 and f for M62 (and a to d
-for M41, M42, M51, M52 in the nMOS array):
+the block, with a for M31, b for M32, c for M61 and d for M62 in the pMOS array, and a for M51
+and b for M52 in the nMOS array:
 
 ```
 pMOS              nMOS
-baffe..           dc.da
-cbafedc           bcdab
-.deeedf           .cccd
-cdefabc           badcb
-.fef.ab           addc.
+dcdbad.c.         b..aba.
+.abcccbad         b.aaabb
+.cddab.cd         .abab..
 ```
 
-The script takes the number of columns from the width of the group and adds rows until the
-placement is centred. Each device's units and capacitors are paired in order from the west.
-Each capacitor reaches its unit on a Metal4 line of a height of its own, inside its own row of
-the array and below the gates, and the unit's source Metal3 runs on past its resistor to meet
-it. The lines of one row of the array are spread over its height, at least 1 um apart.
+The number of columns is what the width of the row holds or what fits Metal4 lines 1 um apart
+across the height of one capacitor, whichever is less, made odd. That gives 9 columns in the
+pMOS array, where the width would hold 12, and 7 in the nMOS array. The script then adds rows
+two at a time until the placement is centred. Each device's units and capacitors are paired in
+order from the west. Each capacitor reaches its unit on a Metal4 line of a height of its own,
+inside its own row of the array and below the gates, and the unit's source Metal3 is extended
+to meet it.
 
 The pMOS capacitors have vdd on their top plates, which are strapped in TopMetal1 and taken out
-to both ends of the group halfway up the resistors. Their bottom plates (the sources) are
-reached from below in the 1.2 um gap on their left. The nMOS capacitors have the source on the
-top plate, so `lay::lead` takes each one on TopMetal1 into the 2.4 um gap on its right, down to
-Metal4 through a Metal5 island of its own. Their bottom plates (vss) are joined by a Metal5
-strip down every column and a bar under the array.
+past both ends of the group to a via stack 2 um outside the row, on the side of its drain
+tracks. From there the Metal3 to the spines crosses none of the units' tracks. Their bottom
+plates (the sources) are reached from below in the 1.2 um gap on their left. The nMOS
+capacitors have the source on the top plate, so `lay::lead` takes each one on TopMetal1 into
+the 2.4 um gap on its right, down to Metal4 through a Metal5 island of its own. Their bottom
+plates (vss) are joined by a Metal5 strip down every column and a bar under the array.
 
-The arrays lie over the units, their drain tracks and the resistors, and stop under the gate
-tracks, so that no plate lies over p or q. The pMOS array reaches 19 um and the nMOS array 30 um
-past the resistor rail. The groups were also drawn, with Magic's DRC clean, with resistors of
-40 and 90 um, capacitors of 14 and 24 um, nMOS units of L 1, 3, 4 and 6 um and pMOS units of
-L 2 um. The kit's deck passed one of these (24 um capacitors, 40 um resistors, nMOS L 3 um),
-and none was compared with a schematic. A unit that does not fit the pitch gets a wider one
-(5.7 um for the nMOS unit of L 4 um).
+Each array ends at the top of the units, under the gate tracks, so that no plate lies over p or
+q. The pMOS array (35.4 um high) covers the units and their drain tracks and the top 2.1 um of
+the resistors. The nMOS array (37.8 um high) reaches 18.5 um down over the resistors. On the
+layout of commit "cccs layout: every mirror unit a device of its own" (units of 10 by 1 um and 5 by 2 um, 18 um capacitors on every unit),
+the groups were also drawn, with Magic's DRC clean, with resistors of 40 and 90 um, capacitors
+of 14 and 24 um, nMOS units of L 1, 3, 4 and 6 um and pMOS units of L 2 um. The kit's deck
+passed one of these (24 um capacitors, 40 um resistors, nMOS L 3 um), and none was compared
+with a schematic. A unit that does not fit the pitch gets a wider one (5.7 um for the nMOS
+unit of L 4 um then).
 
 ### Diode nodes
 
 The capacitance at p1, p2 (the gates of the pMOS units and the drains of Mi and M2c) and q1, q2
 (the gates of the nMOS units and the drains of M3c and M4c) costs the stopband about 0.25 dB per
-50 fF at each node. The rows on q (M4c and M3c) are therefore at the bottom of each half, next to
-the nMOS group, and those on p (Mi and M2c) at the top, next to the pMOS group. The p and q
-spines sit side by side between spines that run elsewhere (q beside n2, p beside n4). These
-spines, the Metal3 wires that reach them and the gate tracks of the mirror groups are 0.3 um
-wide, and the two gate tracks of each group are 3 um apart. Wiring capacitance from the
-extracted netlists, in fF, total and to vss (which includes the substrate):
+50 fF at each node (a figure from the layout of that first degenerated
+drawing, not measured again). The rows on q (M4c
+and M3c) are therefore at the bottom of each half, next to the nMOS group, and those on p (Mi
+and M2c) at the top, next to the pMOS group. The p and q spines sit side by side between
+spines that run elsewhere (q beside n2, p beside n4). These spines, the Metal3 wires that reach
+them and the gate tracks of the mirror groups are 0.3 um wide, and the two gate tracks of each
+group are 3 um apart.
 
-| node | previous layout, total | previous layout, to vss | this layout, total | this layout, to vss |
-|---|---|---|---|---|
-| p1 | 91.1 | 13.5 | 76.1 | 14.7 |
-| p2 | 95.7 | 14.1 | 77.7 | 18.8 |
-| q1 | 66.2 | 38.2 | 54.2 | 29.4 |
-| q2 | 70.6 | 42.9 | 54.2 | 29.8 |
+Wiring capacitance in fF, total and to vss (which includes the substrate), from the extracted
+netlists. The column for this revision is summed from `build/signoff/cccs/netlists/cccs.spice`
+after `signoff run signoff/cccs.toml -j 2`. The two older columns are kept from their own
+revisions (the drawing before the degeneration, matched with its own schematic, and the first
+degenerated drawing of commit "cccs layout: every mirror unit a device of its own", with pMOS units of 10 by 1 um) and were not
+extracted again.
 
-The previous layout is the revision before the degeneration, matched with its own schematic.
-In this layout the largest parts of p1 are its own Mi and M2c (12.3 fF to x1, 8.8 fF to n21)
-and about 1.5 fF to the source of each of its 15 units. That last part went to vdd before, when
-every unit sat in the vdd well. p1 and p2 couple by 2.9 fF, and q1 and q2 by 2.2 fF.
+| node | before the degeneration, total | to vss | first degenerated drawing, total | to vss | this revision, total | to vss |
+|---|---|---|---|---|---|---|
+| p1 | 91.1 | 13.5 | 76.1 | 14.7 | 100.9 | 14.1 |
+| p2 | 95.7 | 14.1 | 77.7 | 18.8 | 103.3 | 18.1 |
+| q1 | 66.2 | 38.2 | 54.2 | 29.4 | 65.6 | 34.2 |
+| q2 | 70.6 | 42.9 | 54.2 | 29.8 | 65.4 | 34.3 |
+
+The largest part of p1 now goes to the sources of its own 15 units, 45.7 fF in all or about
+3 fF each (1.5 fF with the 10 um units of the first degenerated drawing). Next come vss (14.1 fF) and its own Mi and
+M2c (12.3 fF to x1, 10.4 fF to n21). p1 and p2 couple by 2.9 fF, and q1 and q2 by 2.0 fF.
 
 ### Coupling capacitors
 
@@ -424,53 +442,61 @@ is reached from the left at the lower left unit.
 
 ### Results
 
-From `make layout` and `signoff run signoff/cccs.toml -j 2` on the extracted layout:
+From `make layout` (the drawn GDS) and `signoff run signoff/cccs.toml -j 2` (kit DRC, LVS and
+extraction of the drawn layout) on commit "cccs schematic: Mps1, Mps2 in eight fingers", which
+ends SIGNOFF PASS:
 
 | item | result |
 |---|---|
-| Magic DRC, as drawn | 0 errors, 5.5 s with extblock.py and kitrules.py |
-| kit DRC (KLayout deck) | no violation, 16 to 24 s |
-| LVS | 191 devices and 10 ports match, 3 s |
-| extraction (capacitance only) | 3583 fF of wiring, 1767 fF of it on the 52 source nodes, 2 to 3 s |
-| area | 136,045 um2 (74,678 um2 before the degeneration) |
-| LU.b, N+ to substrate tie | 14.38 um at worst (17.38 um in the split cascode row while its fingers were 12 um wide) |
+| Magic DRC, as drawn | 0 errors, 5.2 s for the cccs target with extblock.py and kitrules.py |
+| kit DRC (KLayout deck) | no violation, 19 s |
+| LVS | 185 devices and 86 nets match uniquely (netgen), 3 s |
+| extraction (capacitance only) | 3602 fF of wiring, 3 s |
+| area | 134,503 um2 (74,678 um2 before the degeneration) |
+| LU.b, N+ to substrate tie | 14.38 um at worst (limit 20 um), at the top of the Mi fingers in both halves |
 | wide metal, smallest space beside a wide line (rule) | M3.e 0.40 um (0.24 um), M4.e 0.80 um (0.24 um), M5.e 1.20 um (0.24 um), M5.f 1.20 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
-| planted fault (the odd M61 unit drawn as an M62 unit, with its resistor and capacitor) | caught by lvs: p1, p2 and n61 unmatched |
+| planted fault (the odd M61 unit drawn as an M62 unit, with its resistor and capacitor) | caught by lvs: p1, p2, n61 and one more net unmatched |
 
-Each source node has its own 0.49 pF bypass, so the wiring on it does not matter. The rest is
-1816 fF, against 1758 fF in the previous layout.
+The 3602 fF of the extracted netlist split as follows, each capacitor counted once:
+
+| nets | wiring |
+|---|---|
+| the 52 source nodes of the mirror units | 584 fF |
+| 64 floating nodes, the bodies of the poly resistors (56 source resistors, RL, Rb and the four Rcr segments) | 1174 fF, 1149 fF of it to vss |
+| every other net | 1844 fF |
+
+Magic writes the body of a poly resistor as a node of its own that joins nothing but its
+capacitors, about 20 fF a resistor to the substrate. Nothing is lost by it: the kit's rppd
+model carries the body's area and perimeter capacitance to its own bulk terminal, which the
+extracted instances tie to vss, so counting the floating nodes as well would count that
+capacitance twice. Summed node by node, a diode unit's source carries 3.4
+to 4.0 fF (nMOS) or 10.7 to 11.9 fF (pMOS) of wiring, and a copy unit's source 6.7 to 25.1 fF
+beside its bypass. The largest extracted capacitances on signal and bias nets are vbpc (291 fF,
+156 fF of it to vdd), vcp (174 fF), vcn (150 fF), z2 (110 fF) and z1 (107 fF). ncm carries
+70 fF.
 
 The block row is `k`, the differential current gain from x1, x2 to b1, b2 at 1 MHz with b1 and
 b2 held at vdd/2, vcm at 0.82 V, 100 uA into each x, 20 uA into ibias, and vcp and vcn from
-ideal sources (benches/block_cccs_gain.sp). The bias block moves vcp down and vcn up by the
-drop of one unit's 25 uA across its source resistor, so the bench sets vcp to vdd - 1.7 V and
-vcn to 1.75 V, each moved by 25 uA times `rs_unit` (8 kohm, the unit resistor at the typical
-sheet, so 0.2 V). K is 3.5 by unit count, and the row holds it within 3.4 to 3.6. The bench
-prints K at 10 MHz too, where the wiring shows. From `signoff sim signoff/cccs.toml
-block_cccs_gain --corner CORNER` with and without `--schematic`, no mismatch samples:
+ideal sources (`benches/block_cccs_gain.sp`). The bias block moves vcp down and vcn up by the
+drop of one unit's 25 uA across its source resistor. The bench therefore starts from
+vdd - 1.65 V and 1.51 V and moves each by 25 uA times `rs_unit` (10 kohm, the unit resistor at
+the typical sheet, so 0.25 V), which puts vcp at vdd - 1.9 V and vcn at 1.76 V. K is 3.5 by unit
+count, and the row holds it within 3.4 to 3.6. The bench prints K at 10 MHz too, where the
+wiring shows. From `signoff sim signoff/cccs.toml block_cccs_gain --corner CORNER -j 1`, on the
+extracted layout and with `--schematic`, no mismatch samples:
 
 | corner | k schematic | k extracted | K at 10 MHz, schematic | K at 10 MHz, extracted |
 |---|---|---|---|---|
-| tt | 3.4983 | 3.4983 | 3.4644, -7.80 deg | 3.4589, -7.91 deg |
-| ss_hot | 3.4975 | 3.4974 | 3.4509, -8.92 deg | 3.4437, -9.05 deg |
-| ff_cold | 3.4981 | 3.4980 | 3.4728, -6.89 deg | 3.4687, -6.97 deg |
+| tt | 3.4987 | 3.4987 | 3.5145, -3.47 deg | 3.5205, -2.59 deg |
+| ss_hot | 3.4991 | 3.4992 | 3.5245, -3.41 deg | 3.5320, -2.49 deg |
+| ff_cold | 3.4983 | 3.4983 | 3.5069, -3.58 deg | 3.5115, -2.74 deg |
 
-The extracted block differs from the schematic by at most 0.21% in K and 0.13 deg in phase at
-10 MHz. The largest extracted capacitances on signal and bias nets are vcp (172 fF), vcn
-(147 fF), z1 and z2 (113 fF each).
+At 10 MHz the extracted block has up to 0.21% more K than the schematic and about 0.9 deg less
+phase lag. The bypass on the copies lifts K slightly above 3.5 at 10 MHz in both.
 
-The tuned filter at tt with rcnet, cmfb and cccs extracted and vtoi and bias as schematics, from
-`signoff sim signoff/biquad.toml tune --corner tt --samples 0` and the same for rgc, beside the
-same runs with `--schematic` (every block as schematic, with none of the wiring estimates that
-the extractions replace):
-
-| netlists | f0 | Q | vtune | reach | stopband (60 MHz) | input loop margin |
-|---|---|---|---|---|---|---|
-| rcnet, cmfb, cccs extracted | 9.9996 MHz | 2.61 | 0.407 V | 15.5 MHz | 31.05 dB | 97.4 deg |
-| every block schematic | 10.000 MHz | 2.74 | 0.418 V | 15.8 MHz | 31.39 dB | 97.2 deg |
-
-The extractions together lower Q by about 5%, as they did before the degeneration. Other
-corners, and the Q row (2.4 to 3.6 with 3 sigma of mismatch), have not been run on this layout.
+The whole filter has not been simulated with this revision's cccs layout for this section. Its
+figures for this revision, with rcnet, cmfb and cccs extracted, are in the results table of
+the README.
 
 ## Shared procedures
 
@@ -488,7 +514,7 @@ rest of the script connects those names, so a script holds no coordinates of dev
 | `lay::comb NAME VERTICAL HORIZONTAL Y WIDTH POINTS` | one track joined to every point by a drop and a via | `NAME.w/e` |
 | `lay::tie NAME ptap\|ntap X1 Y1 X2 Y2` | a contacted strip on Metal1 | `NAME`, `NAME.w/e` or `NAME.s/n` |
 | `lay::resistor NAME rppd\|rhigh X Y W L` | a straight poly resistor with 'bar 0' and no Via1 pads | `NAME.r1` (top), `NAME.r2` |
-| `lay::units NAME MODEL X Y W L ORDER NETS DUMMY ?options?` | single-finger units in the order given, each in a diffusion of its own, a dummy unit at each end, drain tracks on Metal2 below, gate tracks on Metal3 above; `tie ntap` gives every unit an n-well and an ntap tied to its source, `tie ptap` one substrate tie strip; `reach` sends a net's track to one end only | `NAME.s.K` (each source, brought down on Metal3 to the bottom of the row), `NAME.x.K`, `NAME.gate.NET.w/e`, `NAME.sd.NET.w/e` |
+| `lay::units NAME MODEL X Y W L ORDER NETS DUMMY ?options?` | single-finger units in the order given, each in a diffusion of its own, a dummy unit at each end, drain tracks on Metal2 below, gate tracks on Metal3 above; `tie ntap` gives every unit an n-well and an ntap tied to its source, and a second ntap above the gate contact for a unit taller than `tie_reach` (18 um by default), `tie ptap` one substrate tie strip; `reach` sends a net's track to one end only | `NAME.s.K` (each source, brought down on Metal3 to the bottom of the row), `NAME.x.K`, `NAME.gate.NET.w/e`, `NAME.sd.NET.w/e` |
 | `lay::mim NAME X Y W L PATTERN NETS ?options?` | unit MIM capacitors, one letter of PATTERN a unit and `.` an empty place, neighbours of one net strapped in TopMetal1 (top) or Metal5 (bottom); `tops none` or `bottoms none` leaves that plate unstrapped | `NAME.ROW.COLUMN` (unit centres), `NAME.ROW.COLUMN.bottom` (where a via stack reaches the bottom plate) |
 | `lay::lead NAME ROW COLUMN Y` | a TopMetal1 lead from one unit's top plate into the gap on its right (2.4 um at least) and a via stack down to Metal4 on a Metal5 island | `NAME.ROW.COLUMN.top` |
 | `lay::centroid PATTERN COUNTS` | | a pattern whose free places (`?`) are filled so that every letter is centred on the middle |

@@ -210,3 +210,19 @@ every tone. The thd bench met the same failure at 6 MHz in this check and got th
 A second run, on commit "Model records: the transient runs one step past the THD window" and
 with the model before its input inductance, gave the same figures within 0.01 V of largest
 input and 0.4 dB of THD at full scale, except at 6 MHz, ss_cold (-61.2 against -60.7 dBc).
+
+## Source resistor noise in .noise
+
+`make rppd-noise` runs ngspice's .noise on one CCCS source resistor as drawn (rppd, w 2 um,
+l 77.02 um, typical resistor corner, 25 uA through it) and compares the output density at
+1 MHz with sqrt(4kTR) from the resistance of its operating point. Run on commit "cccs: split
+cascodes Mcmc1, Mcmc2 at 6u/2.83u in four fingers":
+
+| temperature | resistance | .noise density at 1 MHz | sqrt(4kTR) | difference |
+|---|---|---|---|---|
+| -40 C | 9.895 kohm | 11.290 nV/rtHz | 11.287 nV/rtHz | +0.03 % |
+| 27 C | 9.988 kohm | 12.870 nV/rtHz | 12.867 nV/rtHz | +0.02 % |
+| 85 C | 10.097 kohm | 14.135 nV/rtHz | 14.132 nV/rtHz | +0.02 % |
+
+The kit's rppd is thermally noisy in .noise, so the noise bench counts the degeneration
+resistors. Their flicker noise was not looked at.

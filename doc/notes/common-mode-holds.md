@@ -213,6 +213,30 @@ operating point of the start-up deck at vtune 0.4 V, Vds 1.03 V), so B can fall 
 agnd before the split leaves saturation, where the output cascode allowed 0.68 V. The thd
 bench's ripple and THD did not move by more than 0.1 dB, so full scale stays inside it.
 
+### Above the sweep
+
+The cmfb bench sweeps to 300 MHz and refuses a loop whose gain is above unity at the top. On
+the schematic of this revision (`signoff sim signoff/biquad.toml cmfb --schematic`, five
+corners) it refuses every corner: after the crossover near 40 MHz the B loop's gain returns
+above unity between 240 and 270 MHz, with +52 to +55 deg of phase, and at ff_cold the A
+loop's near 170 MHz with +21 deg. There the two sides of the loop break couple passively, so
+the ratio tends to one at a small phase; the extracted wiring holds it down. To see how far
+up that goes, the bench was run from a scratch copy of the project with its loop sweep taken
+to 10 GHz (`signoff sim signoff/biquad.toml cmfb --corner ss_cold,tt,ff_cold` on the extracted
+netlists). The first crossovers and margins are those of the sign-off run. Above them:
+
+| corner | loop | returns above unity | phase there | largest gain above 100 MHz |
+|---|---|---|---|---|
+| ss_cold | B | never | | -0.1 dB |
+| ss_cold | A | 112 to 200 MHz and 1.1 to 4.0 GHz | -6 to -28 deg, then +13 deg | 1.8 dB |
+| tt | B | 1.3 to 4.0 GHz | +11 to +13 deg | 0.2 dB |
+| tt | A | 1.0 to 7 GHz | +16 deg | 0.5 dB |
+| ff_cold | B | from 1.0 GHz to the end of the sweep | +17 deg | 0.8 dB at 2.5 GHz |
+
+Every return keeps its phase within 30 deg of zero, so none comes near the -180 deg of an
+oscillation, and the first crossover sets the margin. The 300 MHz sweep stands as it is; the
+schematic's cmfb rows are given as not measured.
+
 The planted fault `tests/faults/cmfb_swapped_inputs.patch` still applies to the schematic and
 the layout script. On a patched copy, rebuilt as its `[[fault]]` entry says (`make netlists &&
 rm -f build/layout/cmfb.gds && make layout`), the extracted cmfb matches its schematic, and

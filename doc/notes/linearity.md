@@ -57,3 +57,8 @@ on THD of the degenerated mirrors:
 
 Best figure: -52.5 dBc at ss_cold, extracted. The row itself (-50 dBc) is met with 2.5 dB to
 spare.
+
+The split cascodes of the CCCS, redrawn afterwards for the B hold's margin (design note on the
+common-mode holds), moved THD a little: the sign-off inside `.ci/run` on commit "cccs: split
+cascodes Mcmc1, Mcmc2 at 6u/2.83u" gives -52.8 dBc at ss_cold and -53.7 dBc at ff_cold,
+extracted, so the line is still missed at ss_cold, now by 0.24 dB.

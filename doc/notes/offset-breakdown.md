@@ -16,15 +16,91 @@ offset is the dc bench's vos_mv minus its value with no mismatch.
 
 ## Current revision
 
-`make offset-breakdown` was run on commit "startup bench: dead-circuit line at half of this
-revision's 2.4 mA" (schematic netlists: CCCS nMOS mirror units 5u/3u, RVCN 23.6k, vtoi pair
-units 112u/1.4u, see the design note "Offset of the CCCS mirrors"). The tables are copied
-from its output; each row's command is as in the sections below, with the part's name.
+`make offset-breakdown` was run on commit "cccs schematic: Mps1, Mps2 in eight fingers"
+(schematic netlists: every CCCS mirror unit with its 10 kohm source resistor, pMOS units
+24u/0.7u, nMOS units 12u/1.4u, split cascodes 6u/2.83u; see the design notes "Offset of the
+CCCS mirrors" and "Common-mode holds of A and B"). The degeneration resistors are parts of
+their own. The tables are copied from its output; each row's command is as in the sections
+below, with the part's name.
 
 ### ss_cold
 
-No mismatch: +0.000 mV. Whole part, 30 samples: mean +0.636 mV, sigma 2.528 mV, |mean| +
-3 sigma 8.22 mV.
+No mismatch: 0.000 mV. Whole part, 30 samples: mean +0.029 mV, sigma 1.375 mV, |mean| +
+3 sigma 4.16 mV.
+
+| part | sigma (mV) | mean shift (mV) | share of the whole variance (%) |
+| --- | --- | --- | --- |
+| vtoi pair M1A-D, M2A-D | 0.466 | +0.010 | 11.5 |
+| vtoi degeneration R1, R2 | 0.159 | +0.005 | 1.3 |
+| vtoi tail MREF, MTAIL | 0.000 | +0.000 | 0.0 |
+| cccs input mirror M21, M22 | 0.857 | +0.132 | 38.8 |
+| cccs copy M31, M32 | 0.423 | +0.158 | 9.4 |
+| cccs nMOS mirror input M41, M42 | 0.323 | -0.049 | 5.5 |
+| cccs nMOS mirror output M51, M52 | 0.502 | -0.032 | 13.3 |
+| cccs pMOS output M61, M62 | 0.331 | +0.019 | 5.8 |
+| cccs pMOS degeneration Rs21-Rs62 | 0.283 | +0.043 | 4.2 |
+| cccs nMOS degeneration Rs41-Rs52 | 0.188 | -0.070 | 1.9 |
+| cccs cascodes | 0.027 | +0.002 | 0.0 |
+| cccs regulated inputs | 0.087 | -0.025 | 0.4 |
+| cccs sources Mps1, Mps2 | 0.098 | +0.012 | 0.5 |
+| cccs split cascodes Mcmc1, Mcmc2 | 0.493 | -0.204 | 12.9 |
+| cccs sink and local bias | 0.000 | -0.000 | 0.0 |
+| rcnet | 0.003 | -0.000 | 0.0 |
+| cmfb | 0.000 | +0.000 | 0.0 |
+| bias | 0.000 | +0.000 | 0.0 |
+| quadrature sum of the parts | 1.414 |  | 105.6 |
+| per-sample sum of the parts | 1.348 | +0.001 |  |
+| whole part, first 16 samples | 1.362 | +0.007 |  |
+| whole part minus the sum of the parts | 0.032 | +0.006 |  |
+
+### tt
+
+No mismatch: 0.000 mV. Whole part, 30 samples: mean +0.016 mV, sigma 1.372 mV, |mean| +
+3 sigma 4.13 mV.
+
+| part | sigma (mV) | mean shift (mV) | share of the whole variance (%) |
+| --- | --- | --- | --- |
+| vtoi pair M1A-D, M2A-D | 0.466 | +0.008 | 11.6 |
+| vtoi degeneration R1, R2 | 0.189 | +0.006 | 1.9 |
+| vtoi tail MREF, MTAIL | 0.000 | +0.000 | 0.0 |
+| cccs input mirror M21, M22 | 0.858 | +0.108 | 39.2 |
+| cccs copy M31, M32 | 0.427 | +0.187 | 9.7 |
+| cccs nMOS mirror input M41, M42 | 0.319 | -0.048 | 5.4 |
+| cccs nMOS mirror output M51, M52 | 0.501 | -0.034 | 13.3 |
+| cccs pMOS output M61, M62 | 0.325 | +0.020 | 5.6 |
+| cccs pMOS degeneration Rs21-Rs62 | 0.334 | +0.051 | 5.9 |
+| cccs nMOS degeneration Rs41-Rs52 | 0.224 | -0.084 | 2.7 |
+| cccs cascodes | 0.029 | +0.001 | 0.0 |
+| cccs regulated inputs | 0.074 | -0.029 | 0.3 |
+| cccs sources Mps1, Mps2 | 0.103 | +0.014 | 0.6 |
+| cccs split cascodes Mcmc1, Mcmc2 | 0.461 | -0.192 | 11.3 |
+| cccs sink and local bias | 0.000 | +0.000 | 0.0 |
+| rcnet | 0.005 | -0.000 | 0.0 |
+| cmfb | 0.000 | +0.000 | 0.0 |
+| bias | 0.000 | +0.000 | 0.0 |
+| quadrature sum of the parts | 1.422 |  | 107.4 |
+| per-sample sum of the parts | 1.355 | +0.008 |  |
+| whole part, first 16 samples | 1.369 | +0.014 |  |
+| whole part minus the sum of the parts | 0.044 | +0.007 |  |
+
+Degeneration, with the new unit sizes, cut the mirror devices' parts at ss_cold: the pMOS
+input diodes M21 and M22 from 1.53 to 0.86 mV and the nMOS input diodes M41 and M42 from 1.19
+to 0.32 mV. The source resistors' own mismatch comes back as 0.28 mV (pMOS)
+and 0.19 mV (nMOS). The input diodes still give the largest part, 39 % of the variance. The
+split cascodes are now the third part at 0.46 to 0.49 mV, because they were made small at a
+low W/L to keep the B hold's margin (design note on the common-mode holds). The vtoi pair
+keeps its 0.47 mV and now counts for 12 %. The residue is 0.03 to 0.04 mV of sigma. The
+sign-off of CI on commit "cccs: split cascodes Mcmc1, Mcmc2 at 6u/2.83u" (rcnet, cmfb and
+cccs extracted, 30 samples) gave 4.66 mV at ss_hot and ff_hot, 0.4 to 0.5 mV above these
+schematic figures, at corners that these tables do not cover, so the layout's share is not
+split here.
+
+## Before the degeneration
+
+`make offset-breakdown` on commit "startup bench: dead-circuit line at half of this
+revision's 2.4 mA" (schematic netlists: CCCS nMOS mirror units 5u/3u, RVCN 23.6k, vtoi pair
+units 112u/1.4u, no source resistors). The whole part gave 8.22 mV at ss_cold and 7.89 mV at
+tt (|mean| + 3 sigma). At ss_cold:
 
 | part | sigma (mV) | mean shift (mV) | share of the whole variance (%) |
 | --- | --- | --- | --- |
@@ -48,42 +124,6 @@ No mismatch: +0.000 mV. Whole part, 30 samples: mean +0.636 mV, sigma 2.528 mV, 
 | per-sample sum of the parts | 2.439 | +0.131 |  |
 | whole part, first 16 samples | 2.439 | +0.116 |  |
 | whole part minus the sum of the parts | 0.049 | -0.015 |  |
-
-### tt
-
-No mismatch: +0.000 mV. Whole part, 30 samples: mean +0.568 mV, sigma 2.442 mV, |mean| +
-3 sigma 7.89 mV.
-
-| part | sigma (mV) | mean shift (mV) | share of the whole variance (%) |
-| --- | --- | --- | --- |
-| vtoi pair M1A-D, M2A-D | 0.466 | +0.008 | 3.6 |
-| vtoi degeneration R1, R2 | 0.189 | +0.006 | 0.6 |
-| vtoi tail MREF, MTAIL | 0.000 | -0.000 | 0.0 |
-| cccs input mirror M21, M22 | 1.559 | -0.194 | 40.7 |
-| cccs copy M31, M32 | 0.863 | -0.268 | 12.5 |
-| cccs nMOS mirror input M41, M42 | 1.149 | +0.398 | 22.1 |
-| cccs nMOS mirror output M51, M52 | 0.752 | +0.044 | 9.5 |
-| cccs pMOS output M61, M62 | 0.787 | +0.091 | 10.4 |
-| cccs cascodes | 0.055 | +0.009 | 0.1 |
-| cccs regulated inputs | 0.080 | +0.011 | 0.1 |
-| cccs sources Mps1, Mps2 | 0.140 | -0.082 | 0.3 |
-| cccs split cascodes Mcmc1, Mcmc2 | 0.376 | +0.083 | 2.4 |
-| cccs sink and local bias | 0.000 | -0.000 | 0.0 |
-| rcnet | 0.006 | +0.001 | 0.0 |
-| cmfb | 0.000 | -0.000 | 0.0 |
-| bias | 0.000 | -0.000 | 0.0 |
-| quadrature sum of the parts | 2.470 |  | 102.3 |
-| per-sample sum of the parts | 2.398 | +0.107 |  |
-| whole part, first 16 samples | 2.399 | +0.091 |  |
-| whole part minus the sum of the parts | 0.057 | -0.015 |  |
-
-Against the revision below, the vtoi pair fell from 0.95 to 0.47 mV and the nMOS mirror
-(M41, M42 and M51, M52 together) from 2.0 to 1.4 mV, as the attempts planned. The pMOS mirror
-is now the largest part: the input diodes M21 and M22 alone give 37 to 41 % of the variance,
-and with the copies M31, M32 and M61, M62 the pMOS side gives 59 to 64 %. The residue is
-0.05 to 0.06 mV of sigma, as before. The sign-off of CI on the commit before (rcnet, cmfb and cccs
-extracted, 30 samples) gave its worst, 8.5 mV at 3 sigma, at ss_hot, a corner that these
-schematic tables do not cover, so the layout's share is not split here.
 
 ## First breakdown
 

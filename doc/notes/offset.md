@@ -208,4 +208,16 @@ drawn units, no longer cancels their larger diode pole, so they miss the reach a
 sweep has no point that meets the 5 mV budget line with margin and -53 dBc at ff_cold at once;
 10 kohm on the wide units is the balance.
 
-RESULT_PLACEHOLDER
+**Result.** In the sign-off inside `.ci/run` on commit "cccs: split cascodes Mcmc1, Mcmc2 at
+6u/2.83u" (rcnet, cmfb and cccs extracted, 30 samples), the offset at 3 sigma, as the larger
+end of mean plus and minus 3 sigma, is:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| offset | 4.53 mV | 4.48 mV | 4.66 mV | 4.44 mV | 4.66 mV |
+
+Every corner meets the 5 mV budget line and the row's 6 mV. In the same run the reach at
+ss_hot is 10.67 MHz and the stopband there 30.8 dB, with main at least 30.6 dB at every corner.
+With the split cascodes at 24u/4u the same units gave 4.3 mV at ff_hot, extracted. The split
+cascodes were then made smaller for the B hold's margin, and they cost about 0.35 mV (design
+note on the common-mode holds).
