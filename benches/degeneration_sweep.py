@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from project_copy import copy_project
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["vtoi", "cccs", "rcnet", "cmfb", "bias"]
 STORE = ROOT / "build" / "sweep"
@@ -117,21 +119,6 @@ def bypassed(cccs, side):
     return "\n".join(lines) + "\n"
 
 
-def make_copy(folder, netlists):
-    project = folder / "project"
-    if project.exists():
-        shutil.rmtree(project)
-    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True, capture_output=True, text=True)
-    for path in tracked.stdout.split():
-        target = project / path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / path, target)
-    (project / "build" / "xschem").mkdir(parents=True)
-    for cell, text in netlists.items():
-        (project / "build" / "xschem" / f"{cell}.spice").write_text(text)
-    return project
-
-
 def simulate(project, out, bench, corners, samples, jobs):
     command = ["signoff", "sim", "signoff/biquad.toml", bench, "--schematic", "--corner", corners,
                "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
@@ -157,7 +144,7 @@ def point(label, resistance, width, pmos, nmos, bypass, corners, samples, jobs):
     cccs, bias = degenerated(base["cccs"], base["bias"], resistance, width)
     cccs, bias = sized(cccs, bias, pmos, nmos)
     netlists = dict(base, cccs=bypassed(cccs, bypass), bias=bias)
-    project = make_copy(folder, netlists)
+    project = copy_project(folder, netlists)
 
     simulate(project, folder / "dc", "dc", ",".join(corners), samples, jobs)
     simulate(project, folder / "tune", "tune", TUNE_CORNER, 0, 1)

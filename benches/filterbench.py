@@ -138,28 +138,27 @@ def splice(text, subckt, instance, pin, new_net, extra):
 
     instance is a name, or a GateNet that picks every MOS whose gate is on one net.
     """
-    lines = text.splitlines()
-    inside = False
-    found = False
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
-            inside = True
-        elif inside and key.startswith(".ends"):
-            lines[index:index] = extra
-            break
-        elif inside and (instance.picks(words) if isinstance(instance, GateNet) else key == instance.lower()):
+    if isinstance(instance, GateNet):
+        picks = instance.picks
+    else:
+        def picks(words):
+            return words[0].lower() == instance.lower()
+    found = []
+
+    def edit(words):
+        if picks(words):
+            found.append(words[0])
             if len(words) <= pin:
                 raise SimulationError(f"{instance} in {subckt} has no pin {pin}")
             words[pin] = new_net
-            lines[index] = " ".join(words)
-            found = True
-    if not found:
-        raise SimulationError(f"no instance {instance} in subcircuit {subckt}")
-    return "\n".join(lines) + "\n"
+        return words
+
+    try:
+        return edit_subckt(text, subckt, edit, extra)
+    except SimulationError:
+        if not found:
+            raise SimulationError(f"no instance {instance} in subcircuit {subckt}") from None
+        raise
 
 
 class GateNet:
@@ -226,13 +225,18 @@ def ac_coupled(name, node):
     return [f"l{name} {name} vss {AC_OPEN}", f"c{name} {name} {node} {AC_SHORT}"]
 
 
+def buffered_gates(netlist, cell, net, source):
+    """Every MOS gate on `net` in `cell` moved to a copy of `net` from a unity buffer named `source`."""
+    def edit(words):
+        if is_mos(words) and words[2].lower() == net:
+            words[2] = f"{net}_ideal"
+        return words
+    return edit_subckt(netlist, cell, edit, [f"{source} {net}_ideal vss {net} vss 1"])
+
+
 def ideal_sink_gate(netlist):
     # the sink's gate driven from vcm by a buffer, so vcm carries none of its capacitance
-    def edit(words):
-        if is_mos(words) and words[2].lower() == "vcm":
-            words[2] = "vcm_ideal"
-        return words
-    return edit_subckt(netlist, "cccs", edit, ["e_ideal_sink vcm_ideal vss vcm vss 1"])
+    return buffered_gates(netlist, "cccs", "vcm", "e_ideal_sink")
 
 
 def ideal_vcm_wiring(netlist):
@@ -251,11 +255,7 @@ def ideal_vcm_wiring(netlist):
 def ideal_ota_mirror(netlist):
     # the B amplifier's mirror gates driven from nb by a buffer, so its pole is left with the
     # junctions and wiring of nb alone
-    def edit(words):
-        if is_mos(words) and words[2].lower() == "nb":
-            words[2] = "nb_ideal"
-        return words
-    return edit_subckt(netlist, "cmfb", edit, ["e_ideal_mirror nb_ideal vss nb vss 1"])
+    return buffered_gates(netlist, "cmfb", "nb", "e_ideal_mirror")
 
 
 def ideal_cascodes(netlist):

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from project_copy import copy_project
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["vtoi", "cccs", "rcnet", "cmfb", "bias"]
 STORE = ROOT / "build" / "offset"
@@ -115,23 +117,11 @@ def run_folder(corner, name):
 
 
 def make_copy(folder, selectors):
-    project = folder / "project"
-    if project.exists():
-        shutil.rmtree(project)
-    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, check=True, capture_output=True, text=True)
-    for path in tracked.stdout.split():
-        target = project / path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / path, target)
-
-    netlists = project / "build" / "xschem"
-    netlists.mkdir(parents=True)
+    netlists = {}
     for cell in CELLS:
         text = (ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
-        if selectors is not None:
-            text = edit_netlist(cell, text, selectors)
-        (netlists / f"{cell}.spice").write_text(text)
-    return project
+        netlists[cell] = text if selectors is None else edit_netlist(cell, text, selectors)
+    return copy_project(folder, netlists)
 
 
 def read_figures(out):

@@ -349,3 +349,35 @@ def test_ideal_parts_option(filterbench):
     assert filterbench.ideal_parts("cascodes,vcm_wiring") == ["cascodes", "vcm_wiring"]
     with pytest.raises(Exception, match="no such part"):
         filterbench.ideal_parts("cascode")
+
+
+TOP = """.subckt skbiquad vdd vss b1 b2
+xcccs vdd vss x1 x2 b1 b2 cccs
+xrcnet b1 b2 rcnet
+.ends
+.subckt cmfb vdd vca vss
+X1 d vca vss vss sg13_hv_nmos w=1u l=1u
+X2 e vca vss vss sg13_hv_nmos w=1u l=1u
+X3 f g vss vss sg13_hv_nmos w=1u l=1u
+.ends
+"""
+
+
+def test_splice_moves_one_pin_and_adds_lines(filterbench):
+    edited = cell_lines(filterbench.splice(TOP, "skbiquad", "xcccs", 5, "b1s", ["vs b1s b1 0"]), "skbiquad")
+    assert edited[0] == ["xcccs", "vdd", "vss", "x1", "x2", "b1s", "b2", "cccs"]
+    assert edited[1] == ["xrcnet", "b1", "b2", "rcnet"]
+    assert edited[-1] == ["vs", "b1s", "b1", "0"]
+
+
+def test_splice_by_gate_net_moves_every_device_on_it(filterbench):
+    gate = filterbench.GateNet("vca")
+    edited = cell_lines(filterbench.splice(TOP, "cmfb", gate, 2, "vcab", []), "cmfb")
+    assert [words[2] for words in edited] == ["vcab", "vcab", "g"]
+
+
+def test_splice_refuses_a_missing_instance_or_pin(filterbench):
+    with pytest.raises(filterbench.SimulationError, match="no instance xvtoi"):
+        filterbench.splice(TOP, "skbiquad", "xvtoi", 2, "n", [])
+    with pytest.raises(filterbench.SimulationError, match="has no pin 9"):
+        filterbench.splice(TOP, "skbiquad", "xrcnet", 9, "n", [])
