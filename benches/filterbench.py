@@ -153,12 +153,10 @@ def splice(text, subckt, instance, pin, new_net, extra):
             words[pin] = new_net
         return words
 
-    try:
-        return edit_subckt(text, subckt, edit, extra)
-    except SimulationError:
-        if not found:
-            raise SimulationError(f"no instance {instance} in subcircuit {subckt}") from None
-        raise
+    text = edit_subckt(text, subckt, edit, extra, must_change=False)
+    if not found:
+        raise SimulationError(f"no instance {instance} in subcircuit {subckt}")
+    return text
 
 
 class GateNet:
@@ -182,9 +180,10 @@ AC_OPEN = "1e9"
 AC_SHORT = "1e3"
 
 
-def edit_subckt(text, subckt, edit, extra):
+def edit_subckt(text, subckt, edit, extra, must_change=True):
     """Pass the lines of one subcircuit through edit(words), which returns new words, or None to
-    drop the line, and add `extra` lines at its end. At least one line must change."""
+    drop the line, and add `extra` lines at its end. Unless told otherwise, at least one line
+    must change."""
     lines = text.splitlines()
     inside = False
     changed = 0
@@ -203,7 +202,7 @@ def edit_subckt(text, subckt, edit, extra):
             if new != words:
                 lines[index] = None if new is None else " ".join(new)
                 changed += 1
-    if not changed:
+    if must_change and not changed:
         raise SimulationError(f"nothing to change in subcircuit {subckt}")
     return "\n".join(line for line in lines if line is not None) + "\n"
 
@@ -245,10 +244,7 @@ def ideal_vcm_wiring(netlist):
         plain = words[0].lower().startswith("c") and len(words) == 4
         return None if plain and "vcm" in (word.lower() for word in words[1:3]) else words
     for cell in ("cmfb", "cccs"):
-        try:
-            netlist = edit_subckt(netlist, cell, edit, [])
-        except SimulationError:
-            pass
+        netlist = edit_subckt(netlist, cell, edit, [], must_change=False)
     return netlist
 
 

@@ -381,3 +381,9 @@ def test_splice_refuses_a_missing_instance_or_pin(filterbench):
         filterbench.splice(TOP, "skbiquad", "xvtoi", 2, "n", [])
     with pytest.raises(filterbench.SimulationError, match="has no pin 9"):
         filterbench.splice(TOP, "skbiquad", "xrcnet", 9, "n", [])
+
+
+def test_splice_accepts_a_pin_already_on_the_new_net(filterbench):
+    edited = cell_lines(filterbench.splice(TOP, "skbiquad", "xrcnet", 1, "b1", ["r1 b1 0 1k"]), "skbiquad")
+    assert edited[1] == ["xrcnet", "b1", "b2", "rcnet"]
+    assert edited[-1] == ["r1", "b1", "0", "1k"]
