@@ -90,11 +90,11 @@ capacitance at the CCCS nodes lowers Q.
 That `.ci/run` took 23 min 24 s of wall time on 8 cores and 155.6 CPU-minutes (9185.7 s user
 and 152.4 s system, from `/usr/bin/time`). The tune bench dominates, about 44 CPU-minutes for
 its 30 mismatch samples at each corner, followed by dc (about 38) and main (13), as summed
-from the spans of their run folders. On 2 cores the same work needs about 78 minutes. A
-second clean-clone `.ci/run`, on commit "Benches: splice and the ideal gate buffers share
-edit_subckt", gave the same results table and SIGNOFF PASS for all four configurations. For
-most of its run another sign-off was still running beside it on the same machine, so its
-38 min 53 s and 168.3 CPU-minutes are not given as the time of record.
+from the spans of their run folders. On 2 cores the same work needs about 80 minutes. The
+last clean-clone `.ci/run`, on commit "Benches: edit_subckt takes must_change", with the
+locked limits beside the clone as CI has them, gave the same results table, SIGNOFF PASS for
+all four configurations and the lock check passed, in 23 min 52 s of wall time and 158.8
+CPU-minutes (9381.1 s user and 144.0 s system).
 
 In the extracted run signoff applied each planted fault to a copy and each was caught. The
 cmfb error amplifier's inputs swapped (`tests/faults/cmfb_swapped_inputs.patch`, schematic and
