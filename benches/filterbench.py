@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.loop import band_phase_margin, phase_margin, suppression_db  # noqa: E402
+from measure.loop import band_phase_margin, double_injection, phase_margin, suppression_db  # noqa: E402
 from measure.noise import integrated_rms, snr_db  # noqa: E402
 from measure.response import attenuation_db, dc_gain_db, falling_crossing, pole_pair  # noqa: E402
 from measure.spectrum import harmonics_db, rejection_db, thd_db, tone_amplitudes, window_mean  # noqa: E402
@@ -30,6 +30,10 @@ TUNE_TOP_BELOW_AGND = 0.3
 LOOP_TOP_BELOW_AGND = 1.0
 FULL_SCALE_DIFF = 0.3
 AC_SWEEP = "ac dec 20 1e5 3e8"
+# Double injection gives the loop gain itself, which stays below unity above the crossovers,
+# where the two sides of a break couple without wiring and the voltage ratio alone returns
+# above it, so the common-mode loops are swept to 1 GHz.
+LOOP_SWEEP = "ac dec 20 1e5 1e9"
 # the search reads only the pole fit and the falling crossing, both near f0
 SEARCH_BAND = (1e6, 1e8)
 # the regulated inputs are AC-coupled, and their loop gain rises through unity below 100 kHz
@@ -608,52 +612,116 @@ def loop_margins(spice, workdir, vdd, loops, margin=phase_margin, sweep=AC_SWEEP
     return margins
 
 
+class Break:
+    """A loop broken between its driver and its load by a series voltage source, with a shunt
+    current source at the node between them. `back` and `forward` are the driver-side and
+    load-side voltages, and `into_driver` and `into_load` the currents that leave that node.
+    """
+
+    def __init__(self, name, back, forward, into_driver, into_load):
+        self.name = name
+        self.back = back
+        self.forward = forward
+        self.into_driver = into_driver
+        self.into_load = into_load
+
+
+BREAK_LINES = ["l{name} {drive} {name}o {{lopen}}", "c{name} {name}o vss {{copen}}",
+               "v{name} {name}k {name}o dc 0 ac {{{name}v}}", "i{name} vss {name}o dc 0 ac {{{name}i}}"]
+
+
+def break_lines(name, drive):
+    return [line.format(name=name, drive=drive) for line in BREAK_LINES]
+
+
+def injected_loop_gain(spice, workdir, vtune, vdd, loop, breaks, sweep):
+    """Loop gain at one break by double injection, with every other source of `breaks` at zero."""
+    ratios = {}
+    for kind, (probe, reference) in (("v", (f"-{loop.back}", loop.forward)),
+                                     ("i", (loop.into_driver, loop.into_load))):
+        settings = [f"alterparam {name}{source}={int(name == loop.name and source == kind)}"
+                    for name in breaks for source in "vi"]
+        spice.run(*settings, "reset")
+        f, ratios[kind] = response(spice, workdir, vtune, vdd, probe=probe, reference=reference, sweep=sweep)
+    return f, ratios["v"], ratios["i"]
+
+
+def injected_margins(spice, workdir, vdd, loops, points, sweep=LOOP_SWEEP):
+    """The margin and the unity-gain frequency of each loop at each named vtune of `points`."""
+    margins = {}
+    for label, vtune in points.items():
+        for name, loop in loops.items():
+            f, t_voltage, t_current = injected_loop_gain(spice, workdir, vtune, vdd, loop,
+                                                         [other.name for other in loops.values()], sweep)
+            t = double_injection(t_voltage, t_current)
+            np.savetxt(workdir / f"loop_{name}_{vtune:.3f}.txt",
+                       np.column_stack([f, t.real, t.imag, t_voltage.real, t_voltage.imag]),
+                       header="frequency t_real t_imag t_voltage_real t_voltage_imag")
+            try:
+                result = phase_margin(f, t)
+            except MeasureError as error:
+                raise NotWorking(f"{name} loop at vtune {vtune:.3f} V ({label}): {error}") from error
+            margins[(name, label)] = (vtune, result["pm_deg"], result["f_unity"])
+    return margins
+
+
 def bench_cmfb(workdir, ideal=()):
     """Phase margin of each common-mode loop, and the common-mode suppression at A and at B.
 
-    Each loop is broken at its driver input by a series test source for the margin. For the
+    Each loop is broken at its driver's output and its loop gain taken by double injection, at
+    vss, at the tuned vtune, at agnd - 1.0 V and at the top of the tuning range. For the
     suppression, a common-mode current is injected at A or B and the response is taken with
     every loop closed and with every loop opened for AC (a large inductor in series with the
     driver and a large capacitor to vss behind it, which leave the operating point alone).
     `ideal` names parts of the B loop to replace by ideal elements (IDEAL_PARTS).
     """
     vdd = supply()
-    breaks = ["l{name} {drive} {name}o {{lopen}}", "c{name} {name}o vss {{copen}}",
-              "v{name} {name}k {name}o dc 0 ac {{{name}}}"]
     top = splice((ROOT / "spice" / "skbiquad.sp").read_text(), "skbiquad", "xcccs", 7, "breakbk",
-                 [line.format(name="breakb", drive="vcm") for line in breaks]
+                 break_lines("breakb", "vcm")
                  + ["iinja1 vss outp dc 0 ac {inja}", "iinja2 vss outn dc 0 ac {inja}",
                     "iinjb1 vss b1 dc 0 ac {injb}", "iinjb2 vss b2 dc 0 ac {injb}"])
     netlist = splice(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "cmfb", GateNet("vca"), 2,
-                     "breakak", [line.format(name="breaka", drive="vca") for line in breaks])
+                     "breakak", break_lines("breaka", "vca"))
     for part in ideal:
         netlist = IDEAL_PARTS[part](netlist)
-    body = (".param breakb=0 breaka=0 inja=0 injb=0 lopen=1e-12 copen=1e-18\n"
-            "vginp ginp vmid dc 0\nvginn ginn vmid dc 0\n")
+    body = (".param breakbv=0 breakbi=0 breakav=0 breakai=0 inja=0 injb=0 lopen=1e-12 copen=1e-18 drive=0\n"
+            "vginp ginp vmid dc 0 ac {drive/2}\nvginn ginn vmid dc 0 ac {-drive/2}\n")
     spice = Spice(write_deck(workdir, "cmfb", body, netlist=netlist, top=top), workdir)
-    loops = {"b": ("breakb", "v(xdut.vcm)", "v(xdut.breakbk)"),
-             "a": ("breaka", "v(xdut.xcmfb.vca)", "v(xdut.xcmfb.breakak)")}
-    margins = loop_margins(spice, workdir, vdd, loops)
+
+    spice.run("alterparam drive=1", "reset")
+    search, _ = tuning_search(spice, workdir, vdd)
+    tuned_vtune, f0 = search.result()
+    if not search.within():
+        raise NotWorking(f"tuning ended outside 10 MHz +/- 1% (f0 {f0}, vtune {tuned_vtune})")
+    spice.run("alterparam drive=0", "reset")
+
+    loops = {"b": Break("breakb", "v(xdut.vcm)", "v(xdut.breakbk)", "i(l.xdut.lbreakb)", "i(v.xdut.vbreakb)"),
+             "a": Break("breaka", "v(xdut.xcmfb.vca)", "v(xdut.xcmfb.breakak)",
+                        "i(l.xdut.xcmfb.lbreaka)", "i(v.xdut.xcmfb.vbreaka)")}
+    points = {"vss": 0.0, "tuned": tuned_vtune, "agnd - 1.0 V": vdd / 2 - LOOP_TOP_BELOW_AGND,
+              "agnd - 0.3 V": vdd / 2 - TUNE_TOP_BELOW_AGND}
+    margins = injected_margins(spice, workdir, vdd, loops, points)
     suppression = {}
     probes = {"a": "(v(outp)+v(outn))/2", "b": "(v(xdut.b1)+v(xdut.b2))/2"}
     for vtune in (0.0, vdd / 2 - LOOP_TOP_BELOW_AGND):
         for node, probe in probes.items():
             responses = {}
             for state, (inductor, capacitor) in (("closed", ("1e-12", "1e-18")), ("open", ("1e9", "1e3"))):
-                spice.run("alterparam breakb=0", "alterparam breaka=0",
+                spice.run(*(f"alterparam {loop.name}{source}=0" for loop in loops.values() for source in "vi"),
                           f"alterparam inja={int(node == 'a')}", f"alterparam injb={int(node == 'b')}",
                           f"alterparam lopen={inductor}", f"alterparam copen={capacitor}", "reset")
                 f, responses[state] = response(spice, workdir, vtune, vdd, probe=probe)
             suppression[(node, vtune)] = suppression_db(f, responses["open"], responses["closed"],
                                                         SUPPRESSION_BAND)
     spice.close()
-    for (name, vtune), (margin, f_unity) in sorted(margins.items()):
-        print(f"# {name} loop at vtune {vtune:.2f} V: {margin:.1f} deg at {f_unity / 1e6:.1f} MHz", file=sys.stderr)
+    for (name, label), (vtune, margin, f_unity) in sorted(margins.items(), key=lambda item: (item[0][0], item[1][0])):
+        print(f"# {name} loop at vtune {vtune:.3f} V ({label}): {margin:.1f} deg at {f_unity / 1e6:.1f} MHz",
+              file=sys.stderr)
     for (node, vtune), value in sorted(suppression.items()):
         print(f"# {node} suppression at vtune {vtune:.2f} V: {value:.1f} dB", file=sys.stderr)
-    report(pm_deg=least((m for m, _ in margins.values()), "pm_deg"),
-           pm_b_deg=least((m for (n, _), (m, _) in margins.items() if n == "b"), "pm_b_deg"),
-           pm_a_deg=least((m for (n, _), (m, _) in margins.items() if n == "a"), "pm_a_deg"),
+    report(pm_deg=least((m for _, m, _ in margins.values()), "pm_deg"),
+           pm_b_deg=least((m for (n, _), (_, m, _) in margins.items() if n == "b"), "pm_b_deg"),
+           pm_a_deg=least((m for (n, _), (_, m, _) in margins.items() if n == "a"), "pm_a_deg"),
            suppression_a_db=least((v for (n, _), v in suppression.items() if n == "a"), "suppression_a_db"),
            suppression_b_db=least((v for (n, _), v in suppression.items() if n == "b"), "suppression_b_db"))
 

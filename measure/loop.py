@@ -59,6 +59,23 @@ def band_phase_margin(f, t):
     }
 
 
+def double_injection(t_voltage, t_current):
+    """Loop gain from a series voltage injection and a shunt current injection at one break.
+
+    `t_voltage` is the voltage return ratio, minus the driver-side voltage over the load-side
+    voltage, and `t_current` the current return ratio, the current into the driver over the
+    current into the load. Each alone is exact only where one side's impedance dominates, and
+    (Middlebrook) 1 / (1 + T) = 1 / (1 + Tv) + 1 / (1 + Ti) holds for any pair.
+    """
+    t_voltage = finite_complex("voltage return ratio", t_voltage)
+    t_current = finite_complex("current return ratio", t_current)
+    same_length(("voltage return ratio", t_voltage), ("current return ratio", t_current))
+    denominator = t_voltage + t_current + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the return ratios sum to -2, so the loop gain is undefined there")
+    return (t_voltage * t_current - 1) / denominator
+
+
 def _unity_crossings(f, t, phase, rising):
     """(phase, frequency) at each unity crossing of |t|: falling ones, and rising ones if asked."""
     log_f = np.log(f)

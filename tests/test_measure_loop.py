@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.loop import phase_margin, suppression_db
+from measure.loop import double_injection, phase_margin, suppression_db
 
 FREQ = np.geomspace(1.0, 1e9, 901)
 
@@ -228,3 +228,42 @@ def test_suppression_refuses_zero_and_too_few_points():
         suppression_db(FREQ[:1], opened[:1], opened[:1], (1e5, 4e6))
     with pytest.raises(MeasureError):
         suppression_db([], [], [], (1e5, 4e6))
+
+
+def driver_and_load(a0=30.0, pole=1e6):
+    """A loop of gain A = a0 / (1 + s/pole) from its driver, a 2 kohm source with 2 pF, into
+    a 1 pF gate: the return ratios of each injection and the loop gain itself."""
+    s = 2j * np.pi * FREQ
+    gain = a0 / (1 + 1j * FREQ / pole)
+    source = 2e3 / (1 + s * 2e3 * 2e-12)
+    load = 1 / (s * 1e-12)
+    ratio = source / load
+    loop = gain / (1 + ratio)
+    return gain + ratio, (1 + gain) / ratio, loop
+
+
+def test_double_injection_gives_the_loop_gain():
+    t_voltage, t_current, loop = driver_and_load()
+    combined = double_injection(t_voltage, t_current)
+    assert np.allclose(combined, loop, rtol=1e-9)
+    # the voltage ratio alone reads the margin high, the combination does not
+    exact = phase_margin(FREQ, loop)["pm_deg"]
+    assert phase_margin(FREQ, combined)["pm_deg"] == pytest.approx(exact, abs=1e-6)
+    assert phase_margin(FREQ, t_voltage)["pm_deg"] > exact + 5
+
+
+def test_double_injection_is_symmetric_in_its_ratios():
+    t_voltage, t_current, _ = driver_and_load()
+    assert np.allclose(double_injection(t_voltage, t_current), double_injection(t_current, t_voltage))
+
+
+def test_double_injection_of_garbled_ratios():
+    t_voltage, t_current, _ = driver_and_load()
+    with pytest.raises(MeasureError):
+        double_injection(t_voltage[1:], t_current)
+    broken = t_current.copy()
+    broken[3] = np.inf
+    with pytest.raises(MeasureError):
+        double_injection(t_voltage, broken)
+    with pytest.raises(MeasureError, match="-2"):
+        double_injection(np.array([-1.0, 1.0]), np.array([-1.0, 1.0]))
