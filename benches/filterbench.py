@@ -682,8 +682,6 @@ def bench_cmfb(workdir, ideal=()):
                     "iinjb1 vss b1 dc 0 ac {injb}", "iinjb2 vss b2 dc 0 ac {injb}"])
     netlist = splice(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "cmfb", GateNet("vca"), 2,
                      "breakak", break_lines("breaka", "vca"))
-    for part in ideal:
-        netlist = IDEAL_PARTS[part](netlist)
     body = (".param breakbv=0 breakbi=0 breakav=0 breakai=0 inja=0 injb=0 lopen=1e-12 copen=1e-18 drive=0\n"
             "vginp ginp vmid dc 0 ac {drive/2}\nvginn ginn vmid dc 0 ac {-drive/2}\n")
     spice = Spice(write_deck(workdir, "cmfb", body, netlist=netlist, top=top), workdir)
@@ -694,6 +692,16 @@ def bench_cmfb(workdir, ideal=()):
     if not search.within():
         raise NotWorking(f"tuning ended outside 10 MHz +/- 1% (f0 {f0}, vtune {tuned_vtune})")
     spice.run("alterparam drive=0", "reset")
+
+    # Ideal parts can change the filter's own response, so the loops of a split are taken at the
+    # vtune that tunes the circuit as it is, in a deck of their own.
+    if ideal:
+        spice.close()
+        for part in ideal:
+            netlist = IDEAL_PARTS[part](netlist)
+        workdir = workdir / "ideal"
+        workdir.mkdir(exist_ok=True)
+        spice = Spice(write_deck(workdir, "cmfb", body, netlist=netlist, top=top), workdir)
 
     loops = {"b": Break("breakb", "v(xdut.vcm)", "v(xdut.breakbk)", "i(l.xdut.lbreakb)", "i(v.xdut.vbreakb)"),
              "a": Break("breaka", "v(xdut.xcmfb.vca)", "v(xdut.xcmfb.breakak)",
