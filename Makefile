@@ -14,7 +14,7 @@ VENV = build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlists layout model pictures plots main test pytest signoff thd-tones compression-transistors crossings \
-	model-records model-plot hd3-budget offset-breakdown degeneration-sweep rppd-noise clean
+	model-records model-plot hd3-budget offset-breakdown degeneration-sweep rppd-noise hold-crossings clean
 
 all: main
 
@@ -94,6 +94,10 @@ signoff: venv netlists layout model
 
 # records outside CI: each run's figure lines are collected in build/records, failures too
 RECORDS = records/offcorner.toml
+RECORD_JOBS ?= 4
+comma := ,
+empty :=
+space := $(empty) $(empty)
 TONE_BENCHES = thd_100k thd_250k thd_500k thd_1m
 COMPRESSION_BENCHES = compression_30mv compression_150mv compression_300mv compression_450mv compression_600mv
 CROSSING_CORNERS = ff_hot_3v0 ss_cold_3v6 ff_cold_wcs ss_hot_bcs
@@ -126,6 +130,22 @@ crossings: venv netlists layout
 	    grep -E "^$$bench $$corner|^row " build/records/$$bench-$$corner.log >> build/records/crossings.txt || \
 	        echo "$$bench $$corner: no figures" >> build/records/crossings.txt; \
 	done; done; cat build/records/crossings.txt
+
+# the holds' margins by double injection at the supply and temperature crossings outside the
+# five corners, vss to agnd - 0.3 V; the per-vtune lines come from each run's command log
+HOLD_CROSSING_CORNERS = tt_cold_3v0 tt_cold_3v6 tt_hot_3v0 tt_hot_3v6 ss_cold_3v6 ss_hot_3v6 ff_cold_3v0 ff_hot_3v0
+
+hold-crossings: venv netlists layout
+	@mkdir -p build/records; rm -f build/records/hold_crossings.txt
+	@signoff sim $(RECORDS) cmfb --corner $(subst $(space),$(comma),$(HOLD_CROSSING_CORNERS)) --samples 0 \
+	    -j $(RECORD_JOBS) --out build/records/hold-crossings > build/records/hold-crossings.log 2>&1 || \
+	    echo "cmfb: run failed" >> build/records/hold_crossings.txt
+	@for corner in $(HOLD_CROSSING_CORNERS); do \
+	    grep "^cmfb $$corner:" build/records/hold-crossings.log >> build/records/hold_crossings.txt || \
+	        echo "cmfb $$corner: no figures" >> build/records/hold_crossings.txt; \
+	    grep "^# [ab] loop" build/records/hold-crossings/spec/cmfb/$$corner/command.log \
+	        | sed "s/^# /$$corner: /" >> build/records/hold_crossings.txt; \
+	done; cat build/records/hold_crossings.txt
 
 # the model alone at tt and at the worst THD corner, about 15 minutes each; figure lines and notes
 # come from each run's command log, and its table of points is copied beside them

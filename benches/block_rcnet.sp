@@ -10,7 +10,7 @@ vag agnd 0 {vdd/2}
 va1 a1 0 dc {vdd/2} ac 1
 va2 a2 0 dc {vdd/2}
 vb1 b1 0 dc {vdd/2} ac 0
-vb2 b2 0 dc {vdd/2}
+vb2 b2 0 dc {vdd/2} ac 0
 vx1 x1 0 dc {vdd/2}
 vx2 x2 0 dc {vdd/2}
 var ar 0 dc {vdd/2}
@@ -24,11 +24,12 @@ ac lin 1 10e6 10e6
 let c1_pf = imag(i(vx1)) / w * 1e12
 let c3_pf = imag(i(var)) / w * 1e12
 
-* b1 driven: C2 returns through vss
+* b1 and b2 driven in antiphase: C2 meets C2 of the other half at bcm, which stays still
 alter @va1[acmag] = 0
 alter @vb1[acmag] = 1
+alter @vb2[acmag] = -1
 ac lin 1 10e6 10e6
-let c2_pf = imag(i(vgnd)) / w * 1e12
+let c2_pf = -imag(i(vb1)) / w * 1e12
 
 * the first run's vectors stay in its own plot
 let c1_pf = ac1.c1_pf

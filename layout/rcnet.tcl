@@ -16,6 +16,8 @@ set length 1
 set fingers 14
 set gate_segment 169
 set keeper 92
+set damping_w 6
+set damping_l 1.6
 
 # drawing grid
 set gap 1.2
@@ -51,7 +53,7 @@ set pattern [lay::centroid $free $units]
 lay::part half
 
 # C1 (1), C2 (2) and C3 (3)
-lay::mim cap $array_x $array_y $unit $unit $pattern {1 {a x} 2 {b vss} 3 {a ar}}
+lay::mim cap $array_x $array_y $unit $unit $pattern {1 {a x} 2 {b bcm} 3 {a ar}}
 lassign [lay::bbox cap] ax1 ay1 ax2 ay2
 proc column_x {c} {
     expr {$::ax1 + $c * $::pitch + ($::pitch - $::gap) / 2.0}
@@ -75,17 +77,19 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# tops: a TopMetal1 line down every column, C1 and C3 to the a bus below, C2 to the b bus above
+# tops: a TopMetal1 line down every column, C1 and C3 to the a bus below, C2 to the b bus above;
+# C2's bottoms (bcm) rise on Metal5 over the Metal3 vss line to a bus of their own
 set a_bus [expr {$array_y - 4.5}]
 set b_bus [expr {$ay2 + 4.7}]
 set vss_bus [expr {$ay2 + 2.0}]
+set bcm_bus [expr {$ay2 + 12.0}]
 for {set c 0} {$c < $columns} {incr c} {
     set filled [lsearch -all -not -exact [lmap line $pattern {string index $line $c}] .]
     set x [column_x $c]
     if {$c in $c2columns} {
         lay::wire metal6 2 [list $x [lay::y cap.[lindex $filled end].$c]] [list $x $b_bus]
         lassign [lay::bbox cap.0.$c] left bottom right top
-        lay::rect metal5 $left $top $right $vss_bus
+        lay::rect metal5 $left $top $right $bcm_bus
     } else {
         lay::wire metal6 2 [list $x $a_bus] [list $x [lay::y cap.[lindex $filled 0].$c]]
     }
@@ -120,7 +124,7 @@ set strips {0 6 12 18}
 set strip_top [expr {$vss_bus + 0.5}]
 foreach x $strips {
     lay::tie strip$x ptap $x $resistor_y [expr {$x + 0.5}] $strip_top
-    lay::via metal1 metal5 [list [expr {$x + 0.25}] $vss_bus]
+    lay::via metal1 metal3 [list [expr {$x + 0.25}] $vss_bus]
 }
 set units_by_track {MR22 MR21 MR11}
 set pairs {MR11 2 MR21 8 MR22 14}
@@ -174,11 +178,14 @@ lay::point x {*}[lay::spine metal4 [dict get $spine x] 1.0 metal3 0.6 {*}$ends(1
 # lines that cross to the other half
 lay::wire metal3 0.8 res.sd.ar.e [list $ax2 [lay::y res.sd.ar.e]]
 lay::wire metal3 0.8 [list $vwell_x [lay::y res.tie.e]] [list $ax2 [lay::y res.tie.e]]
-lay::wire metal5 2 [list 0 $vss_bus] [list $ax2 $vss_bus]
+lay::wire metal3 2 [list 0 $vss_bus] [list $ax2 $vss_bus]
+set first_c2 [lindex [lsort -integer $c2columns] 0]
+lay::wire metal5 2 [list [lindex [lay::bbox cap.0.$first_c2] 0] $bcm_bus] [list $ax2 $bcm_bus]
 lay::point vtune.e $ax2 $vtune_y
 lay::point ar.e $ax2 [lay::y res.sd.ar.e]
 lay::point vwell.e $ax2 [lay::y res.tie.e]
 lay::point vss.e $ax2 $vss_bus
+lay::point bcm.e $ax2 $bcm_bus
 lay::endpart
 
 # Halves either side of the decoupling array, mirror images about its middle
@@ -195,9 +202,21 @@ lay::place right half [expr {$dx2 + $apart}] $ly1 x
 foreach net {vtune ar vwell} layer {metal2 metal3 metal3} width {0.6 0.8 0.8} {
     lay::wire $layer $width left.$net.e right.$net.e
 }
-lay::wire metal5 2 left.vss.e right.vss.e
+lay::wire metal3 2 left.vss.e right.vss.e
+lay::wire metal5 2 left.bcm.e right.bcm.e
 lay::rect metal5 $dx1 $dy2 $dx2 [lay::y left.vss.e]
 set middle [expr {($dx1 + $dx2) / 2.0}]
+foreach x [list [expr {$dx1 + 2}] $middle [expr {$dx2 - 2}]] {
+    lay::via metal3 metal5 [list $x [lay::y left.vss.e]]
+}
+
+# Rd between the vss line and the bcm bus, in the middle
+set damping_y [expr {[lay::y left.vss.e] + 3.0}]
+lay::resistor damping rppd [expr {$middle - $damping_w / 2.0}] $damping_y $damping_w $damping_l
+lay::via metal1 metal3 damping.r2
+lay::wire metal3 1 damping.r2 [list [lay::x damping.r2] [lay::y left.vss.e]]
+lay::via metal1 metal5 damping.r1
+lay::wire metal5 2 damping.r1 [list [lay::x damping.r1] [lay::y left.bcm.e]]
 set lowest [expr {[llength $pattern] - 1}]
 lay::via metal2 metal6 [list $middle [lay::y left.vtune.e]]
 lay::wire metal6 2 [list $middle [lay::y left.vtune.e]] dec.$lowest.2
@@ -211,7 +230,7 @@ foreach side {left right} index {1 2} {
 lay::label ar metal4 left.ar
 lay::label vtune metal2 [list $middle [lay::y left.vtune.e]]
 lay::label vwell metal3 [list $middle [lay::y left.vwell.e]]
-lay::label vss metal5 [list $middle [lay::y left.vss.e]]
+lay::label vss metal3 [list $middle [lay::y left.vss.e]]
 lay::label agnd metal6 dec.0.2
 
 lay::finish

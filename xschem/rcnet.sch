@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {MOSFET-C feedback network: R1 from A to the common return ar, R2 from A to B, C1 from A to X, C2 from B to vss, C3 from A to ar} -100 -420 0 0 0.4 0.4 {}
+T {MOSFET-C feedback network: R1 from A to the common return ar, R2 from A to B, C1 from A to X, C2 from B to bcm, C3 from A to ar} -100 -420 0 0 0.4 0.4 {}
 T {capacitors are counted in units of 0.25 pF (12.9 um square): C2 60, C1 96, C3 84, so (C1 + C3)/C2 = 3 and C1/(C1 + C3) = 0.533} -100 -380 0 0 0.25 0.25 {}
 T {resistor units are W/L 150 pMOS in triode with wells at vwell; R2 is two units in series; each unit has a gate line of its own, fed from vtune through 1 Mohm} -100 -350 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=a1}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 700 -120 0 1 {name=l14 lab=x1}
 T {C1, 96 units, 24 pF; its ratio to C3 sets K' = 1.87, centred for Q = 3 with the real CCCS} 730 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C21 model=cap_cmim w=12.9e-6 l=12.9e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 1 {name=l15 lab=b1}
-C {lab_pin.sym} 700 30 0 1 {name=l16 lab=vss}
-T {C2, 60 units, 15 pF} 730 0 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 30 0 1 {name=l16 lab=bcm}
+T {C2, 60 units, 15 pF, returned to bcm, which carries no differential current} 730 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 150 0 0 {name=C31 model=cap_cmim w=12.9e-6 l=12.9e-6 m=84 spiceprefix=X}
 C {lab_pin.sym} 700 120 0 1 {name=l17 lab=a1}
 C {lab_pin.sym} 700 180 0 1 {name=l18 lab=ar}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 700 520 0 1 {name=l33 lab=a2}
 C {lab_pin.sym} 700 580 0 1 {name=l34 lab=x2}
 C {sg13g2_pr/cap_cmim.sym} 700 700 0 0 {name=C22 model=cap_cmim w=12.9e-6 l=12.9e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 700 670 0 1 {name=l35 lab=b2}
-C {lab_pin.sym} 700 730 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 700 730 0 1 {name=l36 lab=bcm}
 C {sg13g2_pr/cap_cmim.sym} 700 850 0 0 {name=C32 model=cap_cmim w=12.9e-6 l=12.9e-6 m=84 spiceprefix=X}
 C {lab_pin.sym} 700 820 0 1 {name=l37 lab=a2}
 C {lab_pin.sym} 700 880 0 1 {name=l38 lab=ar}
@@ -86,6 +86,10 @@ C {sg13g2_pr/cap_cmim.sym} 1900 250 0 0 {name=Cag model=cap_cmim w=25.7e-6 l=25.
 C {lab_pin.sym} 1900 220 0 1 {name=l45 lab=agnd}
 C {lab_pin.sym} 1900 280 0 1 {name=l46 lab=vss}
 T {20 pF agnd decoupling} 1930 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 450 0 0 {name=Rd w=6e-6 l=1.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 420 0 1 {name=l47 lab=bcm}
+C {lab_pin.sym} 1900 480 0 1 {name=l48 lab=vss}
+T {about 80 ohm: damps the common mode of B, whose impedance near the B hold's crossover would otherwise turn from C2 with R2 into C2 alone as vtune turns the resistors off; 2 Rd C2 puts its zero near 60 MHz} 1930 450 0 0 0.2 0.2 {}
 
 T {DC keepers} 1000 -300 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 1000 -150 0 0 {name=RK11 w=0.5e-6 l=92e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
