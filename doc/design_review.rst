@@ -222,9 +222,13 @@ row that answers each case on the design itself (schematic unless stated).
        the B loop; an estimated 33 to 40 degrees of margin, worse with the resistors off.
      - serious
      - The loop has a second pole near 8.5 MHz in its own output network (Rzb and Ccb),
-       whose zero restores the phase below the crossover. Measured margins are 57.9 to
-       63.1 degrees over the corners at both ends of vtune. A common-mode step at the
-       high-resistance end was not run.
+       whose zero restores the phase below the crossover, and C2 returns to vss through Rd,
+       so the common mode of B keeps a zero near the crossover at every vtune. By double
+       injection at vss, the tuned vtune, agnd - 1.0 V and agnd - 0.3 V the margin is 74.8
+       to 97.3 degrees over the corners, with crossovers of 37 to 81 MHz (extracted). A
+       series source alone had read 8 to 12 degrees high and missed the top of vtune, where
+       the margin fell to 41.8 degrees before Rd. A common-mode step at the high-resistance
+       end was not run.
      - cmfb_phase_margin and hold_phase_margin_b rows; the design note on the common-mode
        holds
    * - F2
@@ -272,7 +276,8 @@ row that answers each case on the design itself (schematic unless stated).
      - The A loop and the cmfb bench's breaks are not specified.
      - moderate
      - The bench breaks the B loop at the sink gate and the A loop at the return driver,
-       each with the other loop closed. The A loop has 96 to 118 degrees of margin.
+       each with the other loop closed. By double injection the A loop has 81.4 to 111.4
+       degrees of margin over the corners and the tuning range (extracted).
      - hold_phase_margin_a row; suppression_a row
    * - F9
      - At the low-resistance end of vtune the suppression falls to an estimated 11 dB.

@@ -142,7 +142,8 @@ parameter card into its run folder. Records too long for CI are make targets who
 go into `doc/records.md`, failures too: `make model-records` (THD against amplitude and
 frequency, the largest input and compression at 8 MHz, on the model), `make
 compression-transistors` (8 MHz compression on the transistors), `make thd-tones`, `make
-crossings`, `make hd3-budget`, `make offset-breakdown`, `make degeneration-sweep`, `make
+crossings`, `make hold-crossings` (the holds' margins at the supply and temperature
+crossings), `make hd3-budget`, `make offset-breakdown`, `make degeneration-sweep`, `make
 rppd-noise` and `make plots`.
 
 `make plots` redraws `doc/response_corners.png` and `doc/noise_density.png` from tune and

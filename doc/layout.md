@@ -32,19 +32,20 @@ rcnet joins, and the estimate of the C1 bottom plates, are gone from `spice/skbi
 
 ## rcnet
 
-The block is 737 by 277 um. The two halves are drawn once as a part and placed either side of
+The block is 737 by 283 um. The two halves are drawn once as a part and placed either side of
 the decoupling array, the right one mirrored, so they are mirror images about the vertical
 axis through the middle of that array.
 
 | region | contents |
 |---|---|
-| middle | Cvt (vtune) and Cag (agnd), 20 units of 25.7 um each, Cvt in the lower four rows |
+| middle | Cvt (vtune) and Cag (agnd), 20 units of 25.7 um each, Cvt in the lower four rows; above them Rd, between the vss line and the bcm bus |
 | each half, top | C1, C2, C3 in one array of 17 by 15 places of 12.9 um units |
 | each half, bottom left | the six resistor units in one row, under the array |
 | each half, outer edge | the gate resistors with their tie strips, the DC keepers, and the Metal4 spines of b, a, ar and x |
 
 Nets that both halves share (ar, vwell, vtune) cross under the decoupling array in Metal2 and
-Metal3, and vss crosses above it in Metal5.
+Metal3. vss crosses above it in Metal3, and bcm, the node that the C2 of both halves return
+to, in Metal5 above that.
 
 ### Capacitor arrays
 
@@ -75,8 +76,11 @@ in the schematic), and the script stops if C2 does not fill an even number of wh
 Each C1 or C3 unit has a via stack in the gap on its left from its bottom plate down to
 Metal3, where a short stub reaches one of two lines that run along its row under the plates:
 x 3 um above the row's middle, ar 3 um below. The lines end on the x and ar spines at the
-outer edge. C2's bottom plates (vss) join up through Metal5 across the gaps of its column and
-a Metal5 bus above the array.
+outer edge. C2's bottom plates (bcm) join up through Metal5 across the gaps of its column and
+rise on Metal5 over the Metal3 vss line to a Metal5 bus 12 um above the array, which runs on
+across the middle to the other half. Rd (rppd, 6 um wide and 1.6 um long) sits in the middle
+between the vss line and that bus, so it serves both halves and carries only their common
+current.
 
 ### Resistor units and gate lines
 
@@ -97,19 +101,19 @@ line crosses another on its way.
 
 ## Results
 
-From `make layout` and `signoff run signoff/rcnet.toml -j 2` on commit "cccs schematic:
-Mps1, Mps2 in eight fingers" (resistor units W/L 150, C1 96 and C3 84 units), except the
-timings, which are from an earlier revision:
+From `make layout` and `signoff run signoff/rcnet.toml -j 3` on commit "rcnet: C2 returned to
+a common node bcm" (resistor units W/L 150, C1 96 and C3 84 units, C2 on bcm with Rd), except
+the timing of Magic's script, which is from an earlier revision:
 
 | item | result |
 |---|---|
 | Magic DRC, as drawn | 0 errors, whole script 1.8 s |
-| kit DRC (KLayout deck) | no violation, 15 to 25 s |
-| LVS | 35 devices and 19 nets match uniquely (netgen), 2 s |
-| extraction (capacitance only) | 5106 fF of wiring, 2 s |
-| area | 203,700 um2 |
+| kit DRC (KLayout deck) | no violation, 8 s |
+| LVS | 36 devices and 20 nets match uniquely (netgen), 2 s |
+| extraction (capacitance only) | 5353 fF of wiring, 2 s |
+| area | 208,700 um2 |
 | LU.b, N+ to substrate tie | nothing to measure: the only N+ diffusion is the n-well ties |
-| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 1.00 um (0.24 um), M5.e 1.00 um (0.24 um), M5.f 1.00 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
+| wide metal, smallest space beside a wide line (rule) | M3.e 0.60 um (0.24 um), M4.e 1.00 um (0.24 um), M5.e 1.20 um (0.24 um), M5.f 1.20 um (0.6 um); the other wide-metal rules find no neighbour within their search distance |
 | planted fault (one C1 unit drawn as C3 in each half) | caught by lvs |
 
 On the earlier revision with C1 95 and C3 85 units, the largest extracted capacitances were
@@ -117,18 +121,21 @@ the bottom plates: ar to vss 0.98 pF (C3 of both
 halves), x1 and x2 to vss 0.50 pF each (C1). The Metal3 lines under the arrays add 0.30 pF
 between x and ar in each half, where an ar line passes under C1 plates and an x line under C3
 plates. The rest is below 0.18 pF a net pair (a to x, a to ar, b to vss) and 0.08 pF between a
-and b.
+and b. With C2 on bcm, bcm has 0.25 pF of wiring to vss, 0.17 pF to ar, 0.12 pF to each b and
+0.09 pF to each x (this revision).
 
 The block row is `cap_ratio`, (C1 + C3)/C2 of one half as seen at its pins at 10 MHz with
-every resistor unit off (benches/block_rcnet.sp). It is 3 by unit count, and the row holds it
-to 2%. From `signoff sim signoff/rcnet.toml block_rcnet --corner tt,ss_hot,ff_cold` with and
-without `--schematic` on the same commit, no mismatch samples:
+every resistor unit off (benches/block_rcnet.sp). C2 is read with b1 and b2 driven in
+antiphase, so bcm stays still and C2 includes all that b sees (the wiring to a as well). It is
+3 by unit count, and the row holds it to 2%. From the block row of that sign-off and `signoff
+sim signoff/rcnet.toml block_rcnet --corner tt,ss_hot,ff_cold --schematic` on the same
+commit, no mismatch samples:
 
 | corner | C1, C2, C3 schematic (pF) | C1, C2, C3 extracted (pF) | cap_ratio schematic | cap_ratio extracted |
 |---|---|---|---|---|
-| tt | 24.16, 15.11, 21.14 | 24.35, 15.28, 21.33 | 2.999 | 2.990 |
-| ss_hot | 26.56, 16.61, 23.25 | 26.75, 16.78, 23.43 | 2.999 | 2.990 |
-| ff_cold | 21.76, 13.61, 19.04 | 21.95, 13.78, 19.23 | 2.999 | 2.988 |
+| tt | 24.16, 15.15, 21.14 | 24.35, 15.43, 21.33 | 2.991 | 2.960 |
+| ss_hot | 26.56, 16.65, 23.25 | 26.75, 16.94, 23.43 | 2.991 | 2.963 |
+| ff_cold | 21.76, 13.65, 19.04 | 21.95, 13.93, 19.23 | 2.990 | 2.956 |
 
 The whole filter's figures with rcnet, cmfb and cccs extracted are in the README's results
 table. An earlier run of the tune bench with only rcnet extracted found that the drawn network

@@ -81,7 +81,32 @@ blocks as schematics, samples 0. The lines below are copied from build/records/c
 Every block works at every crossing and every row that these benches feed is met, so no case
 was added as a row. The block_cccs bench holds vcm at its ff_cold level, so its common-mode
 current (icm_ua) is not meaningful at other corners and is left out. The crossings were run
-before the CCCS offset work and before cmfb and cccs were drawn.
+before the CCCS offset work and before cmfb and cccs were drawn. Their cmfb margins come from
+the bench of the time, which read the loop gain from a series source alone (8 to 12 deg high
+at the B break) at vss and agnd - 1.0 V only; the next section gives the holds as they are.
+
+## Holds at the crossings of supply and temperature
+
+`make hold-crossings` runs the cmfb bench at the eight crossings of 3.0 and 3.6 V with -40
+and 85 C at tt, ss and ff that the five corners leave out (passives wcs with ss, bcs with ff;
+the corners are in `records/offcorner.toml`). The bench takes each hold's loop gain by double
+injection at vss, the tuned vtune, agnd - 1.0 V and agnd - 0.3 V. It was run once on commit
+"rcnet: C2 returned to a common node bcm", samples 0, with rcnet, cmfb and cccs extracted and
+vtoi and bias as schematics. The figures are copied from build/records/hold_crossings.txt.
+
+| corner | B margin, vss / tuned / agnd - 1.0 V / agnd - 0.3 V | tuned vtune | A margin, least | A and B suppression |
+|---|---|---|---|---|
+| tt, 3.0 V, -40 C | 93.9 / 89.5 / 86.2 / 83.4 deg | 0.30 V | 95.3 deg | 27.3, 26.5 dB |
+| tt, 3.6 V, -40 C | 97.2 / 89.8 / 86.3 / 83.8 deg | 0.59 V | 95.2 deg | 27.5, 26.8 dB |
+| tt, 3.0 V, 85 C | 89.2 / 87.0 / 83.6 / 80.2 deg | 0.22 V | 88.3 deg | 23.9, 24.7 dB |
+| tt, 3.6 V, 85 C | 91.7 / 87.1 / 83.7 / 80.5 deg | 0.51 V | 88.4 deg | 24.0, 24.9 dB |
+| ss, 3.6 V, -40 C | 101.0 / 94.7 / 89.1 / 87.5 deg | 0.47 V | 101.6 deg | 25.9, 24.8 dB |
+| ss, 3.6 V, 85 C | 96.0 / 92.8 / 87.5 / 85.3 deg | 0.35 V | 94.9 deg | 22.6, 22.9 dB |
+| ff, 3.0 V, -40 C | 89.4 / 83.7 / 82.4 / 78.5 deg | 0.42 V | 88.3 deg | 29.0, 28.6 dB |
+| ff, 3.0 V, 85 C | 84.2 / 80.7 / 79.2 / 74.7 deg | 0.37 V | 81.2 deg | 25.5, 26.8 dB |
+
+Every crossing meets the 55 deg rows of both holds and the 20 dB rows of suppression. The
+least B margin, 74.7 deg at ff with 3.0 V and 85 C, is within 0.1 deg of ff_hot's 74.8 deg.
 
 ## Compression at 8 MHz, tt
 

@@ -1,5 +1,41 @@
 # Common-mode holds of A and B
 
+## As built
+
+The cmfb bench breaks each hold between its driver and its load (B between cmfb's vcm output
+and the gate of Mcm in cccs, A between vca and the gates of Mdn) and takes the loop gain by
+double injection: a series voltage source and a shunt current source at the same node, one run
+each, combined by Middlebrook's formula, so the driver's and the load's impedances both count.
+It does so at vss, at the corner's tuned vtune, at agnd - 1.0 V and at agnd - 0.3 V, and sweeps
+from 100 kHz to 1 GHz. The suppression is still taken at vss and at agnd - 1.0 V. On commit
+"rcnet: C2 returned to a common node bcm" (`signoff sim signoff/biquad.toml cmfb`, five
+corners, rcnet, cmfb and cccs extracted):
+
+| corner | B margin, vss / tuned / agnd - 1.0 V / agnd - 0.3 V | B crossover, vss to agnd - 0.3 V | A margin, least | A crossover | A and B suppression |
+|---|---|---|---|---|---|
+| tt | 92.9 / 88.4 / 85.0 / 82.2 deg | 42.3 to 64.6 MHz | 91.9 deg | 37 to 44 MHz | 25.7 dB, 25.7 dB |
+| ss_cold | 97.3 / 94.6 / 89.1 / 87.3 deg | 47.1 to 73.3 MHz | 101.6 deg | 44 to 57 MHz | 25.6 dB, 24.4 dB |
+| ss_hot | 93.2 / 92.6 / 87.3 / 84.8 deg | 36.8 to 51.5 MHz | 94.7 deg | 31 to 36 MHz | 22.3 dB, 22.7 dB |
+| ff_cold | 92.4 / 84.1 / 82.6 / 79.0 deg | 48.5 to 81.3 MHz | 88.3 deg | 45 to 53 MHz | 29.1 dB, 29.0 dB |
+| ff_hot | 86.3 / 80.8 / 79.1 / 74.8 deg | 39.7 to 59.7 MHz | 81.4 deg | 34 to 38 MHz | 25.6 dB, 27.0 dB |
+
+The B margin falls monotonically as vtune rises and levels off once the resistors are off: a
+scratch copy of the bench with 16 vtune points from vss to agnd - 0.3 V on the same netlists
+gave 92.4 down to 79.0 deg at ff_cold and 86.3 down to 74.8 deg at ff_hot, flat within 0.1 deg
+over the top 0.3 V, so the four points bound it. The least gain margin is 17.4 dB for B and
+14.7 dB for A (both at ss_cold). With every block from its schematic (`--schematic`, same
+commit) the least margins are 76.1 deg (B) and 85.8 deg (A), both at ff_hot, and the
+suppression 22.7 dB (A) and 23.0 dB (B) at ss_hot. `make hold-crossings` gives the eight
+crossings of supply and temperature outside the five corners (in the records).
+
+The sections below keep the history of the holds. Their margins come from the bench as it was
+then, which read the loop gain from the series source alone, broke the loops at vss and at
+agnd - 1.0 V only, and swept to 300 MHz. That ratio is T (1 + Zs/Zl) + Zs/Zl, and near the
+crossovers the driver's impedance at vcm (Rzb and Ccb) is about 0.2 of the load's at +66 deg,
+so it read 8 to 12 deg more margin than the loop has.
+
+## History
+
 **Seen:** with the gate lines bootstrapped and both common-mode loops made proportional-integral
 (commit "Gate lines of their own for every resistor unit"), the B hold gave only 17.7 dB of
 suppression at ss_hot against the 20 dB that the thd budget needs, with 60 degrees of phase
@@ -56,7 +92,7 @@ line at half of this revision's 2.4 mA" (rcnet, cmfb and cccs extracted, samples
 rows) gave 56.6 degrees of B margin at ss_cold and 20.7 dB of B suppression at ss_hot, both
 still met, with 1.6 degrees and 0.7 dB to spare.
 
-## Margin for the budget
+### Margin for the budget
 
 The budget of the holds is tighter than their rows: at least 60 degrees for both loops, and at
 least 22 dB of suppression of A and of B from 0.1 to 4 MHz, at every corner and at both ends
@@ -72,7 +108,7 @@ signoff/biquad.toml cmfb --corner CORNER --samples 0`, with rcnet, cmfb and cccs
 | ff_cold | 56.0 deg | 101.3 deg | 29.0 dB | 27.3 dB |
 | ff_hot | 58.8 deg | 91.6 deg | 25.6 dB | 25.3 dB |
 
-### Split by part
+#### Split by part
 
 We replaced one part of the B loop at a time by ideal elements, with the bench's `--ideal`
 option, so each line is `signoff sim signoff/biquad.toml cmfb_split -D ideal=PART --corner
@@ -104,7 +140,7 @@ crossover moves from 43 to 49 MHz, closer to the ncm pole, and the margin falls 
 None of the parts moves the suppression by more than 0.6 dB, because that is set by the gain at
 4 MHz and not by the poles above the crossover.
 
-### Design
+#### Design
 
 The pole at ncm goes with the square of the cascodes' length at the same W/L, so Mcmc1 and
 Mcmc2 go from 24u/4u to 12u/2u. W/L stays at 6, the current density of the replica Mcr, which
@@ -125,7 +161,7 @@ netlist that signoff had written for those lines:
 The cost is the offset of the split. At the same W/L its mismatch current goes with 1/L, so
 shortening the cascodes by half doubles it. The offset rows are given with the attempt below.
 
-### Attempt 1
+#### Attempt 1
 
 Mcmc1 and Mcmc2 at 12u/2u (two 6 um fingers each, drawn as before), Ccb four units, both in
 the schematics and in the layout scripts. Both blocks gave SIGNOFF PASS in `signoff run
@@ -179,7 +215,7 @@ At ss_hot the sigma went from 1.35 to 1.81 mV. If the split alone moved it, it g
 trade if the offset needs its margin back, because their length sets both: the offset goes
 with 1/L and the pole at ncm with 1/L squared.
 
-### Offset back within 5 mV: attempts 2 to 4
+#### Offset back within 5 mV: attempts 2 to 4
 
 Attempt 1 met the budget but took the offset to 5.8 to 6.0 mV, above the 5 mV that the
 degeneration of the CCCS mirrors was made for (offset design note). Each Mcmc gives ncm about
@@ -215,30 +251,75 @@ bench's ripple and THD did not move by more than 0.1 dB, so full scale stays ins
 
 ### Above the sweep
 
-The cmfb bench sweeps to 300 MHz and refuses a loop whose gain is above unity at the top. On
-the schematic of this revision (`signoff sim signoff/biquad.toml cmfb --schematic`, five
-corners) it refuses every corner: after the crossover near 40 MHz the B loop's gain returns
-above unity between 240 and 270 MHz, with +52 to +55 deg of phase, and at ff_cold the A
-loop's near 170 MHz with +21 deg. There the two sides of the loop break couple passively, so
-the ratio tends to one at a small phase; the extracted wiring holds it down. To see how far
-up that goes, the bench was run from a scratch copy of the project with its loop sweep taken
-to 10 GHz (`signoff sim signoff/biquad.toml cmfb --corner ss_cold,tt,ff_cold` on the extracted
-netlists). The first crossovers and margins are those of the sign-off run. Above them:
-
-| corner | loop | returns above unity | phase there | largest gain above 100 MHz |
-|---|---|---|---|---|
-| ss_cold | B | never | | -0.1 dB |
-| ss_cold | A | 112 to 200 MHz and 1.1 to 4.0 GHz | -6 to -28 deg, then +13 deg | 1.8 dB |
-| tt | B | 1.3 to 4.0 GHz | +11 to +13 deg | 0.2 dB |
-| tt | A | 1.0 to 7 GHz | +16 deg | 0.5 dB |
-| ff_cold | B | from 1.0 GHz to the end of the sweep | +17 deg | 0.8 dB at 2.5 GHz |
-
-Every return keeps its phase within 30 deg of zero, so none comes near the -180 deg of an
-oscillation, and the first crossover sets the margin. The 300 MHz sweep stands as it is; the
-schematic's cmfb rows are given as not measured.
+The bench then swept to 300 MHz and refused a loop whose gain was above unity at the top. On the
+schematic it refused every corner: after the crossover near 40 MHz the voltage ratio of the B
+loop came back above unity between 240 and 270 MHz, and at ff_cold that of the A loop near 170
+MHz, because there the two sides of the break couple without wiring and the ratio tends to
+Zs/Zl, near one. The loop gain by double injection has no such return: swept to 1 GHz it stays
+below -4.8 dB (B) and -0.5 dB (A) from twice its crossover upward at every corner and vtune,
+extracted, and below -4.9 and -1.5 dB on the schematic, so the schematic's rows are measured
+now.
 
 The planted fault `tests/faults/cmfb_swapped_inputs.patch` still applies to the schematic and
 the layout script. On a patched copy, rebuilt as its `[[fault]]` entry says (`make netlists &&
 rm -f build/layout/cmfb.gds && make layout`), the extracted cmfb matches its schematic, and
 the cmfb bench at ss_cold finds no working operating point (output common mode 240 mV below
 agnd), so cmfb_phase_margin is not measured and fails.
+
+### Margin over the tuning range
+
+**Seen:** once the bench took the loop gain by double injection and at the tuned vtune and
+agnd - 0.3 V as well (commit "cmfb bench: each hold's loop gain by double injection"), the B
+hold missed the 55 deg row at every corner, extracted: 41.8 deg at ff_cold and ff_hot, 44.6 at
+tt, 46.7 at ss_cold and 47.2 at ss_hot, all with vtune at agnd - 0.3 V; tuned, ff_cold gave
+53.6 deg. At ff_cold the margin fell from 69.5 deg at vss to 53.6 tuned, 50.3 at agnd - 1.0 V
+and 41.8 at agnd - 0.3 V, while the crossover rose from 49.6 to 60.2 MHz. The A hold kept
+81.2 deg or more.
+
+**Split:** each part of the B loop replaced by an ideal element in turn (`signoff sim
+signoff/biquad.toml cmfb_split -D ideal=PART --corner ff_cold --samples 0`, extracted):
+
+| ideal part | B margin at vss | at agnd - 0.3 V |
+|---|---|---|
+| none | 69.5 deg | 41.8 deg |
+| sink_gate | 76.5 deg | 50.7 deg |
+| vcm_wiring | 72.7 deg | 45.9 deg |
+| ota_mirror | 71.6 deg | 44.4 deg |
+| cascodes | 81.1 deg | 54.5 deg |
+| all four | 94.7 deg | 71.0 deg |
+
+Every pole of the loop costs margin, but with all four ideal the margin still falls by 24 deg
+from vss to agnd - 0.3 V. So the fall comes from the network, not from the loop's own poles.
+
+**Cause:** the common-mode impedance at B near the 40 to 60 MHz crossover is C2 (about 200
+ohm there) in parallel with R2 on its way to A, which the A hold keeps low. With the resistors
+on, R2 gives that impedance some resistance and the loop some phase lead; as vtune turns them
+off it becomes C2 alone, a pure integrator, and the lead is gone. The bench of the time saw
+neither the top of the range nor the true loop gain.
+
+**Fix:** a common-mode damping resistor that does not move with vtune. Each half's C2 is
+returned to bcm, a node shared by both halves, and bcm reaches vss through Rd. The differential
+currents of the two C2 meet at bcm, so Rd carries none and the filter is unchanged, while the
+common mode of B sees C2 in series with 2 Rd, a zero near 2 Rd C2 that is the same at every
+vtune. A first trial on the extracted netlists of the runs above, with an ideal Rd on C2 units
+moved to bcm (ff_cold, B margin at agnd - 0.3 V, least gain margin):
+
+| C2 units per half on bcm | Rd | B margin | gain margin |
+|---|---|---|---|
+| 20 | 150 ohm | 49.2 deg | |
+| 40 | 230 ohm | 52.6 deg | |
+| 40 | 120 ohm | 62.7 deg | 15.7 dB |
+| 50 | 150 ohm | 65.5 deg | 12.7 dB |
+| 60 | 40 ohm | 63.6 deg | 24.2 dB |
+| 60 | 60 ohm | 73.4 deg | 20.9 dB |
+| 60 | 90 ohm | 83.5 deg | 17.6 dB |
+
+All of C2 on bcm gives the most lead for the least Rd. Rd is an rppd of 6u/1.6u, 81 ohm at tt
+and 74 to 88 ohm over the resistor corners and temperature, in the middle of the 40 to 90 ohm
+that the trial found good at ff_cold and ss_hot. It was drawn in rcnet (layout notes) and the
+table under "As built" is the result of this first attempt: 74.8 deg at worst (ff_hot, agnd -
+0.3 V), the suppression as before. On the same commit and netlists, the tune bench gave the
+same f0, Q and reach as before at all five corners (Q 3.05 at tt, reach 10.67 MHz at ss_hot),
+thd -52.76 dBc at ss_cold and -53.75 dBc at ff_cold with ripple_b 0.43 and 0.91 mV, main 30.6
+dB at ss_hot, rgc 96.9 deg at ff_cold and startup 4.58 us at ss_cold (`signoff sim
+signoff/biquad.toml BENCH --corner CORNER --samples 0`).
