@@ -66,7 +66,7 @@ Rows marked project are the project's own rows in `signoff/biquad.toml`.
 | power at tt | at most 12 mW | 7.93 mW | 7.93 mW | met |
 | snr (stretch) | at least 60 dB | 58.0 dB (ss_hot) | 58.0 dB (ss_hot) | stretch, not met |
 | cmfb_phase_margin | at least 55 deg | not measured, see below | 60.1 deg (ss_cold) | met |
-| startup, 1 us and 100 us ramps | at most 10 us | 4.3 us (ss_cold) | 4.6 us (ss_cold) | met |
+| startup (supply current and network common mode settled), 1 us and 100 us ramps | at most 10 us | 4.3 us (ss_cold) | 4.6 us (ss_cold) | met |
 | model_f0: the model's f0 against the transistors' (project's model bench) | at most 3 % | | 0.50 % (ff_hot), from the model | met |
 | input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | met |
 | suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | not measured | 22.2 dB (ss_hot) | met |
@@ -77,6 +77,9 @@ Rows marked project are the project's own rows in `signoff/biquad.toml`.
 | ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.81 mV (ff_cold) | 0.91 mV (ff_cold) | met |
 | shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.22 mV (ff_cold) | met |
 | shift_b, mean at full scale (project) | +/-15 mV | -0.48 mV (ff_cold) | -0.53 mV (ff_cold) | met |
+
+The CCCS inputs X1 and X2 settle later, through the AC-coupled regulation of the input, and
+the response near f0 moves until they do.
 
 The cmfb bench gives no figure on the schematic. There the B loop's gain falls through unity
 between 33 and 42 MHz and comes back above it between 240 and 270 MHz, with +52 to +55 deg of

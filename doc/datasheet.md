@@ -118,7 +118,7 @@ margin is that of the extracted column.
 | power at tt | at most 12 mW | 7.93 mW | 7.93 mW | 4.07 mW | the transistors' current |
 | snr, 0.1 to 10 MHz (stretch) | at least 60 dB | 58.0 dB (ss_hot) | 58.0 dB (ss_hot) | stretch, not met | noiseless |
 | cmfb_phase_margin | at least 55 deg | not measured | 60.1 deg (ss_cold) | 5.1 deg | not modelled |
-| startup, 1 us and 100 us ramps | at most 10 us | 4.3 us (ss_cold) | 4.6 us (ss_cold) | 5.4 us | not modelled |
+| startup (supply current and network common mode settled), 1 us and 100 us ramps | at most 10 us | 4.3 us (ss_cold) | 4.6 us (ss_cold) | 5.4 us | not modelled |
 | model_f0, model against transistors | at most 3 % | | | 2.50 % | 0.50 % (ff_hot) |
 | input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | 41.9 deg | not modelled |
 | suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | not measured | 22.2 dB (ss_hot) | 2.2 dB | not modelled |
@@ -129,6 +129,9 @@ margin is that of the extracted column.
 | ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.81 mV (ff_cold) | 0.91 mV (ff_cold) | 0.19 mV | not modelled |
 | shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.22 mV (ff_cold) | 14.8 mV | not modelled |
 | shift_b, mean at full scale (project) | +/-15 mV | -0.48 mV (ff_cold) | -0.53 mV (ff_cold) | 14.5 mV | not modelled |
+
+The CCCS inputs X1 and X2 settle later, through the AC-coupled regulation of the input, and
+the response near f0 moves until they do.
 
 The cmfb bench gives no figure on the schematic, because there the gain of one loop comes back
 above unity near the top of its 300 MHz sweep, where the loop break's two sides couple
@@ -159,7 +162,7 @@ Further figures of the same sign-off run, extracted:
 | THD, 2 MHz, full scale | -56.6 dBc | -52.8 dBc (ss_cold) |
 | SNR, 0.1 to 10 MHz | 60.1 dB | 58.0 dB (ss_hot) |
 | B suppression, 0.1 to 4 MHz | 25.7 dB | 22.7 dB (ss_hot) |
-| start-up, 1 us ramp | 3.8 us | 4.6 us (ss_cold) |
+| start-up (supply current and network common mode settled), 1 us ramp | 3.8 us | 4.6 us (ss_cold) |
 
 Q at tt is 1.7 % above 3.0, and its 3-sigma band over the corners stays inside 2.55 to 3.45,
 the budget that the plan sets inside the row.
