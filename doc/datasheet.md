@@ -41,13 +41,17 @@ cascodes, Mcmc1 and Mcmc2, small and at low W/L, so that their source node keeps
 margin and their mismatch keeps off the offset.
 
 The network (rcnet) has, per half, R1 from A to the common return ar, R2 from A to B (two
-units in series), C1 from A to X, C2 from B to vss and C3 from A to ar. The resistors are
+units in series), C1 from A to X, C2 from B to bcm and C3 from A to ar. The resistors are
 pMOS units of W/L 150 in triode with their wells at vwell, 0.3 V above agnd. Every unit has a
 gate line of its own, fed from vtune through 1 Mohm of rhigh, so above about 200 kHz its gate
 follows the mean of its channel: the gate capacitance no longer loads A and B, and the
 resistors' even-order current no longer sees a fixed gate. The capacitors count 0.25 pF
 units: C2 = 60, C1 = 96, C3 = 84, so (C1 + C3)/C2 = 3 and the effective gain
-K' = K C1/(C1 + C3) is 1.87, centred for Q = 3 with the real CCCS and its lag.
+K' = K C1/(C1 + C3) is 1.87, centred for Q = 3 with the real CCCS and its lag. The C2 of both
+halves meet at bcm, which reaches vss through Rd, an rppd of about 80 ohm. Their differential
+currents cancel there, so Rd leaves the filter alone, but the common mode of B sees 2 Rd in
+series with C2. That zero near 60 MHz keeps the B hold's margin as vtune turns the resistors
+off, where B would otherwise see C2 alone.
 
 cmfb holds the common mode of B and of A. The resistors carry an even-order common-mode
 current at twice the signal frequency, and a ripple of the potentials they are referenced to
@@ -93,38 +97,37 @@ The subcircuit is `skbiquad vdd vss inp inn outp outn agnd vtune iref`.
 ## Specification rows
 
 The extracted column is the sign-off inside `.ci/run` (`signoff run signoff/biquad.toml`) on
-commit "cccs: split cascodes Mcmc1, Mcmc2 at 6u/2.83u in four fingers", in a fresh clone, with
-rcnet, cmfb and cccs extracted and vtoi and bias schematic. The schematic column is `signoff
-sim signoff/biquad.toml tune main thd noise qsens cmfb rgc dc power startup --schematic` on
-the next commit, "cccs schematic: Mps1, Mps2 in eight fingers", which changed only finger
-counts in the cccs schematic, not its layout. The model column is the model bench in the same
+commit "Docs: the start-up figure names what it covers", in a fresh clone, with rcnet, cmfb and
+cccs extracted and vtoi and bias schematic. The schematic column is `signoff sim
+signoff/biquad.toml tune main thd noise qsens cmfb rgc dc power startup --schematic` on the
+same commit. The model column is the model bench in the same
 sign-off run, its blocks characterised with rcnet, cmfb and cccs extracted. Rows with 3 sigma
 use 30 fixed-seed mismatch samples on the transistors, while the model has no mismatch. The
 margin is that of the extracted column.
 
 | row | limit | schematic, worst | extracted, worst | margin | model, worst |
 |---|---|---|---|---|---|
-| main_tt, 1 MHz over 60 MHz output in transient | at least 26 dB | 32.6 dB (tt) | 33.0 dB (tt) | 7.0 dB | not run |
+| main_tt, 1 MHz over 60 MHz output in transient | at least 26 dB | 32.7 dB (tt) | 33.0 dB (tt) | 7.0 dB | not run |
 | main, the same at every corner | at least 26 dB | 30.5 dB (ss_hot) | 30.6 dB (ss_hot) | 4.6 dB | not run |
 | f0 after tuning | 9.9 to 10.1 MHz | 10.0002 to 10.0007 MHz | 10.0004 to 10.0009 MHz | 0.099 MHz | 10.0000 to 10.0003 MHz |
 | vtune_headroom | at least 0 V | 0.06 V (ss_hot) | 0.06 V (ss_hot) | 0.06 V | 0.06 V (ss_hot) |
-| q, 3 sigma | 2.4 to 3.6 | 2.77 (ff_hot) to 3.58 (ss_cold) | 2.69 (ff_hot) to 3.39 (ss_cold) | 0.21 | 2.90 (ff_hot) to 3.08 (ss_cold), nominal |
+| q, 3 sigma | 2.4 to 3.6 | 2.73 (ff_hot) to 3.69 (ss_cold), missed | 2.73 (ff_hot) to 3.38 (ss_cold) | 0.22 | 2.90 (ff_hot) to 3.08 (ss_cold), nominal |
 | q_sensitivity to K | at most 8 | 6.1 (ss_cold) | 5.9 (ss_cold) | 2.1 | not run |
-| network_cm, 3 sigma | +/-15 mV | -14.5 mV (ff_hot) | -10.8 mV (ff_cold) | 4.2 mV | not modelled |
-| offset, 3 sigma | +/-6 mV | 4.22 mV (ss_hot) | 4.66 mV (ff_hot) | 1.34 mV | below 1 uV, systematic only |
+| network_cm, 3 sigma | +/-15 mV | -15.6 mV (ff_hot), missed | -8.5 mV (ff_cold) | 6.5 mV | not modelled |
+| offset, 3 sigma | +/-6 mV | 4.19 mV (ss_hot) | 4.65 mV (ss_hot) | 1.35 mV | below 1 uV, systematic only |
 | thd, 2 MHz full scale | at most -50 dBc | -53.0 dBc (ss_cold) | -52.8 dBc (ss_cold) | 2.8 dB | -54.5 dBc (ss_cold) |
 | thd_stretch | at most -60 dBc | -53.0 dBc (ss_cold) | -52.8 dBc (ss_cold) | stretch, not met | -54.5 dBc (ss_cold) |
 | stopband, DC gain over 60 MHz gain | at least 26 dB | 30.6 dB (ss_hot) | 30.8 dB (ss_hot) | 4.8 dB | 32.2 dB (ss_hot) |
 | power at tt | at most 12 mW | 7.93 mW | 7.93 mW | 4.07 mW | the transistors' current |
 | snr, 0.1 to 10 MHz (stretch) | at least 60 dB | 58.0 dB (ss_hot) | 58.0 dB (ss_hot) | stretch, not met | noiseless |
-| cmfb_phase_margin | at least 55 deg | not measured | 60.1 deg (ss_cold) | 5.1 deg | not modelled |
+| cmfb_phase_margin | at least 55 deg | 76.1 deg (ff_hot) | 74.8 deg (ff_hot) | 19.8 deg | not modelled |
 | startup (supply current and network common mode settled), 1 us and 100 us ramps | at most 10 us | 4.3 us (ss_cold) | 4.6 us (ss_cold) | 5.4 us | not modelled |
 | model_f0, model against transistors | at most 3 % | | | 2.50 % | 0.50 % (ff_hot) |
 | input_loop_phase_margin (project) | at least 55 deg | 96.7 deg (ff_cold) | 96.9 deg (ff_cold) | 41.9 deg | not modelled |
-| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | not measured | 22.2 dB (ss_hot) | 2.2 dB | not modelled |
-| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | not measured | 22.7 dB (ss_hot) | 2.7 dB | not modelled |
-| hold_phase_margin_a (project) | at least 55 deg | not measured | 91.9 deg (ff_hot) | 36.9 deg | not modelled |
-| hold_phase_margin_b (project) | at least 55 deg | not measured | 60.1 deg (ss_cold) | 5.1 deg | not modelled |
+| suppression_a, 0.1 to 4 MHz (project) | at least 20 dB | 22.7 dB (ss_hot) | 22.3 dB (ss_hot) | 2.3 dB | not modelled |
+| suppression_b, 0.1 to 4 MHz (project) | at least 20 dB | 23.0 dB (ss_hot) | 22.7 dB (ss_hot) | 2.7 dB | not modelled |
+| hold_phase_margin_a (project) | at least 55 deg | 85.8 deg (ff_hot) | 81.4 deg (ff_hot) | 26.4 deg | not modelled |
+| hold_phase_margin_b (project) | at least 55 deg | 76.1 deg (ff_hot) | 74.8 deg (ff_hot) | 19.8 deg | not modelled |
 | ripple_a, 4 MHz at full scale (project) | at most 0.95 mV | 0.56 mV (ff_cold) | 0.62 mV (ff_cold) | 0.33 mV | not modelled |
 | ripple_b, 4 MHz at full scale (project) | at most 1.1 mV | 0.81 mV (ff_cold) | 0.91 mV (ff_cold) | 0.19 mV | not modelled |
 | shift_a, mean at full scale (project) | +/-15 mV | 0.21 mV (ff_cold) | 0.22 mV (ff_cold) | 14.8 mV | not modelled |
@@ -133,10 +136,18 @@ margin is that of the extracted column.
 The CCCS inputs X1 and X2 settle later, through the AC-coupled regulation of the input, and
 the response near f0 moves until they do.
 
-The cmfb bench gives no figure on the schematic, because there the gain of one loop comes back
-above unity near the top of its 300 MHz sweep, where the loop break's two sides couple
-without the wiring capacitance (README and the design note on the common-mode holds). The
-plan's budget lines hold on the extracted column: every hold margin at least 60 deg, the
+The schematic misses the q and network_cm rows, which the extracted filter meets with margin.
+Its Q is 3.32 at ss_cold without mismatch against 3.20 extracted, because the wiring
+capacitance at the CCCS nodes lowers Q, and its 30 samples spread further. The nominal
+figures are those of the revision before C2 was returned to bcm, and the samples are other
+draws, since the netlist gained a device (README).
+
+The cmfb bench takes each hold's loop gain by double injection at its break, at vss, the
+tuned vtune, agnd - 1.0 V and agnd - 0.3 V, from 100 kHz to 1 GHz. Over the corners the B
+hold has 74.8 to 97.3 deg, least at agnd - 0.3 V, with its crossover at 37 to 81 MHz, and the A
+hold 81.4 to 111.4 deg at 31 to 57 MHz. At the eight supply and temperature crossings outside
+the five corners (`make hold-crossings`, in the records) the least margins are 74.7 deg for B
+and 81.2 deg for A. The plan's budget lines hold on the extracted column: every hold margin at least 60 deg, the
 suppression of A and B at least 22 dB, the offset below 5 mV, the reach at ss_hot at least
 10.5 MHz and the stopband and main at least 27.5 dB. The THD line of -53 dBc is the one
 missed, at ss_cold, after three recorded attempts (design note "Linearity").
@@ -155,10 +166,10 @@ Further figures of the same sign-off run, extracted:
 | tuned vtune | 0.41 V | 0.06 V (ss_hot) to 0.71 V (ff_cold) |
 | reach, f0 with vtune at vss | 16.1 MHz | 10.67 MHz (ss_hot) |
 | Q without mismatch | 3.05 | 2.85 (ff_hot) to 3.20 (ss_cold) |
-| Q, 3-sigma band | 2.86 to 3.20 | 2.69 (ff_hot) to 3.39 (ss_cold) |
+| Q, 3-sigma band | 2.91 to 3.20 | 2.73 (ff_hot) to 3.38 (ss_cold) |
 | DC gain | -10.3 dB | -8.0 (ff_cold) to -12.4 dB (ss_hot) |
 | 60 MHz attenuation below DC | 33.1 dB | 30.8 dB (ss_hot) |
-| input offset, mean and 3 sigma | -4.26 to 4.53 mV | 4.66 mV (ff_hot) |
+| input offset, mean and 3 sigma | -4.25 to 4.52 mV | 4.65 mV (ss_hot) |
 | THD, 2 MHz, full scale | -56.6 dBc | -52.8 dBc (ss_cold) |
 | SNR, 0.1 to 10 MHz | 60.1 dB | 58.0 dB (ss_hot) |
 | B suppression, 0.1 to 4 MHz | 25.7 dB | 22.7 dB (ss_hot) |
@@ -208,7 +219,7 @@ limit), from the same sign-off run, extracted:
 
 The thd row is met at every corner, with 2.8 dB to spare at ss_cold. The plan's budget line
 of -53 dBc is missed at ss_cold by 0.24 dB, after three recorded attempts (design note
-"Linearity"). The schematic of the next commit, which changed no circuit that the extracted run simulates,
+"Linearity"). The schematic of the same commit
 gives -53.0 dBc of THD and -102.6 dBc of HD2 at ss_cold (schematic column below), so the drawn
 blocks cost about 0.3 dB there, and their small asymmetries raise HD2 to about -82 dBc. The stretch row (-60 dBc) is met at no corner.
 
@@ -313,7 +324,7 @@ sign-off run above, extracted:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| offset | 4.53 mV | 4.48 mV | 4.66 mV | 4.44 mV | 4.66 mV |
+| offset | 4.52 mV | 4.47 mV | 4.65 mV | 4.42 mV | 4.65 mV |
 
 The split by part is from `make offset-breakdown` on commit "cccs schematic: Mps1, Mps2 in
 eight fingers", schematic, 16 samples per part, with the draws of the whole-part run (design
@@ -395,10 +406,10 @@ linearity above.
 
 | block | area | checks (`make test`, own configuration) |
 |---|---|---|
-| rcnet | 203,700 um2 | Magic DRC 0, kit DRC clean, LVS match, SIGNOFF PASS |
+| rcnet | 208,707 um2 (736.7 by 283.3 um) | Magic DRC 0, kit DRC clean, LVS match, SIGNOFF PASS |
 | cmfb | 27,110 um2 | Magic DRC 0, kit DRC clean, LVS match, SIGNOFF PASS |
 | cccs | 134,503 um2 (234.6 by 573.3 um) | Magic DRC 0, kit DRC clean, LVS match, SIGNOFF PASS |
-| the three drawn blocks | 365,313 um2 | |
+| the three drawn blocks | 370,320 um2 | |
 
 The areas and verdicts are from the sign-off run above, in which each block's own
 configuration in `signoff/` ran as well. The degenerated mirror units, their source resistors
